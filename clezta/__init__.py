@@ -1,0 +1,1 @@
+"""Clezta measurement and model code"""
