@@ -44,18 +44,16 @@ def rise(folder):
     measure.print_figure("gain_mv_fc", step * 1e3 / FULL_SCALE_FC)
 
 
-# events of the function bench: (start, stop, hits expected), times in us
+# events of the function bench: (start, stop, edges expected), times in us
 FUNCTION_HITS = [
-    (0.0, 2.4, 0),    # power-up reset and blanking
-    (2.4, 3.4, 1),    # full-scale photon
-    (3.4, 4.4, 0),    # a fifth of full scale, under the threshold
-    (4.4, 5.4, 0),    # full scale of the other sign
-    (5.4, 6.4, 1),    # full-scale photon
-    (6.4, 8.5, 1),    # full-scale photon that trips the window, counted before the reset
-    (8.5, 10.0, 0),   # photon inside the blanking after the reset
-    (10.0, 11.0, 1),  # photon after the channel has recovered
+    (0.0, 2.3, 0),    # power-up reset and blanking
+    (2.3, 2.9, 1),    # full-scale photon
+    (2.9, 3.5, 0),    # a fifth of full scale, under the threshold
+    (3.5, 6.55, 0),   # three full-scale holes, the window trip, its reset and blanking
+    (6.55, 7.2, 0),   # full-scale photon 1 us after the reset pulse, inside the blanking
+    (7.2, 7.8, 1),    # full-scale photon after the channel has recovered
 ]
-FUNCTION_RESETS = [(2.3, 6.4, 0), (6.4, 7.6, 1), (7.6, 11.0, 0)]
+FUNCTION_RESETS = [(1.0, 4.5, 0), (4.5, 5.2, 1), (5.2, 7.8, 0)]
 
 
 def function(folder):
@@ -65,14 +63,112 @@ def function(folder):
     if logic_high < 0.5:
         raise measure.MeasureError("no logic level reached 1 V on HIT or RST")
     hits = measure.rising_edges(us, hit, logic_high)
-    late = us >= 2.3
+    late = us >= 1.0
     resets = measure.rising_edges(us[late], reset[late], logic_high)
     errors = measure.count_errors(hits, FUNCTION_HITS) + measure.count_errors(resets, FUNCTION_RESETS)
     print(f"hits at {', '.join(f'{t:.3f}' for t in hits)} us; resets at {', '.join(f'{t:.3f}' for t in resets)} us")
     measure.print_figure("errors", errors)
 
 
-BENCHES = {"startup": startup, "rise": rise, "function": function}
+FULL_SCALE_ELECTRONS = 11.11e3
+
+# events of the lin bench: (time in us, charge in full-scale electron charges)
+LIN_EVENTS = [
+    (2.0, 1), (3.5, -1), (5.0, -0.5), (6.5, 0.5),        # centre
+    (10.5, 1), (12.0, -1), (13.5, -0.5), (15.0, 0.5),    # upper edge
+    (19.0, -1), (20.5, 1), (22.0, 0.5), (23.5, -0.5),    # lower edge
+]
+
+
+def lin(folder):
+    time, shaped, out = measure.read_table(folder / "lin.txt", 2)
+    us = time * 1e6
+    charges, peaks = [], []
+    for start, charge in LIN_EVENTS:
+        base = measure.level(us, shaped, start - 0.1, start)
+        sign = 1 if charge > 0 else -1
+        peaks.append(measure.pulse_peak(us, shaped, start, start + 0.6, base, sign))
+        charges.append(charge * FULL_SCALE_ELECTRONS)
+        position = measure.level(us, out, start - 0.1, start)
+        print(f"{charge:+.2f} FS at {start:5.1f} us, OUT {position:.4f} V: peak {peaks[-1] * 1e3:+.3f} mV")
+    inl, slope = measure.nonlinearity_percent(charges, peaks, FULL_SCALE_ELECTRONS)
+    measure.print_figure("inl_pct", inl)
+    measure.print_figure("fs_peak_mv", slope * FULL_SCALE_ELECTRONS * 1e3)
+
+
+# offset and hysteresis allowed to the window untrimmed, 3 sigma, applied in the worst direction
+WINDOW_OFFSET_V = 6e-3
+
+
+def window_side(path, side):
+    """Distance from the post-reset baseline to the threshold on one side, and the full-scale step."""
+    time, out, high, low, reset = measure.read_table(path, 4)
+    us = time * 1e6
+    logic_high = 0.5 * max(np.max(high), np.max(low), np.max(reset))
+    if logic_high < 0.5:
+        raise measure.MeasureError(f"{path.name}: no logic level reached 1 V")
+    step = measure.level(us, out, 2.5, 2.6) - measure.level(us, out, 2.2, 2.3)
+    if side * step <= 0:
+        raise measure.MeasureError(f"{path.name}: the full-scale event moved OUT by {step * 1e3:.2f} mV, the wrong way")
+    request = high if side > 0 else low
+    trip = measure.crossing(us, request, logic_high, 2.4, 1)
+    trip_level = float(np.interp(trip, us, out))
+    pulse_start = measure.crossing(us, reset, logic_high, trip, 1)
+    pulse_end = measure.crossing(us, reset, logic_high, pulse_start, -1)
+    base = measure.level(us, out, pulse_end + 0.2, pulse_end + 0.4)
+    removed = side * (float(np.interp(pulse_start, us, out)) - base)
+    distance = side * (trip_level - base)
+    print(f"{path.name}: step {step * 1e3:+.2f} mV, trip at {trip:.3f} us and {trip_level:.4f} V, "
+          f"reset {pulse_start:.3f} to {pulse_end:.3f} us, baseline after {base:.4f} V, "
+          f"distance {distance * 1e3:.2f} mV, removed {removed / abs(step):.2f} FS")
+    return distance, abs(step)
+
+
+def window(folder):
+    sides = [window_side(folder / "window_high.txt", 1), window_side(folder / "window_low.txt", -1)]
+    hold = min(distance / step for distance, step in sides)
+    reset = max(distance / step + 2 for distance, step in sides)
+    hold_worst = min((distance - WINDOW_OFFSET_V) / step for distance, step in sides)
+    reset_worst = max((distance + WINDOW_OFFSET_V) / step + 2 for distance, step in sides)
+    measure.print_figure("hold_fs", hold)
+    measure.print_figure("reset_fs", reset)
+    measure.print_figure("hold_worst_fs", hold_worst)
+    measure.print_figure("reset_worst_fs", reset_worst)
+
+
+def recovery_side(path, side):
+    """Largest distance of the shaper from its baseline from 2 us after the reset, in % of the FS peak."""
+    time, shaped, out, reset = measure.read_table(path, 3)
+    us = time * 1e6
+    if np.max(reset) < 1.0:
+        raise measure.MeasureError(f"{path.name}: RST never reached 1 V")
+    logic_high = 0.5 * np.max(reset)
+    base = measure.level(us, shaped, 1.5, 1.85)
+    pulses = measure.rising_edges(us, reset, logic_high)
+    pulses = pulses[pulses > 1.0]
+    if pulses.size == 0:
+        raise measure.MeasureError(f"{path.name}: the 3.5 full-scale event gave no reset")
+    pulse_end = measure.crossing(us, reset, logic_high, pulses[0], -1)
+    if pulse_end + 2.0 >= 4.65:
+        raise measure.MeasureError(f"{path.name}: the reset ended at {pulse_end:.3f} us, too late to judge")
+    mask = (us >= pulse_end + 2.0) & (us <= 4.65)
+    residual = float(np.max(np.abs(shaped[mask] - base)))
+    peak = measure.pulse_peak(us, shaped, 4.7, 5.1, measure.level(us, shaped, 4.55, 4.65), side)
+    percent = 100.0 * residual / abs(peak)
+    print(f"{path.name}: reset {pulses[0]:.3f} to {pulse_end:.3f} us, baseline {base:.5f} V, "
+          f"residual {residual * 1e6:.1f} uV, full-scale peak {peak * 1e3:+.3f} mV, "
+          f"{pulses.size} reset(s) after 1 us")
+    return percent, pulses.size - 1
+
+
+def recovery(folder):
+    sides = [recovery_side(folder / "recovery_electrons.txt", 1), recovery_side(folder / "recovery_holes.txt", -1)]
+    measure.print_figure("residual_pct", max(percent for percent, _ in sides))
+    measure.print_figure("extra_resets", sum(extra for _, extra in sides))
+
+
+BENCHES = {"startup": startup, "rise": rise, "lin": lin, "function": function, "window": window,
+           "recovery": recovery}
 
 
 def main(argv):

@@ -1,0 +1,41 @@
+* Clezta recovery
+.include detector.spice
+.include supply.spice
+.include pins.spice
+.include ../spice/shaper.spice
+.include ../spice/window.spice
+.include ../build/seq.spice
+.include ../spice/channel.spice
+.param side=1
+
+XSUP vdda vssa vddd vssd supply
+XPINS iref vref vthr pins
+VPOL pols 0 {vddd}
+RPOL pols pol 100
+VCLK clks 0 pulse(0 {vddd} 0 0.2n 0.2n 4.8n 10n)
+RCLK clks clk 100
+VRSTN rstns 0 pwl(0 0 100n 0 101n {vddd})
+RRSTN rstns rst_n 100
+
+* a 3.5 full-scale event at 1.9 us trips the window inside the power-up blanking, so the reset
+* follows at once; a full-scale event at 4.7 us gives the peak that the residual is scaled by
+* side = 1 is electron charge (OUT up), side = -1 holes
+XDET in tst 0 detector ileak=100p
+RTST tsts tst 50
+VTST tsts 0 pwl(0 0 1.9u 0 1.98u {-side*62.3m} 4.7u {-side*62.3m} 4.78u {-side*80.1m})
+
+XCHAN in iref vref vthr clk rst_n pol hit busy vdda vssa vddd vssd channel
+CHIT hit 0 1p
+CBUSY busy 0 1p
+
+.control
+set num_threads=1
+save v(xchan.sh) v(xchan.out) v(xchan.rst)
+tran 0.2n 5.1u 0 1n
+wrdata recovery_electrons.txt v(xchan.sh) v(xchan.out) v(xchan.rst)
+alterparam side=-1
+reset
+tran 0.2n 5.1u 0 1n
+wrdata recovery_holes.txt v(xchan.sh) v(xchan.out) v(xchan.rst)
+.endc
+.end

@@ -1,0 +1,40 @@
+* Clezta window
+.include detector.spice
+.include supply.spice
+.include pins.spice
+.include ../spice/shaper.spice
+.include ../spice/window.spice
+.include ../build/seq.spice
+.include ../spice/channel.spice
+.param side=1
+
+XSUP vdda vssa vddd vssd supply
+XPINS iref vref vthr pins
+VPOL pols 0 {vddd}
+RPOL pols pol 100
+VCLK clks 0 pulse(0 {vddd} 0 0.2n 0.2n 4.8n 10n)
+RCLK clks clk 100
+VRSTN rstns 0 pwl(0 0 100n 0 101n {vddd})
+RRSTN rstns rst_n 100
+
+* one full-scale event at 2.3 us, then a 20 mV/us ramp at OUT from 2.6 to 4.3 us
+* side = 1 moves OUT up to the high threshold with electron charge, side = -1 down with holes
+XDET in tst 0 detector ileak=100p
+RTST tsts tst 50
+VTST tsts 0 pwl(0 0 2.3u 0 2.38u {-side*17.8m} 2.6u {-side*17.8m} 4.3u {-side*31.4m})
+
+XCHAN in iref vref vthr clk rst_n pol hit busy vdda vssa vddd vssd channel
+CHIT hit 0 1p
+CBUSY busy 0 1p
+
+.control
+set num_threads=1
+save v(xchan.out) v(xchan.whi) v(xchan.wlo) v(xchan.rst)
+tran 0.2n 6u 0 1n
+wrdata window_high.txt v(xchan.out) v(xchan.whi) v(xchan.wlo) v(xchan.rst)
+alterparam side=-1
+reset
+tran 0.2n 6u 0 1n
+wrdata window_low.txt v(xchan.out) v(xchan.whi) v(xchan.wlo) v(xchan.rst)
+.endc
+.end

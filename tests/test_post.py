@@ -1,0 +1,119 @@
+"""Bench post-processing tests on synthetic waveforms"""
+
+import numpy as np
+import pytest
+
+from clezta import measure, post
+
+TAU = 100e-9
+
+
+def write_table(path, time, *columns):
+    rows = []
+    for index, t in enumerate(time):
+        rows.append(" ".join(f"{t:.9e} {column[index]:.9e}" for column in columns))
+    path.write_text("\n".join(rows) + "\n")
+
+
+def lin_waveforms(bend=0.0):
+    """Shaper output for the lin bench's events: 12 mV per full scale, a peak bent by `bend`."""
+    us = np.arange(0, 24.6, 0.002)
+    time = us * 1e-6
+    shaped = np.full(time.shape, 1.0)
+    for start, charge in post.LIN_EVENTS:
+        amplitude = 0.0443 * charge * (1 + bend * abs(charge))
+        shaped = shaped + measure.crrc2(time, TAU, amplitude, start * 1e-6)
+    out = np.full(time.shape, 1.3)
+    return time, shaped, out
+
+
+def test_lin_straight_line(tmp_path, capsys):
+    write_table(tmp_path / "lin.txt", *lin_waveforms())
+    post.lin(tmp_path)
+    printed = capsys.readouterr().out
+    inl = float(printed.split("inl_pct = ")[1].split()[0])
+    peak = float(printed.split("fs_peak_mv = ")[1].split()[0])
+    assert inl < 0.05
+    assert peak == pytest.approx(0.2707 * 44.3, rel=0.01)
+
+
+def test_lin_bent_line(tmp_path, capsys):
+    # a gain 4 % higher at full scale than at half scale is about 1 % off one line
+    write_table(tmp_path / "lin.txt", *lin_waveforms(bend=0.04))
+    post.lin(tmp_path)
+    inl = float(capsys.readouterr().out.split("inl_pct = ")[1].split()[0])
+    assert 0.5 < inl < 2.0
+
+
+def test_lin_missing_file_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        post.lin(tmp_path)
+
+
+def window_waveforms(side, threshold, pedestal, step=0.0445):
+    """OUT ramps to a threshold at `threshold` from the baseline; the reset returns it to the baseline."""
+    us = np.arange(0, 6.0, 0.002)
+    out = np.full(us.shape, 1.3)
+    out += side * step * np.clip((us - 2.3) / 0.08, 0, 1)
+    out += side * 0.020 * np.clip((us - 2.6), 0, 1.7)
+    trip = 2.6 + (threshold - step) / 0.020
+    pulse_start, pulse_end = trip + 0.42, trip + 1.02
+    resetting = (us >= pulse_start)
+    out = np.where(resetting, 1.3 + side * pedestal, out)
+    request = np.where((us >= trip) & (us < pulse_start + 0.05), 1.8, 0.0)
+    reset = np.where((us >= pulse_start) & (us < pulse_end), 1.8, 0.0)
+    high = request if side > 0 else np.zeros(us.shape)
+    low = request if side < 0 else np.zeros(us.shape)
+    return us * 1e-6, out, high, low, reset
+
+
+@pytest.mark.parametrize("high_threshold,low_threshold", [(0.0645, 0.0700), (0.0700, 0.0645)])
+def test_window_picks_the_nearer_and_the_farther_side(tmp_path, capsys, high_threshold, low_threshold):
+    write_table(tmp_path / "window_high.txt", *window_waveforms(1, high_threshold, 0.002))
+    write_table(tmp_path / "window_low.txt", *window_waveforms(-1, low_threshold, 0.002))
+    post.window(tmp_path)
+    printed = capsys.readouterr().out
+    figure = {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in printed.splitlines() if " = " in line}
+    near, far = min(high_threshold, low_threshold), max(high_threshold, low_threshold)
+    assert figure["hold_fs"] == pytest.approx((near - 0.002) / 0.0445, rel=0.02)
+    assert figure["reset_fs"] == pytest.approx((far - 0.002) / 0.0445 + 2, rel=0.02)
+    assert figure["hold_worst_fs"] == pytest.approx((near - 0.008) / 0.0445, rel=0.02)
+    assert figure["reset_worst_fs"] == pytest.approx((far + 0.004) / 0.0445 + 2, rel=0.02)
+
+
+def test_window_step_of_the_wrong_sign_fails(tmp_path):
+    write_table(tmp_path / "window_high.txt", *window_waveforms(1, 0.0645, 0.002, step=-0.0445))
+    write_table(tmp_path / "window_low.txt", *window_waveforms(-1, 0.0645, 0.002))
+    with pytest.raises(measure.MeasureError):
+        post.window(tmp_path)
+
+
+def recovery_waveforms(side, tail):
+    """Shaper after a reset from 1.97 to 2.57 us: an exponential tail `tail` V at the pulse end."""
+    us = np.arange(0, 5.1, 0.002)
+    time = us * 1e-6
+    shaped = np.full(us.shape, 1.0003)
+    after = us >= 2.57
+    shaped[after] += tail * np.exp(-(us[after] - 2.57) / 0.5)
+    shaped += measure.crrc2(time, TAU, side * 0.0443, 4.7e-6)
+    out = np.full(us.shape, 1.3)
+    reset = np.where((us >= 1.97) & (us < 2.57), 1.8, 0.0)
+    return time, shaped, out, reset
+
+
+@pytest.mark.parametrize("electron_tail,hole_tail", [(0.01, 0.001), (0.001, -0.01)])
+def test_recovery_takes_the_worse_side(tmp_path, capsys, electron_tail, hole_tail):
+    write_table(tmp_path / "recovery_electrons.txt", *recovery_waveforms(1, electron_tail))
+    write_table(tmp_path / "recovery_holes.txt", *recovery_waveforms(-1, hole_tail))
+    post.recovery(tmp_path)
+    printed = capsys.readouterr().out
+    residual = float(printed.split("residual_pct = ")[1].split()[0])
+    worst = max(abs(electron_tail), abs(hole_tail)) * np.exp(-4.0)
+    assert residual == pytest.approx(100 * worst / (0.2707 * 0.0443), rel=0.03)
+
+
+def test_recovery_garbled_file_fails(tmp_path):
+    write_table(tmp_path / "recovery_electrons.txt", *recovery_waveforms(1, 0.01))
+    (tmp_path / "recovery_holes.txt").write_text("0 1 0 1 0 x\n")
+    with pytest.raises(measure.MeasureError):
+        post.recovery(tmp_path)
