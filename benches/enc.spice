@@ -23,16 +23,15 @@ RTST tsts tst 50
 
 .control
 set num_threads=1
-save v(sh)
 noise v(sh) vtst dec 40 1k 1g
 setplot noise2
-let rms = onoise_total
-setplot
+set noiseplot = $curplot
+save v(sh)
 tran 0.5n 2u 0 1n
 meas tran base find v(sh) at=0.99u
 meas tran top max v(sh) from=1u to=1.8u
 let per_electron = (top - base) / 1111.1
-let enc = rms / per_electron
+let enc = {$noiseplot}.onoise_total / per_electron
 echo "enc_e = $&enc"
 let peak_uv = (top - base) * 1e6
 echo "peak_tenth_fs_uv = $&peak_uv"
