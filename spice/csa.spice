@@ -25,6 +25,12 @@ XM3 P X VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=100 l=0.5 nf=1 ad=29 as=29 pd=20
 XM4 Q G4 P P sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * M6 regulates M4 in the same way as M3 regulates M2
 XM6 G4 P VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* local-loop compensation to VDDA, the loops' own reference
+* 0.2 pF at Q puts the M3 loop's crossover near 80 MHz, below the pole at X (M1's drain and M3's gate),
+* for about 58 deg; 0.1 pF at G4 gives the M6 loop about 59 deg at 180 MHz
+XCQ Q VDDA sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCG G4 VDDA sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+
 * 20 uA sinks for M4 and M6, two units each
 XMQ Q VBN QS VSSA sky130_fd_pr__nfet_01v8 w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XRQ QS VSSA VSSA sky130_fd_pr__res_high_po w=0.69 l=19.5

@@ -31,3 +31,41 @@ crossover near 14 MHz with 65 deg.
 ## Bias reference node tied to the pin
 The IREF pin drove the reference node directly, so the bench source's capacitance sat on VBNU. A
 series poly resistor now separates the pin from the node.
+
+## Underdamped local loop around the cascode
+The local-loop bench found the M3 loop (M3 senses X and drives the cascode gate Q through M4) with
+a damping factor of 0.1, about 11 deg of estimated margin, ringing at 240 MHz. Its unity-gain
+frequency gm3/C_Q lay far above the pole at X, which carries M1's drain and M3's gate. 0.2 pF from
+Q to VDDA brings it to about 58 deg at 6 to 7.5 times the main-loop crossover, and 0.1 pF at G4
+keeps the M6 loop, which the change left at 39 deg, near 59 deg.
+
+## Shaper peak low and late with the ideal network values
+With the values that make an ideal follower's network exactly CR-RC^2, the transistor shaper read
+its peak 9 % low and 20 ns late. The OTA's closed-loop output resistance (about 1.8 kOhm) sits in
+series with C1 and its mirror pole adds delay. Cd was raised from 5 to 8 pF so that R2 could grow
+against that resistance, and R1 and R2 were then set on the transistor step at typical.
+
+## Shaper OTA systematic offset
+A plain five-transistor OTA had about 3 mV of systematic offset, because its diode node and its
+output differ by up to 0.2 V over the corners. Cascodes on the input pair, biased from the tail,
+and a 4 um long PMOS mirror bring it to within 0.4 mV.
+
+## Comparator output glitches
+The first comparator took its hysteresis from a current that the output logic steered into the
+second-stage loads. The full-swing output edges coupled through the steering switches and gave a
+3 ns glitch at every crossing. Hysteresis now comes from a cross-coupled PMOS latch in the third
+stage's load, behind a gain of about 60, with the logic output outside the loop.
+
+## Window reference loop margin
+The loop that forces VREF across R_x had 18 deg of margin, with its crossover at 8.6 MHz above
+the pole that R_x (500 kOhm) makes at its node. A 1 uA amplifier tail and 3.9 pF at the gate
+node give 64 to 70 deg.
+
+## Sequencer floorplan too tight
+The first core for the sequencer flow was 57 % filled, and global placement raised the target
+density from 0.45 to 0.66 with only a warning. The die is now 56 x 56 um (about 41 % filled).
+
+## Unconstrained timing endpoints went unnoticed
+OpenSTA's check_setup returns 0 even when it lists unconstrained endpoints, so a run without
+output delays still printed slack. The flow's timing script now fails on any unconstrained
+endpoint other than the first stage of a synchroniser.
