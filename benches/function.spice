@@ -21,7 +21,8 @@ RRSTN rstns rst_n 100
 
 * detector, leakage of the sign opposite to the count
 * Each step of TEST is one event over the 80 ns CZT collection time: -17.8 mV is a full-scale
-* electron charge. Three full-scale hole events take OUT past the low threshold at 4.5 us.
+* electron charge. Three full-scale hole events take OUT past the low threshold at 4.5 us. The
+* two electron events after that reset take it past the high threshold at 7.2 us.
 XDET in tst 0 detector ileak=100p
 RTST tsts tst 50
 VTST tsts 0 pwl(
@@ -38,10 +39,14 @@ XCHAN in iref vref vthr clk rst_n pol hit busy vdda vssa vddd vssd channel
 CHIT hit 0 1p
 CBUSY busy 0 1p
 
+* direct solver and a looser time-step control for the sequencer's many fast edges
+* They make the run about four times shorter; counts and peaks agree with trtol = 20.
+.option klu trtol=40
+
 .control
 set num_threads=1
 save v(xchan.sh) v(hit) v(xchan.rst) v(xchan.out) i(v.xsup.va) i(v.xsup.vd)
-tran 0.2n 7.8u 0 1n
+tran 0.2n 8u 0 1n
 wrdata function.txt v(xchan.sh) v(hit) v(xchan.rst) v(xchan.out)
 
 * idle current with the clock running, IREF added

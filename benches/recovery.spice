@@ -28,6 +28,9 @@ XCHAN in iref vref vthr clk rst_n pol hit busy vdda vssa vddd vssd channel
 CHIT hit 0 1p
 CBUSY busy 0 1p
 
+* direct solver and a looser time-step control for the sequencer's many fast edges
+.option klu trtol=40
+
 .control
 set num_threads=1
 save v(xchan.sh) v(xchan.out) v(xchan.rst)

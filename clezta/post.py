@@ -9,6 +9,19 @@ import numpy as np
 from clezta import measure
 
 
+# charge amplifier baseline over the corners, with room for the pedestal
+BASELINE_RANGE_V = (0.9, 1.7)
+
+
+def check_baseline(us, out, name):
+    """Fail on a run that started from a false operating point (the amplifier not in reset)."""
+    start = measure.level(us, out, 0.0, 0.05)
+    low, high = BASELINE_RANGE_V
+    if not low <= start <= high:
+        raise measure.MeasureError(f"{name}: OUT starts at {start:.3f} V, outside {low}..{high} V: "
+                                   "the operating point is false")
+
+
 def run_folder():
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
@@ -51,14 +64,15 @@ FUNCTION_HITS = [
     (2.9, 3.5, 0),    # a fifth of full scale, under the threshold
     (3.5, 6.55, 0),   # three full-scale holes, the window trip, its reset and blanking
     (6.55, 7.2, 0),   # full-scale photon 1 us after the reset pulse, inside the blanking
-    (7.2, 7.8, 1),    # full-scale photon after the channel has recovered
+    (7.2, 8.0, 1),    # full-scale photon after blanking, which trips the window and is counted
 ]
-FUNCTION_RESETS = [(1.0, 4.5, 0), (4.5, 5.2, 1), (5.2, 7.8, 0)]
+FUNCTION_RESETS = [(1.0, 4.5, 0), (4.5, 5.2, 1), (5.2, 7.2, 0), (7.2, 8.0, 1)]
 
 
 def function(folder):
-    time, shaped, hit, reset, out, vref = measure.read_table(folder / "function.txt", 5)
+    time, shaped, hit, reset, out = measure.read_table(folder / "function.txt", 4)
     us = time * 1e6
+    check_baseline(us, out, "function.txt")
     logic_high = 0.5 * max(np.max(hit), np.max(reset))
     if logic_high < 0.5:
         raise measure.MeasureError("no logic level reached 1 V on HIT or RST")
@@ -104,17 +118,20 @@ def window_side(path, side):
     """Distance from the post-reset baseline to the threshold on one side, and the full-scale step."""
     time, out, high, low, reset = measure.read_table(path, 4)
     us = time * 1e6
+    check_baseline(us, out, path.name)
     logic_high = 0.5 * max(np.max(high), np.max(low), np.max(reset))
     if logic_high < 0.5:
         raise measure.MeasureError(f"{path.name}: no logic level reached 1 V")
-    step = measure.level(us, out, 2.5, 2.6) - measure.level(us, out, 2.2, 2.3)
+    step = measure.level(us, out, 1.0, 1.1) - measure.level(us, out, 0.72, 0.8)
     if side * step <= 0:
         raise measure.MeasureError(f"{path.name}: the full-scale event moved OUT by {step * 1e3:.2f} mV, the wrong way")
     request = high if side > 0 else low
-    trip = measure.crossing(us, request, logic_high, 2.4, 1)
+    trip = measure.crossing(us, request, logic_high, 0.9, 1)
     trip_level = float(np.interp(trip, us, out))
     pulse_start = measure.crossing(us, reset, logic_high, trip, 1)
     pulse_end = measure.crossing(us, reset, logic_high, pulse_start, -1)
+    if pulse_end + 0.4 > us[-1]:
+        raise measure.MeasureError(f"{path.name}: the reset ended at {pulse_end:.3f} us, too late to judge")
     base = measure.level(us, out, pulse_end + 0.2, pulse_end + 0.4)
     removed = side * (float(np.interp(pulse_start, us, out)) - base)
     distance = side * (trip_level - base)
@@ -140,6 +157,7 @@ def recovery_side(path, side):
     """Largest distance of the shaper from its baseline from 2 us after the reset, in % of the FS peak."""
     time, shaped, out, reset = measure.read_table(path, 3)
     us = time * 1e6
+    check_baseline(us, out, path.name)
     if np.max(reset) < 1.0:
         raise measure.MeasureError(f"{path.name}: RST never reached 1 V")
     logic_high = 0.5 * np.max(reset)

@@ -52,11 +52,11 @@ def test_lin_missing_file_fails(tmp_path):
 
 def window_waveforms(side, threshold, pedestal, step=0.0445):
     """OUT ramps to a threshold at `threshold` from the baseline; the reset returns it to the baseline."""
-    us = np.arange(0, 6.0, 0.002)
+    us = np.arange(0, 4.0, 0.002)
     out = np.full(us.shape, 1.3)
-    out += side * step * np.clip((us - 2.3) / 0.08, 0, 1)
-    out += side * 0.020 * np.clip((us - 2.6), 0, 1.7)
-    trip = 2.6 + (threshold - step) / 0.020
+    out += side * step * np.clip((us - 0.8) / 0.08, 0, 1)
+    out += side * 0.020 * np.clip((us - 1.1), 0, 1.7)
+    trip = 1.1 + (threshold - step) / 0.020
     pulse_start, pulse_end = trip + 0.42, trip + 1.02
     resetting = (us >= pulse_start)
     out = np.where(resetting, 1.3 + side * pedestal, out)
@@ -117,3 +117,38 @@ def test_recovery_garbled_file_fails(tmp_path):
     (tmp_path / "recovery_holes.txt").write_text("0 1 0 1 0 x\n")
     with pytest.raises(measure.MeasureError):
         post.recovery(tmp_path)
+
+
+def function_waveforms(hits, resets, start_level=1.3):
+    us = np.arange(0, 8.0, 0.002)
+    hit = np.zeros(us.shape)
+    for t in hits:
+        hit[(us >= t) & (us < t + 0.01)] = 1.8
+    reset = np.zeros(us.shape)
+    reset[us < 0.7] = 1.8
+    for t in resets:
+        reset[(us >= t) & (us < t + 0.6)] = 1.8
+    out = np.full(us.shape, start_level)
+    shaped = np.full(us.shape, 1.0)
+    return us * 1e-6, shaped, hit, reset, out
+
+
+def function_errors(tmp_path, capsys, *args, **kwargs):
+    write_table(tmp_path / "function.txt", *function_waveforms(*args, **kwargs))
+    post.function(tmp_path)
+    return float(capsys.readouterr().out.split("errors = ")[1].split()[0])
+
+
+def test_function_counts_expected_events(tmp_path, capsys):
+    assert function_errors(tmp_path, capsys, [2.45, 7.35], [4.95, 7.7]) == 0
+
+
+def test_function_counts_a_missed_and_an_extra_event(tmp_path, capsys):
+    assert function_errors(tmp_path, capsys, [7.35, 3.0], [4.95, 7.7]) == 2
+    assert function_errors(tmp_path, capsys, [2.45, 7.35], [4.95]) == 1
+
+
+def test_function_false_operating_point_fails(tmp_path):
+    write_table(tmp_path / "function.txt", *function_waveforms([2.45, 7.35], [4.95, 7.7], start_level=0.5))
+    with pytest.raises(measure.MeasureError):
+        post.function(tmp_path)
