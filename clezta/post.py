@@ -81,6 +81,8 @@ def function(folder):
     resets = measure.rising_edges(us[late], reset[late], logic_high)
     errors = measure.count_errors(hits, FUNCTION_HITS) + measure.count_errors(resets, FUNCTION_RESETS)
     print(f"hits at {', '.join(f'{t:.3f}' for t in hits)} us; resets at {', '.join(f'{t:.3f}' for t in resets)} us")
+    measure.print_figure("hits", len(hits))
+    measure.print_figure("resets", len(resets))
     measure.print_figure("errors", errors)
 
 
@@ -132,7 +134,13 @@ def window_side(path, side):
     pulse_end = measure.crossing(us, reset, logic_high, pulse_start, -1)
     if pulse_end + 0.4 > us[-1]:
         raise measure.MeasureError(f"{path.name}: the reset ended at {pulse_end:.3f} us, too late to judge")
-    base = measure.level(us, out, pulse_end + 0.2, pulse_end + 0.4)
+    # baseline at the release, from a line through the next 0.3 us: the ramp and the leakage
+    # keep moving OUT once the switch is open
+    after = (us >= pulse_end + 0.1) & (us <= pulse_end + 0.4)
+    if np.count_nonzero(after) < 3:
+        raise measure.MeasureError(f"{path.name}: too few points after the reset")
+    slope, offset = np.polyfit(us[after] - pulse_end, out[after], 1)
+    base = float(offset)
     removed = side * (float(np.interp(pulse_start, us, out)) - base)
     distance = side * (trip_level - base)
     print(f"{path.name}: step {step * 1e3:+.2f} mV, trip at {trip:.3f} us and {trip_level:.4f} V, "

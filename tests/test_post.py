@@ -50,7 +50,7 @@ def test_lin_missing_file_fails(tmp_path):
         post.lin(tmp_path)
 
 
-def window_waveforms(side, threshold, pedestal, step=0.0445):
+def window_waveforms(side, threshold, pedestal, step=0.0445, drift=0.0):
     """OUT ramps to a threshold at `threshold` from the baseline; the reset returns it to the baseline."""
     us = np.arange(0, 4.0, 0.002)
     out = np.full(us.shape, 1.3)
@@ -59,7 +59,7 @@ def window_waveforms(side, threshold, pedestal, step=0.0445):
     trip = 1.1 + (threshold - step) / 0.020
     pulse_start, pulse_end = trip + 0.42, trip + 1.02
     resetting = (us >= pulse_start)
-    out = np.where(resetting, 1.3 + side * pedestal, out)
+    out = np.where(resetting, 1.3 + side * pedestal + drift * np.clip(us - pulse_end, 0, None), out)
     request = np.where((us >= trip) & (us < pulse_start + 0.05), 1.8, 0.0)
     reset = np.where((us >= pulse_start) & (us < pulse_end), 1.8, 0.0)
     high = request if side > 0 else np.zeros(us.shape)
@@ -79,6 +79,15 @@ def test_window_picks_the_nearer_and_the_farther_side(tmp_path, capsys, high_thr
     assert figure["reset_fs"] == pytest.approx((far - 0.002) / 0.0445 + 2, rel=0.02)
     assert figure["hold_worst_fs"] == pytest.approx((near - 0.008) / 0.0445, rel=0.02)
     assert figure["reset_worst_fs"] == pytest.approx((far + 0.004) / 0.0445 + 2, rel=0.02)
+
+
+def test_window_baseline_taken_at_the_release(tmp_path, capsys):
+    # OUT keeps drifting at 20 mV/us after the switch opens; the baseline is its level at the release
+    write_table(tmp_path / "window_high.txt", *window_waveforms(1, 0.0645, 0.002, drift=-0.02))
+    write_table(tmp_path / "window_low.txt", *window_waveforms(-1, 0.0645, 0.002, drift=-0.02))
+    post.window(tmp_path)
+    hold = float(capsys.readouterr().out.split("hold_fs = ")[1].split()[0])
+    assert hold == pytest.approx((0.0645 - 0.002) / 0.0445, rel=0.02)
 
 
 def test_window_step_of_the_wrong_sign_fails(tmp_path):
