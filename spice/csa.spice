@@ -37,14 +37,27 @@ XRQ QS VSSA VSSA sky130_fd_pr__res_high_po w=0.69 l=19.5
 XMG G4 VBN GS VSSA sky130_fd_pr__nfet_01v8 w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XRG GS VSSA VSSA sky130_fd_pr__res_high_po w=0.69 l=19.5
 
-* node-Y sink, 20 uA, long and undegenerated: a 0.15 V knee and the r_ds that sets the gain: a degenerated copy of the unit has its knee
-* at VBN - Vt, 0.4 V at ss cold, where the gain fell below 1000 within 0.1 V of the baseline
-XMY Y VBY VSSA VSSA sky130_fd_pr__nfet_01v8 w=128 l=8 nf=1 ad=37.1 as=37.1 pd=256.6 ps=256.6
+* node-Y sink, 20 uA, long and undegenerated for a 0.1 V knee and low flicker noise
+* Its drain sits on the cascode below: where Y itself drove it, the drain-gate capacitance
+* grew near the knee at ss cold and coupled Y into the filtered VBY, which left a microsecond
+* tail of 3 % on a full-scale step at the lower window edge and set the gain near 5000.
+XMY YD VBY VSSA VSSA sky130_fd_pr__nfet_01v8 w=128 l=8 nf=1 ad=37.1 as=37.1 pd=256.6 ps=256.6
 * its gate bias: a copy of M7 into a half-size diode, filtered to about 200 kHz inside the block
 XM7B VBYD VBP VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMYD VBYD VBYD VSSA VSSA sky130_fd_pr__nfet_01v8 w=64 l=8 nf=1 ad=18.6 as=18.6 pd=128.6 ps=128.6
 XRYF VBYD VBY VSSA sky130_fd_pr__res_high_po w=0.35 l=190
 XCYF VSSA VBY VSSA VSSA sky130_fd_pr__nfet_01v8 w=20 l=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* node-Y cascode
+* low-Vt 80/1 in weak inversion: a 0.06 V knee and an open-loop gain above 50000 over +/-115 mV at ss cold
+XMC Y VBC YD VSSA sky130_fd_pr__nfet_01v8_lvt w=80 l=1 nf=1 ad=23.2 as=23.2 pd=160.6 ps=160.6
+* its gate bias: another copy of M7 into a half-size low-Vt diode over 17.8 kOhm of high_po
+* The resistor holds XMY's drain near 0.18 V, just above its knee, and leaves the rest of the
+* room at the lower window edge to the cascode. VBC needs no filter: its noise reaches Y only
+* through XMY's r_ds.
+XM7C VBC VBP VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMCD VBC VBC CD VSSA sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XRCD CD VSSA VSSA sky130_fd_pr__res_high_po w=0.35 l=17
 
 * compensation at the dominant node, 0.3 pF MIM: crossover near 14 MHz with 65 deg
 XCC Y VSSA sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2

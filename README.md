@@ -37,6 +37,55 @@ feedback resistor. docs/porting.md gives each change and its reason.
 The sequencer is synthesised by Yosys to the kit's sky130_fd_sc_hd cells, and every
 whole-channel bench simulates it as the cells' transistor netlists on VDDD.
 
+## Pins
+
+| pin | use |
+|---|---|
+| IN | detector strip (DC-coupled; leakage of either sign up to 100 pA) |
+| IREF | 10 uA reference current into the chip |
+| VREF | shaper baseline, 1.0 V, bypassed on the board |
+| VTHR | discriminator threshold, set above VREF for the counting sign |
+| CLK | 100 MHz sequencer clock |
+| RST_N | active-low reset: holds the preamplifier in reset and blanks the count; after its release the sequencer runs one full reset pulse and blanking |
+| POL | counting sign: high counts rising shaper crossings of VTHR (electron charge) |
+| HIT | one clock high for each counted photon |
+| BUSY | high during the reset delay, the reset pulse and the blanking |
+| VDDA, VSSA | analog supply, 1.71 to 1.89 V |
+| VDDD, VSSD | logic supply for the sequencer and the comparator outputs |
+
+A window comparator watches the preamplifier output. When the output leaves the window (about 1.45
+full-scale steps either side of the baseline), the sequencer waits 400 ns so that the photon that
+crossed the edge is still counted, closes the reset switch for 600 ns and blanks the discriminator
+from the first clock of the pulse to 1.5 us after it. A request that is still present then starts
+the next reset at once, for as long as it stays.
+
+## Benches
+
+Every bench is a plain ngspice deck in benches/ that prints its figures as `name = value`; a few
+have a Python post-processing step in clezta/post.py (tested in tests/).
+
+| bench | circuit | prints |
+|---|---|---|
+| enc | csa, bias, shaper and its loads; .noise and a short transient | enc_e (an estimate from .noise), vdda_to_sh_db |
+| rise | csa, bias, loads on OUT; 1 ns charge step | rise_ns, gain_mv_fc |
+| pm | csa, bias, loads; Tian's method at FB/OUT | pm_deg, pm_reset_deg, crossings |
+| local | csa, bias, loads; currents injected at the local loops' nodes | loop1/loop2 margin and crossover estimates |
+| ota | shaper with the discriminator; Tian's method at FBK/OUT | pm_deg, crossings |
+| shaper | shaper with the discriminator | peak_mv, peaking_ns, ratio, offset_mv |
+| comp | discriminator | offset_mv, hysteresis_mv, delay_ns |
+| startup | bias, csa and loads, supply ramp, switch closed | settle_us |
+| lin | csa, bias, loads, switch opened after a reset | inl_pct |
+| function | whole channel with the sequencer, 8 us | errors, hits, resets, idd_ma, peak_mv |
+| window | whole channel, both thresholds | hold_fs, reset_fs, hold_worst_fs, reset_worst_fs |
+| recovery | whole channel, 3.5 full-scale resets of both signs | residual_pct, extra_resets |
+| logic | Icarus bench of rtl/seq.sv | failures |
+| flow | OpenROAD flow of the sequencer, sky130hd | slack_slow_ns, slack_fast_ns, violations |
+
+The detector is a bench model (benches/detector.spice): 3.9 pF and a 0.1 pF test capacitor driven
+with real edges, 100 pA of leakage with its shot noise in .noise, and charge ramped over the 80 ns
+CZT collection time. Noise figures are estimates from .noise, because ngspice has no periodic noise
+analysis and its devices are silent in transient runs.
+
 ## Results
 
 RESULTS
