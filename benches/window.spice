@@ -17,13 +17,13 @@ RCLK clks clk 100
 VRSTN rstns 0 pwl(0 0 100n 0 101n {vddd})
 RRSTN rstns rst_n 100
 
-* one full-scale event at 0.8 us, then a 20 mV/us ramp at OUT from 1.1 to 3.1 us
+* one full-scale event at 0.8 us, then a 25 mV/us ramp at OUT from 1.1 to 3.3 us
 * The ramp starts inside the power-up blanking, so a trip before 2.2 us is served at once and a
 * later one after the reset delay. side = 1 moves OUT up to the high threshold with electron
 * charge, side = -1 down with holes.
 XDET in tst 0 detector ileak=100p
 RTST tsts tst 50
-VTST tsts 0 pwl(0 0 0.8u 0 0.88u {-side*17.8m} 1.1u {-side*17.8m} 3.1u {-side*33.8m})
+VTST tsts 0 pwl(0 0 0.8u 0 0.88u {-side*17.8m} 1.1u {-side*17.8m} 3.3u {-side*39.8m})
 
 XCHAN in iref vref vthr clk rst_n pol hit busy vdda vssa vddd vssd channel
 CHIT hit 0 1p

@@ -69,3 +69,30 @@ density from 0.45 to 0.66 with only a warning. The die is now 56 x 56 um (about 
 OpenSTA's check_setup returns 0 even when it lists unconstrained endpoints, so a run without
 output delays still printed slack. The flow's timing script now fails on any unconstrained
 endpoint other than the first stage of a synchroniser.
+
+## Slow tail and low gain at the lower window edge
+At ss cold the lin bench read 2.4 % of full scale, with the peaks at the lower window edge 2 to
+3.5 % low. The node-Y sink was not cascoded, so near its knee its drain-gate capacitance coupled Y
+into its RC-filtered gate bias, whose 0.65 us recovery left a microsecond tail on each step, and its
+r_ds held the open-loop gain near 5000. A low-Vt cascode (80/1) biased from a third copy of M7 now
+keeps the sink's drain near 0.18 V. The open-loop gain is above 50000 over +/-115 mV at ss cold and
+the nonlinearity 0.83 %.
+
+## Bond-wire ringing on the logic supply
+With 2 nH undamped bond wires on VDDD, every logic edge rang at GHz, and a whole-channel transient
+took 30 minutes. The bench now damps the logic wires with 20 Ohm, and the whole-channel decks use
+the KLU solver, which brings the function bench to about 8 minutes. A looser time-step control
+(trtol = 40) was tried first and dropped, because it moved the reset pedestal by 2 mV.
+
+## Comparator supply current followed its output
+The comparator converted its latch to a full-swing level with mirrors on VDDA, which drew about
+5 uA in one output state only. Each window trip stepped VDDA through the bench supply's 0.5 Ohm,
+and the charge amplifier's output, which follows VDDA about a hundredfold, moved by 0.3 mV (0.8 %
+of full scale) on exactly the events that crossed a threshold. The level restore now runs on
+VDDD, and every stage left on VDDA is tail-fed, so the VDDA current changes by 0.02 uA or less at a
+trip. The lin figure fell from 0.67 to 0.83 % to 0.11 to 0.22 %.
+
+## Window bench ramp too short at the slow corner
+At ss cold the leakage, which opposes the upward ramp, and the larger MIM capacitance left OUT
+65 mV above the baseline at the end of the ramp, short of the high threshold. The ramp is now
+25 mV/us for 2.2 us.
