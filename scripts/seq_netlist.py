@@ -16,6 +16,10 @@ PORTS = ["clk", "rst_n", "whi", "wlo", "disc", "pol", "rst", "hit", "busy"]
 SUPPLIES = {"VGND": "VSSD", "VNB": "VSSD", "VPB": "VDDD", "VPWR": "VDDD"}
 MAX_FLIP_FLOPS = 16
 BUFFER = ("sky130_fd_sc_hd__buf_1", "A", "X")
+# the pins that leave the channel get a strong driver: a flip-flop's own output reaches only half
+# the swing in one clock at the slow corner with 1 pF on the pin
+OUTPUT_DRIVER = ("sky130_fd_sc_hd__buf_4", "A", "X")
+DRIVEN_PORTS = ["hit", "busy"]
 
 # kit views of the hd library
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd"
@@ -140,6 +144,8 @@ def build(rtl, output, verilog):
             fail(f"port {port} is not one bit wide")
 
     names = net_names(module)
+    for port in DRIVEN_PORTS:
+        names[module["ports"][port]["bits"][0]] = f"{port}_drive"
     library = read_cell_library(CELL_SPICE)
     instances = []
     used_cells = {}
@@ -176,12 +182,24 @@ def build(rtl, output, verilog):
         if bit in claimed:
             cell_type, input_pin, output_pin = BUFFER
             pins = library[cell_type][0].split()[2:]
-            nodes = [SUPPLIES.get(pin, {input_pin: claimed[bit], output_pin: port}.get(pin))
+            nodes = [SUPPLIES.get(pin, {input_pin: names[bit], output_pin: port}.get(pin))
                      for pin in pins]
             instances.append(f"X{len(instances)} {' '.join(nodes)} {cell_type}")
             used_cells[cell_type] = used_cells.get(cell_type, 0) + 1
         else:
             claimed[bit] = port
+
+    # output drivers
+    for port in DRIVEN_PORTS:
+        cell_type, input_pin, output_pin = OUTPUT_DRIVER
+        if cell_type not in library:
+            fail(f"cell {cell_type} is not in {CELL_SPICE}")
+        pins = library[cell_type][0].split()[2:]
+        nodes = [SUPPLIES.get(pin, {input_pin: f"{port}_drive", output_pin: port}.get(pin)) for pin in pins]
+        if None in nodes:
+            fail(f"{cell_type} has pins other than {input_pin}, {output_pin} and supplies")
+        instances.append(f"X{len(instances)} {' '.join(nodes)} {cell_type}")
+        used_cells[cell_type] = used_cells.get(cell_type, 0) + 1
 
     if flip_flops > MAX_FLIP_FLOPS:
         fail(f"{flip_flops} flip-flops, at most {MAX_FLIP_FLOPS} allowed")

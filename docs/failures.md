@@ -96,3 +96,8 @@ trip. The lin figure fell from 0.67 to 0.83 % to 0.11 to 0.22 %.
 At ss cold the leakage, which opposes the upward ramp, and the larger MIM capacitance left OUT
 65 mV above the baseline at the end of the ramp, short of the high threshold. The ramp is now
 25 mV/us for 2.2 us.
+
+## HIT too weak at the slow corner
+At ss cold the HIT pulse reached only 0.82 V of 1.71 V into the bench's 1 pF, because the
+sequencer's flip-flop drove the pin directly, so no photon was counted. The netlist script now puts
+a buf_4 driver on HIT and BUSY.
