@@ -122,9 +122,11 @@ Second round
      - A poorly damped local loop can lift the main loop gain above unity a second time.
      - serious
      - The pm and ota benches count the unity crossings of the loop gain and fail on a second
-       one. The local loops have no ports to break them at.
-     - loop_single_crossing, reset_loop_single_crossing and ota_single_crossing rows; the local
-       loops' own margins are a pending item
+       one. The local loops have no ports to break them at, so the local bench estimates each
+       loop's margin and crossover from the closed-loop poles seen at its nodes. It found the M3
+       loop at 11 deg, now compensated at Q and G4.
+     - loop_single_crossing, reset_loop_single_crossing, ota_single_crossing and the
+       local_loop1/2 margin and speed rows; on the extracted netlist once drawn
    * - 5
      - Releasing RST_N ends blanking before the shaper has recovered.
      - serious

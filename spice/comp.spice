@@ -24,28 +24,22 @@ XMT2 S2 VBN T2 VSSA sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58
 XRT2A T2 T2B VSSA sky130_fd_pr__res_high_po w=0.35 l=20
 XRT2B T2B VSSA VSSA sky130_fd_pr__res_high_po w=0.35 l=20
 
-* third stage, tail-fed latch on VDDA
+* third stage, latch and conversion to a rail-to-rail level on VDDA
 * the latch sits behind a gain of about 60, so its load ratio and mismatch move the input trip points little
 XM5 D3A D2N S3 VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM6 D3B D2P S3 VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMT3 S3 VBN T3 VSSA sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XRT3A T3 T3B VSSA sky130_fd_pr__res_high_po w=0.35 l=20
 XRT3B T3B VSSA VSSA sky130_fd_pr__res_high_po w=0.35 l=20
-* low-Vt loads: their diodes must sit below the second-stage level at 1.71 V
+* low-Vt mirrors: their diodes must sit below the second-stage level at 1.71 V
 XP1 D3A D3A VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XP2 D3B D3B VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XP5 D3B D3A VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w={4*hyst} l=1 nf=1 ad={1.16*hyst} as={1.16*hyst} pd={8*hyst+0.58} ps={8*hyst+0.58}
 XP6 D3A D3B VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w={4*hyst} l=1 nf=1 ad={1.16*hyst} as={1.16*hyst} pd={8*hyst+0.58} ps={8*hyst+0.58}
-
-* level restore on VDDD
-* Every stage on VDDA is tail-fed, so its current is the same in both output states. The restore,
-* whose current follows the state, runs from VDDD because the charge amplifier output follows VDDA
-* about a hundredfold. The mirror sources sit on VDDD and their diodes on VDDA, so the mirror ratio
-* moves with VDDD - VDDA. It still switches fully with 0.1 V between the rails in either direction.
-XP3 A3 D3A VDDD VDDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XP4 D3O D3B VDDD VDDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XN1 A3 A3 VSSD VSSD sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XN2 D3O A3 VSSD VSSD sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XP3 A3 D3A VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XP4 D3O D3B VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XN1 A3 A3 VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XN2 D3O A3 VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * output inverters on VDDD
 XI1P OB D3O VDDD VDDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

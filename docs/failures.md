@@ -84,13 +84,17 @@ took 30 minutes. The bench now damps the logic wires with 20 Ohm, and the whole-
 the KLU solver, which brings the function bench to about 8 minutes. A looser time-step control
 (trtol = 40) was tried first and dropped, because it moved the reset pedestal by 2 mV.
 
-## Comparator supply current followed its output
-The comparator converted its latch to a full-swing level with mirrors on VDDA, which drew about
-5 uA in one output state only. Each window trip stepped VDDA through the bench supply's 0.5 Ohm,
-and the charge amplifier's output, which follows VDDA about a hundredfold, moved by 0.3 mV (0.8 %
-of full scale) on exactly the events that crossed a threshold. The level restore now runs on
-VDDD, and every stage left on VDDA is tail-fed, so the VDDA current changes by 0.02 uA or less at a
-trip. The lin figure fell from 0.67 to 0.83 % to 0.11 to 0.22 %.
+## Comparator supply current follows its output
+The comparator converts its latch to a full-swing level with mirrors on VDDA, which draw about
+5 uA in one output state only. Each window trip steps VDDA through the bench supply's 0.5 Ohm,
+and the charge amplifier's output, which follows VDDA about a hundredfold, moves by 0.3 mV (0.8 %
+of full scale) on exactly the events that cross a threshold. It costs the lin figure about 0.5 %
+(0.67 to 0.83 % against 0.11 to 0.22 % without it). Moving the level restore to VDDD removed the
+step, but the mirrors' gates, referred to VDDA, then coupled the clock's ripple on VDDD back into
+the comparator inputs: the shaper output moved by 2 mV peak to peak and the recovery figure rose to
+8 to 11 %. That version was withdrawn, and the state-dependent current is still there. A fix needs
+a level restore whose VDDA current does not depend on its state and which takes nothing from VDDD
+into the analog side.
 
 ## Window bench ramp too short at the slow corner
 At ss cold the leakage, which opposes the upward ramp, and the larger MIM capacitance left OUT
