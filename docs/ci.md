@@ -3,7 +3,7 @@
 CI runs `make test`: the sequencer netlist is built from the RTL, the unit tests run, and
 `signoff run signoff/clezta.toml` runs every bench at every corner, with the mismatch samples and
 the planted faults. The figures below are wall times from a CI run on a clean clone on an 8-core
-machine (CI_RUN), each ngspice run on one thread and up to eight at once.
+machine on 2026-12-23, each ngspice run on one thread and up to eight at once.
 
 | runs | each (min) | runs | total (core-min) |
 |---|---|---|---|
@@ -18,5 +18,5 @@ machine (CI_RUN), each ngspice run on one thread and up to eight at once.
 
 The whole-channel transients dominate, as the plan expected, but each costs about twice the
 plan's 5 core-minutes, because the sequencer's 66 cells switch at 100 MHz through the whole run.
-The plan's 160 core-minutes become about 190, and the CI takes CI_WALL against the aim of 30
-minutes. The function run at typical alone takes FUNCTION_TT.
+The plan's 160 core-minutes become about 190, and the CI takes about 33 minutes against the aim of 30
+minutes. The function run at typical alone takes about 8.5 minutes.

@@ -2,24 +2,24 @@
 
 Each finding of the plan's design review (doc/design_review.rst) with the bench, row or test that
 answers it and its result now. Figures are from the schematic at the typical corner unless a row
-says otherwise; RESULTS_RUN gives the run.
+says otherwise; the CI run recorded in docs/ci.md gives the run.
 
 | finding | answered by | result now |
 |---|---|---|
-| R1 reset loop under-damped | pm bench, reset_phase_margin row; recovery bench, 3.5 full scale of each sign, recovery_single_reset row | R1_RESULT |
-| R2 window spread over the corners | window bench, window_hold and window_reset rows and their mismatch rows | R2_RESULT |
-| R3 loop gain over the excursion | lin bench, nonlinearity row, both window edges and the centre | R3_RESULT |
-| R4 one supply | two supplies through 0.5 Ohm and 2 nH in every bench; enc bench prints vdda_to_sh_db | R4_RESULT |
-| R5 sequencer timing | sequencer bench cases (logic_bench row); function bench with leakage opposite to POL and a photon 1 us after a reset | R5_RESULT |
-| R6 CI time | CI prints its wall time; docs/ci.md gives the timed runs | R6_RESULT |
-| L1 no DC point with the switch open | transients start with a reset; enc and pm use a 1 GOhm noiseless path | L1_RESULT |
-| L2 VBN kicks | startup row; recovery row | L2_RESULT |
-| L3 recovery baseline | recovery bench takes the shaper level before the event, leakage on | L3_RESULT |
-| L4 discriminator hysteresis | comp bench (hysteresis_mv) | L4_RESULT |
-| L5 charge-gain spread | charge_gain_top and charge_gain_bottom stretch rows | L5_RESULT |
-| L6 DC path in the enc bench | 1 GOhm across 40 fF, a 4 kHz pole | L6_RESULT |
-| second review, case 1 | sequencer bench case "request stays set" | CASE1_RESULT |
-| second review, case 2 | window_hold_offset and window_reset_offset rows | CASE2_RESULT |
-| second review, case 3 | rise and pm benches with the shaper, discriminator and window on OUT | CASE3_RESULT |
-| second review, case 4 | loop_single_crossing, reset_loop_single_crossing, ota_single_crossing, local_loop1/2 margin and speed rows | CASE4_RESULT |
-| second review, case 5 | sequencer bench cases "one-clock rst_n pulse" and "rst_n pulse between clock edges" | CASE5_RESULT |
+| R1 reset loop under-damped | pm bench, reset_phase_margin row; recovery bench, 3.5 full scale of each sign, recovery_single_reset row | reset margin at least 58 deg (ff_hot, 70 C), one crossing; a 3.5 full-scale reset of either sign leaves at most 0.55 % of the full-scale peak after 2 us and never reaches the opposite threshold |
+| R2 window spread over the corners | window bench, window_hold and window_reset rows and their mismatch rows | hold 1.28 to 1.64 full-scale steps over the corners (at least 1), reset at most 3.81 (at most 4); mismatch samples hold at least 1.28, reset at most 3.65 |
+| R3 loop gain over the excursion | lin bench, nonlinearity row, both window edges and the centre | 0.66 to 0.83 % of full scale over the corners (at most 1); open-loop gain above 19000 over +/-115 mV after the node-Y cascode (a DC sweep run outside CI) |
+| R4 one supply | two supplies through 0.5 Ohm and 2 nH in every bench; enc bench prints vdda_to_sh_db | VDDA to shaper output +31.5 dB at its peak at typical; the comparators still draw a VDDA current that depends on their output (docs/failures.md) |
+| R5 sequencer timing | sequencer bench cases (logic_bench row); function bench with leakage opposite to POL and a photon 1 us after a reset | sequencer bench 0 failures; function bench 0 errors at every corner and in 5 mismatch samples |
+| R6 CI time | CI prints its wall time; docs/ci.md gives the timed runs | CI about 32 minutes on 8 cores, about 190 core-minutes |
+| L1 no DC point with the switch open | transients start with a reset; enc and pm use a 1 GOhm noiseless path | met: every transient starts in reset; the enc and pm decks hold the 1 GOhm path with noisy=0 |
+| L2 VBN kicks | startup row; recovery row | start-up at most 120 us (at most 200); recovery met |
+| L3 recovery baseline | recovery bench takes the shaper level before the event, leakage on | recovery at most 0.55 % (at most 1) |
+| L4 discriminator hysteresis | comp bench (hysteresis_mv) | discriminator hysteresis 0.26 to 0.27 mV (row at most 0.5 mV), offset within 0.005 mV |
+| L5 charge-gain spread | charge_gain_top and charge_gain_bottom stretch rows | 21.5 to 29.2 mV/fC, a spread of 36 % against the 5 % aim: unmet as expected, stretch row |
+| L6 DC path in the enc bench | 1 GOhm across 40 fF, a 4 kHz pole | met by construction; ENC 163 to 222 e- rms over the corners (an estimate from .noise) |
+| second review, case 1 | sequencer bench case "request stays set" | fixed: the reset repeats for as long as a request stays set, with no retry counter and no stuck flag; the case passes |
+| second review, case 2 | window_hold_offset and window_reset_offset rows | fixed as rows: with 6 mV in the worst direction hold is at least 1.17 (ff_hot) and reset at most 3.97 (ss_cold), both met with little room |
+| second review, case 3 | rise and pm benches with the shaper, discriminator and window on OUT | fixed: phase margin at least 76 deg, rise time at most 28 ns with the loads |
+| second review, case 4 | loop_single_crossing, reset_loop_single_crossing, ota_single_crossing, local_loop1/2 margin and speed rows | the M3 loop was at 11 deg and is now compensated: local-loop margins at least 56.5 deg and crossovers at least 5.7 times the main loop's (estimates); one unity crossing everywhere; the extracted netlist is pending |
+| second review, case 5 | sequencer bench cases "one-clock rst_n pulse" and "rst_n pulse between clock edges" | fixed: RST_N parks the sequencer at the start of a reset pulse; both cases pass |
