@@ -2,22 +2,15 @@
 .include detector.spice
 .include supply.spice
 .include pins.spice
+.include controls.spice
 .include ../spice/shaper.spice
 .include ../spice/window.spice
 .include ../build/seq.spice
 .include ../spice/channel.spice
 
-* supplies, pins and the counting sign (electrons)
+* supplies and pins
 XSUP vdda vssa vddd vssd supply
 XPINS iref vref vthr pins
-VPOL pols 0 {vddd}
-RPOL pols pol 100
-
-* 100 MHz clock and a 100 ns RST_N through 100 Ohm, 0.2 ns edges
-VCLK clks 0 pulse(0 {vddd} 0 0.2n 0.2n 4.8n 10n)
-RCLK clks clk 100
-VRSTN rstns 0 pwl(0 0 100n 0 101n {vddd})
-RRSTN rstns rst_n 100
 
 * detector, leakage of the sign opposite to the count
 * Each step of TEST is one event over the 80 ns CZT collection time: -17.8 mV is a full-scale
@@ -36,8 +29,7 @@ VTST tsts 0 pwl(
 + 7.2u 14.24m     7.28u -3.56m)
 
 XCHAN in iref vref vthr clk rst_n pol hit busy vdda vssa vddd vssd channel
-CHIT hit 0 1p
-CBUSY busy 0 1p
+XCTL clk rst_n pol hit busy controls
 
 * direct solver, about 1.5 times faster here than the default one
 .option klu

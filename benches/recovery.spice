@@ -2,6 +2,7 @@
 .include detector.spice
 .include supply.spice
 .include pins.spice
+.include controls.spice
 .include ../spice/shaper.spice
 .include ../spice/window.spice
 .include ../build/seq.spice
@@ -10,12 +11,6 @@
 
 XSUP vdda vssa vddd vssd supply
 XPINS iref vref vthr pins
-VPOL pols 0 {vddd}
-RPOL pols pol 100
-VCLK clks 0 pulse(0 {vddd} 0 0.2n 0.2n 4.8n 10n)
-RCLK clks clk 100
-VRSTN rstns 0 pwl(0 0 100n 0 101n {vddd})
-RRSTN rstns rst_n 100
 
 * a 3.5 full-scale event at 1.9 us trips the window inside the power-up blanking, so the reset
 * follows at once; a full-scale event at 4.7 us gives the peak that the residual is scaled by
@@ -25,8 +20,7 @@ RTST tsts tst 50
 VTST tsts 0 pwl(0 0 1.9u 0 1.98u {-side*62.3m} 4.7u {-side*62.3m} 4.78u {-side*80.1m})
 
 XCHAN in iref vref vthr clk rst_n pol hit busy vdda vssa vddd vssd channel
-CHIT hit 0 1p
-CBUSY busy 0 1p
+XCTL clk rst_n pol hit busy controls
 
 * direct solver, about 1.5 times faster here than the default one
 .option klu

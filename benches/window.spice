@@ -2,6 +2,7 @@
 .include detector.spice
 .include supply.spice
 .include pins.spice
+.include controls.spice
 .include ../spice/shaper.spice
 .include ../spice/window.spice
 .include ../build/seq.spice
@@ -10,12 +11,6 @@
 
 XSUP vdda vssa vddd vssd supply
 XPINS iref vref vthr pins
-VPOL pols 0 {vddd}
-RPOL pols pol 100
-VCLK clks 0 pulse(0 {vddd} 0 0.2n 0.2n 4.8n 10n)
-RCLK clks clk 100
-VRSTN rstns 0 pwl(0 0 100n 0 101n {vddd})
-RRSTN rstns rst_n 100
 
 * one full-scale event at 0.8 us, then a 25 mV/us ramp at OUT from 1.1 to 3.3 us
 * The ramp starts inside the power-up blanking, so a trip before 2.2 us is served at once and a
@@ -26,8 +21,7 @@ RTST tsts tst 50
 VTST tsts 0 pwl(0 0 0.8u 0 0.88u {-side*17.8m} 1.1u {-side*17.8m} 3.3u {-side*39.8m})
 
 XCHAN in iref vref vthr clk rst_n pol hit busy vdda vssa vddd vssd channel
-CHIT hit 0 1p
-CBUSY busy 0 1p
+XCTL clk rst_n pol hit busy controls
 
 * direct solver, about 1.5 times faster here than the default one
 .option klu

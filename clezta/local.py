@@ -10,9 +10,6 @@ an estimate: the real loops have more poles, and they load each other and the ma
 """
 
 import math
-import os
-import sys
-from pathlib import Path
 
 import numpy as np
 
@@ -260,18 +257,3 @@ def report(folder):
         measure.print_figure(f"{label}_pm_est_deg", pm_est)
         measure.print_figure(f"{label}_alone_zeta", own_zeta)
 
-
-def main(argv):
-    folder = os.environ.get("SIGNOFF_DIR")
-    try:
-        if not folder:
-            raise measure.MeasureError("SIGNOFF_DIR is not set")
-        report(Path(folder))
-    except measure.MeasureError as error:
-        print(f"local: {error}", file=sys.stderr)
-        return 1
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main(sys.argv))

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from clezta import measure
+from clezta import local, measure
 
 
 # charge amplifier baseline over the corners, with room for the pedestal
@@ -194,7 +194,7 @@ def recovery(folder):
 
 
 BENCHES = {"startup": startup, "rise": rise, "lin": lin, "function": function, "window": window,
-           "recovery": recovery}
+           "recovery": recovery, "local": local.report}
 
 
 def main(argv):
