@@ -18,5 +18,5 @@ machine on 2026-12-23, each ngspice run on one thread and up to eight at once.
 
 The whole-channel transients dominate, as the plan expected, but each costs about twice the
 plan's 5 core-minutes, because the sequencer's 66 cells switch at 100 MHz through the whole run.
-The plan's 160 core-minutes become about 190, and the CI takes about 33 minutes against the aim of 30
+The plan's 160 core-minutes become about 190, and the CI takes about 30 to 33 minutes against the aim of 30
 minutes. The function run at typical alone takes about 8.5 minutes.
