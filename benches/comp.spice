@@ -2,7 +2,7 @@
 .include supply.spice
 .include pins.spice
 
-XSUP vdda vssa vddd vssd supply
+XSUP vddp vdda vssa vddd vssd supply
 XPINS iref vref vthr pins
 XB iref vbn vbnu vdda vssa bias
 XC inp vthr out vbnu vdda vddd vssa vssd comp

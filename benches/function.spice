@@ -9,7 +9,7 @@
 .include ../spice/channel.spice
 
 * supplies and pins
-XSUP vdda vssa vddd vssd supply
+XSUP vddp vdda vssa vddd vssd supply
 XPINS iref vref vthr pins
 
 * detector, leakage of the sign opposite to the count
@@ -28,7 +28,7 @@ VTST tsts 0 pwl(
 + 6.55u 32.04m    6.63u 14.24m
 + 7.2u 14.24m     7.28u -3.56m)
 
-XCHAN in iref vref vthr clk rst_n pol hit busy vdda vssa vddd vssd channel
+XCHAN in iref vref vthr clk rst_n pol hit busy vddp vdda vssa vddd vssd channel
 XCTL clk rst_n pol hit busy controls
 
 * direct solver, about 1.5 times faster here than the default one
@@ -36,13 +36,10 @@ XCTL clk rst_n pol hit busy controls
 
 .control
 set num_threads=1
-save v(xchan.sh) v(hit) v(xchan.rst) v(xchan.out) i(v.xsup.va) i(v.xsup.vd)
+save v(xchan.sh) v(hit) v(xchan.rst) v(xchan.out) i(v.xsup.vp) i(v.xsup.va) i(v.xsup.vd) i(v.xpins.virefs)
 tran 0.2n 8u 0 1n
 wrdata function.txt v(xchan.sh) v(hit) v(xchan.rst) v(xchan.out)
-
-* idle current with the clock running, IREF added
-let idd = (-i(v.xsup.va) - i(v.xsup.vd)) * 1000 + 0.010
-meas tran idd_ma avg idd from=1.2u to=2.2u
+wrdata function_supply.txt -i(v.xsup.vp) -i(v.xsup.va) -i(v.xsup.vd) -i(v.xpins.virefs)
 
 * first full-scale peak
 meas tran base find v(xchan.sh) at=2.29u

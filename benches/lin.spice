@@ -6,11 +6,13 @@
 .include ../spice/shaper.spice
 .include ../spice/window.spice
 
-XSUP vdda vssa vddd vssd supply
+XSUP vddp vdda vssa vddd vssd supply
 XPINS iref vref vthr pins
 XB iref vbn vbnu vdda vssa bias
-XA in out out rst vbn vdda vssa csa
-XL out sh vref vthr vbnu vdda vssa vddd vssd loads
+XA in out out rst vbn vddp vdda vssa csa
+* input wire and the reset string's n-well junction, as in the channel
+CWIN in vssa 390f
+XL out sh vref vthr vbnu vddp vdda vssa vddd vssd loads
 
 * reset for 1 us, then the switch stays open
 VRST rsts 0 pwl(0 {vddd} 1u {vddd} 1.001u 0)

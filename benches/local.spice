@@ -7,13 +7,15 @@
 .include ../spice/window.spice
 .param tianv=0 tiani=0 ix=0 iq=0 ip=0 ig=0 holdq=0 holdg=0
 
-XSUP vdda vssa vddd vssd supply
+XSUP vddp vdda vssa vddd vssd supply
 XPINS iref vref vthr pins
 XB iref vbn vbnu vdda vssa bias
 XD in tst 0 detector ileak=0
 RTST tst 0 50
-XA in out fb rst vbn vdda vssa csa
-XL out sh vref vthr vbnu vdda vssa vddd vssd loads
+XA in out fb rst vbn vddp vdda vssa csa
+* input wire and the reset string's n-well junction, as in the channel
+CWIN in vssa 390f
+XL out sh vref vthr vbnu vddp vdda vssa vddd vssd loads
 VRST rst 0 0
 
 * DC path across Cf for the open switch: 1 GOhm, noiseless, pole at 4 kHz
@@ -32,8 +34,8 @@ IG 0 xa.g4 dc 0 ac {ig}
 
 * AC holds: 10 uF on Q stops the M3 loop, on G4 the M6 loop, leaving the operating point alone
 * they only name which resonance is whose; every figure comes from the runs without them
-CHQ xa.q vdda {max(holdq*10u, 1e-21)}
-CHG xa.g4 vdda {max(holdg*10u, 1e-21)}
+CHQ xa.q vddp {max(holdq*10u, 1e-21)}
+CHG xa.g4 vddp {max(holdg*10u, 1e-21)}
 
 .control
 set num_threads=1

@@ -4,7 +4,7 @@
 .include ../spice/shaper.spice
 .param inject=1
 
-XSUP vdda vssa vddd vssd supply
+XSUP vddp vdda vssa vddd vssd supply
 XPINS iref vref vthr pins
 XB iref vbn vbnu vdda vssa bias
 
@@ -27,29 +27,10 @@ set num_threads=1
 alterparam inject=1
 reset
 ac dec 40 1k 1g
-let v1 = v(fbk)
-let i1 = i(vi)
-set first = $curplot
+wrdata ota_v.txt re(v(fbk)) im(v(fbk)) re(i(vi)) im(i(vi))
 alterparam inject=0
 reset
 ac dec 40 1k 1g
-let loop = -1/(1-1/(2*({$first}.i1*v(fbk)-{$first}.v1*i(vi))+{$first}.v1+i(vi)))
-let gain = mag(loop)
-
-* wrapped phase: the margin is read where the loop gain first falls through one
-let phase = 180/pi*ph(loop)
-meas ac crossover when gain=1 fall=1
-meas ac phase_at find phase when gain=1 fall=1
-let pm_deg = 180 + phase_at
-let fc_mhz = crossover / 1e6
-
-* unity crossings of the loop gain over the whole sweep
-let above = gain gt 1
-let points = length(above)
-let crossings = mean(abs(above[1,points-1] - above[0,points-2])) * (points - 1)
-
-echo "pm_deg = $&pm_deg"
-echo "crossings = $&crossings"
-echo "fc_mhz = $&fc_mhz"
+wrdata ota_i.txt re(v(fbk)) im(v(fbk)) re(i(vi)) im(i(vi))
 .endc
 .end

@@ -7,13 +7,15 @@
 .include ../spice/window.spice
 .param inject=1 reset=0
 
-XSUP vdda vssa vddd vssd supply
+XSUP vddp vdda vssa vddd vssd supply
 XPINS iref vref vthr pins
 XB iref vbn vbnu vdda vssa bias
 XD in tst 0 detector ileak=0
 RTST tst 0 50
-XA in out fb rst vbn vdda vssa csa
-XL out sh vref vthr vbnu vdda vssa vddd vssd loads
+XA in out fb rst vbn vddp vdda vssa csa
+* input wire and the reset string's n-well junction, as in the channel
+CWIN in vssa 390f
+XL out sh vref vthr vbnu vddp vdda vssa vddd vssd loads
 VRST rst 0 {reset*vdd}
 
 * DC path across Cf for the open switch: 1 GOhm, noiseless, pole at 4 kHz
@@ -25,35 +27,20 @@ II 0 fb dc 0 ac {1-inject}
 
 .control
 set num_threads=1
+
+* switch open (0), then closed (1): Tian's series voltage run, then his shunt current run
 foreach state 0 1
   alterparam reset=$state
   alterparam inject=1
   reset
   ac dec 40 1k 1g
-  let v1 = v(fb)
-  let i1 = i(vi)
-  set first = $curplot
+  set file = pm_{$state}_v.txt
+  wrdata $file re(v(fb)) im(v(fb)) re(i(vi)) im(i(vi))
   alterparam inject=0
   reset
   ac dec 40 1k 1g
-  let loop = -1/(1-1/(2*({$first}.i1*v(fb)-{$first}.v1*i(vi))+{$first}.v1+i(vi)))
-  let gain = mag(loop)
-  let phase = 180/pi*cph(loop)
-  meas ac crossover when gain=1 fall=1
-  meas ac phase_at find phase when gain=1 fall=1
-  let margin = 180 + phase_at
-  let above = gain gt 1
-  let points = length(above)
-  let changes = mean(abs(above[1,points-1] - above[0,points-2])) * (points - 1)
-  if $state = 0
-    echo "pm_deg = $&margin"
-    echo "crossings = $&changes"
-    let fc = crossover / 1e6
-    echo "fc_mhz = $&fc"
-  else
-    echo "pm_reset_deg = $&margin"
-    echo "reset_crossings = $&changes"
-  end
+  set file = pm_{$state}_i.txt
+  wrdata $file re(v(fb)) im(v(fb)) re(i(vi)) im(i(vi))
 end
 .endc
 .end

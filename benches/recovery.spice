@@ -9,7 +9,7 @@
 .include ../spice/channel.spice
 .param side=1
 
-XSUP vdda vssa vddd vssd supply
+XSUP vddp vdda vssa vddd vssd supply
 XPINS iref vref vthr pins
 
 * a 3.5 full-scale event at 1.9 us trips the window inside the power-up blanking, so the reset
@@ -19,7 +19,7 @@ XDET in tst 0 detector ileak=100p
 RTST tsts tst 50
 VTST tsts 0 pwl(0 0 1.9u 0 1.98u {-side*62.3m} 4.7u {-side*62.3m} 4.78u {-side*80.1m})
 
-XCHAN in iref vref vthr clk rst_n pol hit busy vdda vssa vddd vssd channel
+XCHAN in iref vref vthr clk rst_n pol hit busy vddp vdda vssa vddd vssd channel
 XCTL clk rst_n pol hit busy controls
 
 * direct solver, about 1.5 times faster here than the default one

@@ -3,7 +3,7 @@
 .include pins.spice
 .include ../spice/shaper.spice
 
-XSUP vdda vssa vddd vssd supply
+XSUP vddp vdda vssa vddd vssd supply
 XPINS iref vref vthr pins
 XB iref vbn vbnu vdda vssa bias
 

@@ -4,7 +4,10 @@
 .include ../spice/shaper.spice
 .include ../spice/window.spice
 
-* both supplies ramp from zero in 10 us, through bond wires
+* every supply ramps from zero in 10 us, through bond wires
+VP SP 0 pwl(0 0 10u {vdd})
+RP SP NP 0.5
+LP NP vddp 2n
 VA SA 0 pwl(0 0 10u {vdd})
 RA SA NA 0.5
 LA NA vdda 2n
@@ -31,8 +34,10 @@ RTHR VTHRS vthr 1k
 XB iref vbn vbnu vdda vssa bias
 XD in tst 0 detector
 RT tst 0 50
-XA in out out rst vbn vdda vssa csa
-XL out sh vref vthr vbnu vdda vssa vddd vssd loads
+XA in out out rst vbn vddp vdda vssa csa
+* input wire and the reset string's n-well junction, as in the channel
+CWIN in vssa 390f
+XL out sh vref vthr vbnu vddp vdda vssa vddd vssd loads
 RRST SD rst 100
 
 .control

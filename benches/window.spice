@@ -9,7 +9,7 @@
 .include ../spice/channel.spice
 .param side=1
 
-XSUP vdda vssa vddd vssd supply
+XSUP vddp vdda vssa vddd vssd supply
 XPINS iref vref vthr pins
 
 * one full-scale event at 0.8 us, then a 25 mV/us ramp at OUT from 1.1 to 3.3 us
@@ -20,7 +20,7 @@ XDET in tst 0 detector ileak=100p
 RTST tsts tst 50
 VTST tsts 0 pwl(0 0 0.8u 0 0.88u {-side*17.8m} 1.1u {-side*17.8m} 3.3u {-side*39.8m})
 
-XCHAN in iref vref vthr clk rst_n pol hit busy vdda vssa vddd vssd channel
+XCHAN in iref vref vthr clk rst_n pol hit busy vddp vdda vssa vddd vssd channel
 XCTL clk rst_n pol hit busy controls
 
 * direct solver, about 1.5 times faster here than the default one

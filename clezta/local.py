@@ -58,8 +58,12 @@ def main_loop(freq, gain):
     crossover = math.exp(x0 + share * (x1 - x0))
     phase = np.unwrap(np.angle(gain))
     at = phase[k] + share * (phase[k + 1] - phase[k])
-    margin = math.degrees(at) % 360.0 - 180.0
-    return crossover, margin, changes
+    return crossover, fold_margin(180.0 + math.degrees(at)), changes
+
+
+def fold_margin(margin):
+    """A phase margin in degrees folded into (-180, 180], whatever branch its phase was read on."""
+    return 180.0 - (180.0 - margin) % 360.0
 
 
 def _basis(s, poles):

@@ -80,6 +80,15 @@ def pulse_peak(time, value, start, stop, baseline, sign):
     return float(sign * peak)
 
 
+def largest_excursion(time, value, start, stop, baseline):
+    """Signed value of the largest distance from a baseline within [start, stop]."""
+    mask = (time >= start) & (time <= stop)
+    if np.count_nonzero(mask) < 3:
+        raise MeasureError(f"fewer than three points between {start:g} and {stop:g}")
+    offset = value[mask] - baseline
+    return float(offset[np.argmax(np.abs(offset))])
+
+
 def crossing(time, value, threshold, start, direction):
     """First time after `start` at which the waveform crosses `threshold` going up (+1) or down (-1)."""
     if direction not in (1, -1):
@@ -164,6 +173,23 @@ def count_errors(edges, windows):
         claimed |= inside
         errors += abs(int(np.count_nonzero(inside)) - int(expected))
     return errors + int(np.count_nonzero(~claimed))
+
+
+# every pin that draws the channel's current
+SUPPLY_PINS = ("VDDP", "VDDA", "VDDD", "IREF")
+
+
+def supply_current(time, currents, start, stop):
+    """Mean current into the channel from every supply pin between two times, in amperes.
+
+    currents maps each name of SUPPLY_PINS to the current that its source delivers; a pin left
+    out, or one that is not a supply pin, raises MeasureError.
+    """
+    missing = [name for name in SUPPLY_PINS if name not in currents]
+    unknown = [name for name in currents if name not in SUPPLY_PINS]
+    if missing or unknown:
+        raise MeasureError(f"supply currents: missing {missing or 'none'}, unknown {unknown or 'none'}")
+    return sum(level(time, np.asarray(currents[name]), start, stop) for name in SUPPLY_PINS)
 
 
 def print_figure(name, value):

@@ -69,7 +69,16 @@ FUNCTION_HITS = [
 FUNCTION_RESETS = [(1.0, 4.5, 0), (4.5, 5.2, 1), (5.2, 7.2, 0), (7.2, 8.0, 1)]
 
 
+# idle window of the function bench, after the power-up blanking and before the first photon (us)
+IDLE_WINDOW = (1.2, 2.2)
+
+
 def function(folder):
+    time, *currents = measure.read_table(folder / "function_supply.txt", len(measure.SUPPLY_PINS))
+    idle = measure.supply_current(time, dict(zip(measure.SUPPLY_PINS, currents)),
+                                  IDLE_WINDOW[0] * 1e-6, IDLE_WINDOW[1] * 1e-6)
+    measure.print_figure("idd_ma", idle * 1e3)
+
     time, shaped, hit, reset, out = measure.read_table(folder / "function.txt", 4)
     us = time * 1e6
     check_baseline(us, out, "function.txt")
@@ -193,7 +202,48 @@ def recovery(folder):
     measure.print_figure("extra_resets", sum(extra for _, extra in sides))
 
 
-BENCHES = {"startup": startup, "rise": rise, "lin": lin, "function": function, "window": window,
+# psr bench: each supply source steps by 1 mV at these times (us); a full-scale event follows
+PSR_STEPS = [("vddp", 2.5), ("vdda", 4.5), ("vddd", 6.5)]
+PSR_STEP_MV = 1.0
+PSR_EVENT_US = 8.5
+
+
+def psr(folder):
+    time, shaped, out = measure.read_table(folder / "psr.txt", 2)
+    us = time * 1e6
+    check_baseline(us, out, "psr.txt")
+    base = measure.level(us, shaped, PSR_EVENT_US - 0.2, PSR_EVENT_US)
+    peak = measure.pulse_peak(us, shaped, PSR_EVENT_US, PSR_EVENT_US + 0.8, base, 1)
+    if peak <= 0:
+        raise measure.MeasureError(f"a full-scale electron event gave a shaper peak of {peak * 1e3:.3f} mV")
+    measure.print_figure("fs_peak_mv", peak * 1e3)
+    for name, start in PSR_STEPS:
+        before = measure.level(us, shaped, start - 0.2, start)
+        response = measure.largest_excursion(us, shaped, start, start + 1.5, before)
+        measure.print_figure(f"{name}_mv_per_mv", response * 1e3 / PSR_STEP_MV)
+        measure.print_figure(f"{name}_fs", abs(response) / peak)
+
+
+def loop_margins(folder, runs):
+    """Crossover, margin and unity crossings of each main-loop state from Tian's two runs."""
+    for prefix, names in runs:
+        freq, gain = local.read_tian(folder / f"{prefix}_v.txt", folder / f"{prefix}_i.txt")
+        crossover, margin, changes = local.main_loop(freq, gain)
+        for name, value in zip(names, (margin, changes, crossover / 1e6)):
+            if name:
+                measure.print_figure(name, value)
+
+
+def pm(folder):
+    loop_margins(folder, [("pm_0", ("pm_deg", "crossings", "fc_mhz")),
+                          ("pm_1", ("pm_reset_deg", "reset_crossings", "reset_fc_mhz"))])
+
+
+def ota(folder):
+    loop_margins(folder, [("ota", ("pm_deg", "crossings", "fc_mhz"))])
+
+
+BENCHES = {"pm": pm, "ota": ota, "psr": psr, "startup": startup, "rise": rise, "lin": lin, "function": function, "window": window,
            "recovery": recovery, "local": local.report}
 
 

@@ -4,7 +4,7 @@ Design review
 The plan was reviewed twice by reading, before design work. The first round looked for faults in
 ordinary operation, in limits and mode changes, and in the budgets. The second round worked five
 further cases through the plan. Each row gives the failing case, its severity, the fix now in the
-design and the bench, row or test that covers it. The current results are in docs/review.md.
+design and the bench, row or test that covers it. The current results are in doc/review.md.
 
 First round
 -----------

@@ -1,18 +1,19 @@
 * Clezta channel
-.subckt channel IN IREF VREF VTHR CLK RST_N POL HIT BUSY VDDA VSSA VDDD VSSD
+.subckt channel IN IREF VREF VTHR CLK RST_N POL HIT BUSY VDDP VDDA VSSA VDDD VSSD
 
 * analog chain
 XBIAS IREF VBN VBNU VDDA VSSA bias
-XCSA IN OUT OUT RST VBN VDDA VSSA csa
+XCSA IN OUT OUT RST VBN VDDP VDDA VSSA csa
 XSHAPER OUT SH SH VREF VBNU VDDA VSSA shaper
-XWINDOW OUT WHI WLO VREF VBNU VDDA VDDD VSSA VSSD window
+XWINDOW OUT WHI WLO VREF VBNU VDDP VDDA VDDD VSSA VSSD window
 XDISC SH VTHR DISC VBNU VDDA VDDD VSSA VSSD comp
 
 * reset sequencer, standard cells on VDDD
 XSEQ CLK RST_N WHI WLO DISC POL RST HIT BUSY VDDD VSSD seq
 
 * estimated wire loads between the blocks
-CWIN IN VSSA 50f
+* IN: 50 fF of wire and 0.34 pF of the reset string's n-well junction, which is not extracted
+CWIN IN VSSA 390f
 CWOUT OUT VSSA 100f
 CWSH SH VSSA 50f
 CWRST RST VSSD 20f

@@ -1,9 +1,9 @@
 * Clezta window reference
-.subckt winref VTHH VTHL VREF VBNU VDDA VSSA
+.subckt winref VTHH VTHL VREF VBNU VDDP VDDA VSSA
 
-* baseline replica, four 20 um fingers of the input device at its 0.53 uA/um
+* baseline replica on the input device's supply, four 20 um fingers at its 0.53 uA/um
 * R_w sits between drain and gate, so VTHH = B + d with no current source on top
-XMR VTHH B VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=79.6 l=0.5 nf=4 ad=11.5 as=11.5 pd=84.6 ps=84.6
+XMR VTHH B VDDP VDDP sky130_fd_pr__pfet_01v8_lvt w=79.6 l=0.5 nf=4 ad=11.5 as=11.5 pd=84.6 ps=84.6
 * replica current: 4 bias units at VTHH plus I_w through the window resistors
 XMS1 VTHH VBNU SS1 VSSA sky130_fd_pr__nfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XRS1 SS1 VSSA VSSA sky130_fd_pr__res_high_po w=0.35 l=20

@@ -193,3 +193,26 @@ def test_report_short_sweep_fails(tmp_path):
     path.write_text("\n".join(path.read_text().splitlines()[:200]) + "\n")
     with pytest.raises(measure.MeasureError):
         local.report(tmp_path)
+
+
+def test_fold_margin_known_branches():
+    assert local.fold_margin(435.07) == pytest.approx(75.07)
+    assert local.fold_margin(-284.93) == pytest.approx(75.07)
+    assert local.fold_margin(75.07) == pytest.approx(75.07)
+    assert local.fold_margin(-180.0) == pytest.approx(180.0)
+    assert local.fold_margin(180.0) == pytest.approx(180.0)
+    assert local.fold_margin(-10.0) == pytest.approx(-10.0)
+
+
+def test_main_loop_margin_read_two_turns_later():
+    # a delay of two whole turns at the crossover leaves the 70 deg loop's margin where it was
+    gain = two_pole_gain(14e6, 14e6 * 2.75) * np.exp(-S * 2 / 14e6)
+    crossover, margin, _ = local.main_loop(FREQ, gain)
+    assert crossover == pytest.approx(14e6, rel=0.01)
+    assert margin == pytest.approx(70.0, abs=0.5)
+
+
+def test_main_loop_inverted_loop_has_a_negative_margin():
+    # the same loop with its sign inverted starts half a turn away and has 70 - 180 deg
+    _, margin, _ = local.main_loop(FREQ, -two_pole_gain(14e6, 14e6 * 2.75))
+    assert margin == pytest.approx(-110.0, abs=0.5)

@@ -111,3 +111,21 @@ def test_read_table_rejects_missing_and_garbled(tmp_path):
     good.write_text("0 1 0 5\n1 2 1 6\n2 3 2 7\n")
     time, first, second = measure.read_table(good, 2)
     assert list(second) == [5, 6, 7]
+
+
+def test_largest_excursion_keeps_the_sign():
+    time = np.linspace(0, 2e-6, 2001)
+    up = 1.0 + measure.crrc2(time, 100e-9, 2e-3, 0.5e-6)
+    down = 1.0 - measure.crrc2(time, 100e-9, 4e-3, 0.5e-6)
+    assert measure.largest_excursion(time, up, 0.5e-6, 2e-6, 1.0) == pytest.approx(0.2707 * 2e-3, rel=0.01)
+    assert measure.largest_excursion(time, down, 0.5e-6, 2e-6, 1.0) == pytest.approx(-0.2707 * 4e-3, rel=0.01)
+
+
+def test_largest_excursion_picks_the_larger_in_both_orders():
+    time = np.linspace(0, 2e-6, 2001)
+    small, large = measure.crrc2(time, 100e-9, 1e-3, 0.2e-6), measure.crrc2(time, 100e-9, 3e-3, 1.0e-6)
+    for wave in (small - large, large - small):
+        found = measure.largest_excursion(time, wave, 0, 2e-6, 0.0)
+        assert abs(found) == pytest.approx(0.2707 * 3e-3, rel=0.01)
+    with pytest.raises(measure.MeasureError):
+        measure.largest_excursion(time, small, 3e-6, 4e-6, 0.0)

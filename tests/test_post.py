@@ -142,7 +142,14 @@ def function_waveforms(hits, resets, start_level=1.3):
     return us * 1e-6, shaped, hit, reset, out
 
 
+def write_supply(folder):
+    time = np.linspace(0, 8e-6, 801)
+    write_table(folder / "function_supply.txt", time,
+                *[np.full(time.shape, SUPPLY_MA[name] * 1e-3) for name in measure.SUPPLY_PINS])
+
+
 def function_errors(tmp_path, capsys, *args, **kwargs):
+    write_supply(tmp_path)
     write_table(tmp_path / "function.txt", *function_waveforms(*args, **kwargs))
     post.function(tmp_path)
     return float(capsys.readouterr().out.split("errors = ")[1].split()[0])
@@ -158,6 +165,102 @@ def test_function_counts_a_missed_and_an_extra_event(tmp_path, capsys):
 
 
 def test_function_false_operating_point_fails(tmp_path):
+    write_supply(tmp_path)
     write_table(tmp_path / "function.txt", *function_waveforms([2.45, 7.35], [4.95, 7.7], start_level=0.5))
     with pytest.raises(measure.MeasureError):
         post.function(tmp_path)
+
+
+def write_loop(path, gain, freq):
+    # with i1 = v2 = i2 = 0 Tian's expression reduces to T = v1 / (1 - v1)
+    v1 = gain / (1 + gain)
+    rows = [f"{f:.9e} {a:.9e} {f:.9e} {b:.9e} {f:.9e} 0 {f:.9e} 0" for f, a, b in zip(freq, v1.real, v1.imag)]
+    path.write_text("\n".join(rows) + "\n")
+    (path.parent / path.name.replace("_v.txt", "_i.txt")).write_text(
+        "\n".join(f"{f:.9e} 0 {f:.9e} 0 {f:.9e} 0 {f:.9e} 0" for f in freq) + "\n")
+
+
+def two_pole(freq, crossover, margin_deg):
+    """T = wu / (s (1 + s / w2)) with the given crossover and phase margin."""
+    s = 2j * np.pi * freq
+    wc = 2 * np.pi * crossover
+    w2 = wc * np.tan(np.radians(margin_deg))
+    wu = wc * np.sqrt(1 + (wc / w2) ** 2)
+    return wu / (s * (1 + s / w2))
+
+
+def test_pm_prints_both_states(tmp_path, capsys):
+    freq = np.geomspace(1e3, 1e9, 241)
+    write_loop(tmp_path / "pm_0_v.txt", two_pole(freq, 14e6, 76.0), freq)
+    # the closed switch's loop read one turn later must print the same margin
+    write_loop(tmp_path / "pm_1_v.txt", two_pole(freq, 16e6, 58.0) * np.exp(-2j * np.pi * freq / 16e6), freq)
+    post.pm(tmp_path)
+    printed = capsys.readouterr().out
+    values = dict((name, float(value)) for name, value in
+                  (line.split(" = ") for line in printed.splitlines() if " = " in line))
+    assert values["pm_deg"] == pytest.approx(76.0, abs=0.5)
+    assert values["fc_mhz"] == pytest.approx(14.0, rel=0.02)
+    assert values["pm_reset_deg"] == pytest.approx(58.0, abs=0.5)
+    assert values["reset_crossings"] == 1
+
+
+def test_pm_missing_state_fails(tmp_path):
+    freq = np.geomspace(1e3, 1e9, 241)
+    write_loop(tmp_path / "pm_0_v.txt", two_pole(freq, 14e6, 76.0), freq)
+    with pytest.raises(measure.MeasureError):
+        post.pm(tmp_path)
+
+
+SUPPLY_MA = {"VDDP": 0.46, "VDDA": 0.25, "VDDD": 0.05, "IREF": 0.01}
+
+
+def test_supply_current_sums_every_pin():
+    time = np.linspace(0, 3e-6, 301)
+    currents = {name: np.full(time.shape, value * 1e-3) for name, value in SUPPLY_MA.items()}
+    total = measure.supply_current(time, currents, 1.2e-6, 2.2e-6)
+    assert total * 1e3 == pytest.approx(0.77, rel=1e-6)
+
+
+@pytest.mark.parametrize("left_out", sorted(SUPPLY_MA))
+def test_supply_current_fails_without_a_pin(left_out):
+    time = np.linspace(0, 3e-6, 301)
+    currents = {name: np.full(time.shape, value * 1e-3) for name, value in SUPPLY_MA.items() if name != left_out}
+    with pytest.raises(measure.MeasureError):
+        measure.supply_current(time, currents, 1.2e-6, 2.2e-6)
+
+
+def test_function_supply_table_short_of_a_column_fails(tmp_path):
+    time = np.linspace(0, 3e-6, 301)
+    write_table(tmp_path / "function_supply.txt", time, *[np.full(time.shape, 1e-4)] * 3)
+    with pytest.raises(measure.MeasureError):
+        post.function(tmp_path)
+
+
+def psr_waveforms(responses_mv, fs_peak_mv=12.0):
+    """Shaper output of the psr bench: a CR-RC^2 response to each step, then a full-scale event."""
+    us = np.arange(0, 9.3, 0.002)
+    time = us * 1e-6
+    shaped = np.full(time.shape, 1.0)
+    for (name, start), response in zip(post.PSR_STEPS, responses_mv):
+        shaped += measure.crrc2(time, TAU, response * 1e-3 / 0.2707, start * 1e-6)
+    shaped += measure.crrc2(time, TAU, fs_peak_mv * 1e-3 / 0.2707, post.PSR_EVENT_US * 1e-6)
+    return time, shaped, np.full(time.shape, 1.3)
+
+
+def test_psr_scales_each_step_by_the_full_scale_peak(tmp_path, capsys):
+    write_table(tmp_path / "psr.txt", *psr_waveforms([30.0, -0.6, 0.12]))
+    post.psr(tmp_path)
+    printed = capsys.readouterr().out
+    values = dict((name, float(value)) for name, value in
+                  (line.split(" = ") for line in printed.splitlines() if " = " in line))
+    assert values["fs_peak_mv"] == pytest.approx(12.0, rel=0.01)
+    assert values["vddp_mv_per_mv"] == pytest.approx(30.0, rel=0.02)
+    assert values["vdda_mv_per_mv"] == pytest.approx(-0.6, rel=0.02)
+    assert values["vdda_fs"] == pytest.approx(0.05, rel=0.02)
+    assert values["vddd_fs"] == pytest.approx(0.01, rel=0.02)
+
+
+def test_psr_inverted_event_fails(tmp_path):
+    write_table(tmp_path / "psr.txt", *psr_waveforms([1.0, 1.0, 1.0], fs_peak_mv=-12.0))
+    with pytest.raises(measure.MeasureError):
+        post.psr(tmp_path)

@@ -6,7 +6,7 @@ CR-RC^2 shaper (tau = 100 ns) and a discriminator, and a window comparator on th
 output asks a SystemVerilog reset sequencer for a reset before the preamplifier leaves its linear
 range. The preamplifier is the improved cascode of Thompson's thesis (section 3.4.2) ported to
 1.8 V, with two local feedback loops around its cascode and a PMOS reset switch in place of the
-feedback resistor. docs/porting.md gives each change and its reason.
+feedback resistor. doc/porting.md gives each change and its reason.
 
 ```
  detector (bench)                                      +--> window: winref + 2 comp --> WHI, WLO --+
@@ -137,7 +137,7 @@ From the run bash .ci/run on a fresh clone of commit 7b8443e, 2026-12-23, ending
 ## Run times
 
 The function bench at typical takes about 8.5 minutes on one core, and the whole CI 30 to 33
-minutes on an 8-core machine; docs/ci.md has the breakdown.
+minutes on an 8-core machine; doc/ci.md has the breakdown.
 
 ## Setting up
 

@@ -2,16 +2,16 @@
 
 Each finding of the plan's design review (doc/design_review.rst) with the bench, row or test that
 answers it and its result now. Figures are from the schematic at the typical corner unless a row
-says otherwise; the CI run recorded in docs/ci.md gives the run.
+says otherwise; the CI run recorded in doc/ci.md gives the run.
 
 | finding | answered by | result now |
 |---|---|---|
 | R1 reset loop under-damped | pm bench, reset_phase_margin row; recovery bench, 3.5 full scale of each sign, recovery_single_reset row | reset margin at least 58 deg (ff_hot, 70 C), one crossing; a 3.5 full-scale reset of either sign leaves at most 0.55 % of the full-scale peak after 2 us and never reaches the opposite threshold |
 | R2 window spread over the corners | window bench, window_hold and window_reset rows and their mismatch rows | hold 1.28 to 1.64 full-scale steps over the corners (at least 1), reset at most 3.81 (at most 4); mismatch samples hold at least 1.28, reset at most 3.65 |
 | R3 loop gain over the excursion | lin bench, nonlinearity row, both window edges and the centre | 0.66 to 0.83 % of full scale over the corners (at most 1); open-loop gain above 19000 over +/-115 mV after the node-Y cascode (a DC sweep run outside CI) |
-| R4 one supply | two supplies through 0.5 Ohm and 2 nH in every bench; enc bench prints vdda_to_sh_db | VDDA to shaper output +31.5 dB at its peak at typical; the comparators still draw a VDDA current that depends on their output (docs/failures.md) |
+| R4 one supply | two supplies through 0.5 Ohm and 2 nH in every bench; enc bench prints vdda_to_sh_db | VDDA to shaper output +31.5 dB at its peak at typical; the comparators still draw a VDDA current that depends on their output (doc/failures.md) |
 | R5 sequencer timing | sequencer bench cases (logic_bench row); function bench with leakage opposite to POL and a photon 1 us after a reset | sequencer bench 0 failures; function bench 0 errors at every corner and in 5 mismatch samples |
-| R6 CI time | CI prints its wall time; docs/ci.md gives the timed runs | CI about 32 minutes on 8 cores, about 190 core-minutes |
+| R6 CI time | CI prints its wall time; doc/ci.md gives the timed runs | CI about 32 minutes on 8 cores, about 190 core-minutes |
 | L1 no DC point with the switch open | transients start with a reset; enc and pm use a 1 GOhm noiseless path | met: every transient starts in reset; the enc and pm decks hold the 1 GOhm path with noisy=0 |
 | L2 VBN kicks | startup row; recovery row | start-up at most 120 us (at most 200); recovery met |
 | L3 recovery baseline | recovery bench takes the shaper level before the event, leakage on | recovery at most 0.55 % (at most 1) |
