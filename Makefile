@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export TMPDIR := /tmp
 
-.PHONY: all channel build venv test pytest signoff clean
+.PHONY: all channel build venv test pytest signoff crossings clean
 
 # run the whole channel at typical and print its peaks and counts
 all: channel
@@ -29,9 +29,29 @@ build/seq.spice: rtl/seq.sv scripts/seq_netlist.py | venv
 # unit tests, then the whole sign-off and the list of what is still open
 test: build
 	$(PYTHON) -m pytest -q tests
+	signoff run signoff/core.toml
 	signoff run $(CONFIG)
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
+# each block's shortest bench once at the crossing corners, outside CI (doc/crossings.md)
+crossings: build
+	bash crossings/run.sh 2>&1 | tee build/crossings.log
+
 clean:
 	rm -rf build spec
+
+# drawn core: csa and bias from layout/core.py, before the sign-off (the GDS is built, never committed)
+LAYOUT := build/layout/csa.gds build/layout/bias.gds
+.PHONY: layout layout-plots
+
+build: $(LAYOUT)
+
+layout: $(LAYOUT)
+
+$(LAYOUT) &: layout/core.py | venv
+	$(PYTHON) layout/core.py build/layout
+
+# the committed pictures of the drawn cells
+layout-plots: $(LAYOUT)
+	$(PYTHON) layout/plot.py build/layout doc csa bias

@@ -10,8 +10,6 @@ XSUP vddp vdda vssa vddd vssd supply
 XPINS iref vref vthr pins
 XB iref vbn vbnu vdda vssa bias
 XA in out out rst vbn vddp vdda vssa csa
-* input wire and the reset string's n-well junction, as in the channel
-CWIN in vssa 390f
 XL out sh vref vthr vbnu vddp vdda vssa vddd vssd loads
 
 * reset for 1 us, then the switch stays open

@@ -13,8 +13,6 @@ XB iref vbn vbnu vdda vssa bias
 XD in tst 0 detector ileak=0
 RTST tst 0 50
 XA in out fb rst vbn vddp vdda vssa csa
-* input wire and the reset string's n-well junction, as in the channel
-CWIN in vssa 390f
 XL out sh vref vthr vbnu vddp vdda vssa vddd vssd loads
 VRST rst 0 0
 

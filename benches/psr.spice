@@ -11,8 +11,6 @@ XSUP vddp vdda vssa vddd vssd supply stepp=1m stepa=1m stepd=1m tp=2.5u ta=4.5u 
 XPINS iref vref vthr pins
 XB iref vbn vbnu vdda vssa bias
 XA in out out rst vbn vddp vdda vssa csa
-* input wire and the reset string's n-well junction, as in the channel
-CWIN in vssa 390f
 XL out sh vref vthr vbnu vddp vdda vssa vddd vssd loads
 
 * reset for 1 us, then the switch stays open

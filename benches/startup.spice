@@ -35,8 +35,6 @@ XB iref vbn vbnu vdda vssa bias
 XD in tst 0 detector
 RT tst 0 50
 XA in out out rst vbn vddp vdda vssa csa
-* input wire and the reset string's n-well junction, as in the channel
-CWIN in vssa 390f
 XL out sh vref vthr vbnu vddp vdda vssa vddd vssd loads
 RRST SD rst 100
 

@@ -1,8 +1,9 @@
 * Clezta bench supplies
 * each rail from a bypassed bench source through 0.5 Ohm and 2 nH of bond wire
-* stepp, stepa and stepd add a step with a 10 ns edge to a source at tp, ta and td (the psr bench)
-.subckt supply VDDP VDDA VSSA VDDD VSSD stepp=0 stepa=0 stepd=0 tp=1 ta=1 td=1
-VP SP 0 pwl(0 {vdd} {tp} {vdd} {tp+10n} {vdd+stepp})
+* stepp, stepa and stepd add a step with a 10 ns edge to a source at tp, ta and td (the psr bench);
+* split sets VDDP apart from VDDA (the crossing runs)
+.subckt supply VDDP VDDA VSSA VDDD VSSD stepp=0 stepa=0 stepd=0 tp=1 ta=1 td=1 split=0
+VP SP 0 pwl(0 {vdd+split} {tp} {vdd+split} {tp+10n} {vdd+split+stepp})
 CP SP 0 1n
 RP SP NP 0.5
 LP NP VDDP 2n

@@ -125,41 +125,45 @@ def lin(folder):
 WINDOW_OFFSET_V = 6e-3
 
 
-def window_side(path, side):
+# the window bench's two events: (side, start of the event, start of the ramp, end of the part), in us
+WINDOW_SIDES = [(1, 0.8, 1.1, 3.9), (-1, 3.9, 4.2, 7.6)]
+
+
+def window_side(us, out, high, low, reset, side, event, ramp, end):
     """Distance from the post-reset baseline to the threshold on one side, and the full-scale step."""
-    time, out, high, low, reset = measure.read_table(path, 4)
-    us = time * 1e6
-    check_baseline(us, out, path.name)
     logic_high = 0.5 * max(np.max(high), np.max(low), np.max(reset))
     if logic_high < 0.5:
-        raise measure.MeasureError(f"{path.name}: no logic level reached 1 V")
-    step = measure.level(us, out, 1.0, 1.1) - measure.level(us, out, 0.72, 0.8)
+        raise measure.MeasureError("no logic level reached 1 V")
+    step = measure.level(us, out, ramp - 0.1, ramp) - measure.level(us, out, event - 0.08, event)
     if side * step <= 0:
-        raise measure.MeasureError(f"{path.name}: the full-scale event moved OUT by {step * 1e3:.2f} mV, the wrong way")
+        raise measure.MeasureError(f"the full-scale event at {event} us moved OUT by {step * 1e3:.2f} mV, the wrong way")
     request = high if side > 0 else low
-    trip = measure.crossing(us, request, logic_high, 0.9, 1)
+    trip = measure.crossing(us, request, logic_high, event + 0.1, 1)
     trip_level = float(np.interp(trip, us, out))
     pulse_start = measure.crossing(us, reset, logic_high, trip, 1)
     pulse_end = measure.crossing(us, reset, logic_high, pulse_start, -1)
-    if pulse_end + 0.4 > us[-1]:
-        raise measure.MeasureError(f"{path.name}: the reset ended at {pulse_end:.3f} us, too late to judge")
+    if pulse_end + 0.4 > min(end, us[-1]):
+        raise measure.MeasureError(f"the reset after the trip at {trip:.3f} us ended at {pulse_end:.3f} us, too late to judge")
     # baseline at the release, from a line through the next 0.3 us: the ramp and the leakage
     # keep moving OUT once the switch is open
     after = (us >= pulse_end + 0.1) & (us <= pulse_end + 0.4)
     if np.count_nonzero(after) < 3:
-        raise measure.MeasureError(f"{path.name}: too few points after the reset")
+        raise measure.MeasureError("too few points after the reset")
     slope, offset = np.polyfit(us[after] - pulse_end, out[after], 1)
     base = float(offset)
     removed = side * (float(np.interp(pulse_start, us, out)) - base)
     distance = side * (trip_level - base)
-    print(f"{path.name}: step {step * 1e3:+.2f} mV, trip at {trip:.3f} us and {trip_level:.4f} V, "
+    print(f"{'high' if side > 0 else 'low'} side: step {step * 1e3:+.2f} mV, trip at {trip:.3f} us and {trip_level:.4f} V, "
           f"reset {pulse_start:.3f} to {pulse_end:.3f} us, baseline after {base:.4f} V, "
           f"distance {distance * 1e3:.2f} mV, removed {removed / abs(step):.2f} FS")
     return distance, abs(step)
 
 
 def window(folder):
-    sides = [window_side(folder / "window_high.txt", 1), window_side(folder / "window_low.txt", -1)]
+    time, out, high, low, reset = measure.read_table(folder / "window.txt", 4)
+    us = time * 1e6
+    check_baseline(us, out, "window.txt")
+    sides = [window_side(us, out, high, low, reset, *side) for side in WINDOW_SIDES]
     hold = min(distance / step for distance, step in sides)
     reset = max(distance / step + 2 for distance, step in sides)
     hold_worst = min((distance - WINDOW_OFFSET_V) / step for distance, step in sides)

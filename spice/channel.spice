@@ -12,8 +12,7 @@ XDISC SH VTHR DISC VBNU VDDA VDDD VSSA VSSD comp
 XSEQ CLK RST_N WHI WLO DISC POL RST HIT BUSY VDDD VSSD seq
 
 * estimated wire loads between the blocks
-* IN: 50 fF of wire and 0.34 pF of the reset string's n-well junction, which is not extracted
-CWIN IN VSSA 390f
+CWIN IN VSSA 50f
 CWOUT OUT VSSA 100f
 CWSH SH VSSA 50f
 CWRST RST VSSD 20f

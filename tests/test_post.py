@@ -50,27 +50,38 @@ def test_lin_missing_file_fails(tmp_path):
         post.lin(tmp_path)
 
 
-def window_waveforms(side, threshold, pedestal, step=0.0445, drift=0.0):
-    """OUT ramps to a threshold at `threshold` from the baseline; the reset returns it to the baseline."""
-    us = np.arange(0, 4.0, 0.002)
+def window_waveforms(high_threshold, low_threshold, pedestal, step=0.0445, drift=0.0, first_step=None):
+    """OUT of the window bench: each side's event and ramp to its threshold, then a reset.
+
+    Each threshold is the distance from the baseline that the reset before it left; the reset
+    leaves the baseline `pedestal` past its start in the direction of the trip, and OUT drifts by
+    `drift` V/us after each release.
+    """
+    us = np.arange(0, 7.6, 0.002)
     out = np.full(us.shape, 1.3)
-    out += side * step * np.clip((us - 0.8) / 0.08, 0, 1)
-    out += side * 0.020 * np.clip((us - 1.1), 0, 1.7)
-    trip = 1.1 + (threshold - step) / 0.020
-    pulse_start, pulse_end = trip + 0.42, trip + 1.02
-    resetting = (us >= pulse_start)
-    out = np.where(resetting, 1.3 + side * pedestal + drift * np.clip(us - pulse_end, 0, None), out)
-    request = np.where((us >= trip) & (us < pulse_start + 0.05), 1.8, 0.0)
-    reset = np.where((us >= pulse_start) & (us < pulse_end), 1.8, 0.0)
-    high = request if side > 0 else np.zeros(us.shape)
-    low = request if side < 0 else np.zeros(us.shape)
+    high = np.zeros(us.shape)
+    low = np.zeros(us.shape)
+    reset = np.zeros(us.shape)
+    base = 1.3
+    for (side, event, ramp, end), threshold in zip(post.WINDOW_SIDES, (high_threshold, low_threshold)):
+        size = step if first_step is None or side < 0 else first_step
+        part = (us >= event) & (us < end)
+        level = base + side * size * np.clip((us - event) / 0.08, 0, 1) + side * 0.020 * np.clip(us - ramp, 0, None)
+        trip = ramp + (threshold - size) / 0.020
+        pulse_start, pulse_end = trip + 0.42, trip + 1.02
+        after = base + side * pedestal
+        level = np.where(us >= pulse_start, after + drift * np.clip(us - pulse_end, 0, None), level)
+        out = np.where(part, level, out)
+        request = high if side > 0 else low
+        request[(us >= trip) & (us < pulse_start + 0.05)] = 1.8
+        reset[(us >= pulse_start) & (us < pulse_end)] = 1.8
+        base = after + drift * (end - pulse_end)
     return us * 1e-6, out, high, low, reset
 
 
 @pytest.mark.parametrize("high_threshold,low_threshold", [(0.0645, 0.0700), (0.0700, 0.0645)])
 def test_window_picks_the_nearer_and_the_farther_side(tmp_path, capsys, high_threshold, low_threshold):
-    write_table(tmp_path / "window_high.txt", *window_waveforms(1, high_threshold, 0.002))
-    write_table(tmp_path / "window_low.txt", *window_waveforms(-1, low_threshold, 0.002))
+    write_table(tmp_path / "window.txt", *window_waveforms(high_threshold, low_threshold, 0.002))
     post.window(tmp_path)
     printed = capsys.readouterr().out
     figure = {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in printed.splitlines() if " = " in line}
@@ -83,16 +94,19 @@ def test_window_picks_the_nearer_and_the_farther_side(tmp_path, capsys, high_thr
 
 def test_window_baseline_taken_at_the_release(tmp_path, capsys):
     # OUT keeps drifting at 20 mV/us after the switch opens; the baseline is its level at the release
-    write_table(tmp_path / "window_high.txt", *window_waveforms(1, 0.0645, 0.002, drift=-0.02))
-    write_table(tmp_path / "window_low.txt", *window_waveforms(-1, 0.0645, 0.002, drift=-0.02))
+    write_table(tmp_path / "window.txt", *window_waveforms(0.0645, 0.0645, 0.002, drift=-0.02))
     post.window(tmp_path)
     hold = float(capsys.readouterr().out.split("hold_fs = ")[1].split()[0])
     assert hold == pytest.approx((0.0645 - 0.002) / 0.0445, rel=0.02)
 
 
 def test_window_step_of_the_wrong_sign_fails(tmp_path):
-    write_table(tmp_path / "window_high.txt", *window_waveforms(1, 0.0645, 0.002, step=-0.0445))
-    write_table(tmp_path / "window_low.txt", *window_waveforms(-1, 0.0645, 0.002))
+    write_table(tmp_path / "window.txt", *window_waveforms(0.0645, 0.0645, 0.002, first_step=-0.0445))
+    with pytest.raises(measure.MeasureError):
+        post.window(tmp_path)
+
+
+def test_window_missing_file_fails(tmp_path):
     with pytest.raises(measure.MeasureError):
         post.window(tmp_path)
 

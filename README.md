@@ -18,20 +18,23 @@ feedback resistor. doc/porting.md gives each change and its reason.
  IREF --> bias --> VBN (filtered), VBNU |                                                  v       v
  VREF --> shaper baseline               +------------- seq (rtl/seq.sv, hd cells on VDDD) <--------+
  CLK 100 MHz, RST_N, POL -------------------------------------> seq --> HIT, BUSY
+
+ supplies: VDDP the csa's input stage and the window's replica; VDDA the other analog parts;
+           VDDD the sequencer and the comparator outputs
 ```
 
 ## Blocks
 
 | block | file | ports |
 |---|---|---|
-| charge amplifier | spice/csa.spice | IN OUT FB RST VBN VDDA VSSA |
+| charge amplifier | spice/csa.spice | IN OUT FB RST VBN VDDP VDDA VSSA |
 | bias | spice/bias.spice | IREF VBN VBNU VDDA VSSA |
 | shaper OTA | spice/ota.spice | INP INN OUT VBN VDDA VSSA |
 | shaper | spice/shaper.spice | IN OUT FBK VREF VBNU VDDA VSSA |
 | comparator | spice/comp.spice | INP INN OUT VBN VDDA VDDD VSSA VSSD |
-| window reference | spice/winref.spice | VTHH VTHL VREF VBNU VDDA VSSA |
-| window | spice/window.spice | IN WHI WLO VREF VBNU VDDA VDDD VSSA VSSD |
-| channel | spice/channel.spice | IN IREF VREF VTHR CLK RST_N POL HIT BUSY VDDA VSSA VDDD VSSD |
+| window reference | spice/winref.spice | VTHH VTHL VREF VBNU VDDP VDDA VSSA |
+| window | spice/window.spice | IN WHI WLO VREF VBNU VDDP VDDA VDDD VSSA VSSD |
+| channel | spice/channel.spice | IN IREF VREF VTHR CLK RST_N POL HIT BUSY VDDP VDDA VSSA VDDD VSSD |
 | reset sequencer | rtl/seq.sv | clk rst_n whi wlo disc pol, rst hit busy |
 
 The sequencer is synthesised by Yosys to the kit's sky130_fd_sc_hd cells, and every
@@ -50,6 +53,7 @@ whole-channel bench simulates it as the cells' transistor netlists on VDDD.
 | POL | counting sign: high counts rising shaper crossings of VTHR (electron charge) |
 | HIT | one clock high for each counted photon |
 | BUSY | high during the reset delay, the reset pulse and the blanking |
+| VDDP | supply of the input stage (input device, local loops, follower bias, window replica), 1.71 to 1.89 V; bypass it together with the detector's return, because the shaper sees about 30 mV per mV of VDDP ripple |
 | VDDA, VSSA | analog supply, 1.71 to 1.89 V |
 | VDDD, VSSD | logic supply for the sequencer and the comparator outputs |
 
@@ -67,16 +71,17 @@ have a Python post-processing step in clezta/post.py (tested in tests/).
 | bench | circuit | prints |
 |---|---|---|
 | enc | csa, bias, shaper and its loads; .noise and a short transient | enc_e (an estimate from .noise), vdda_to_sh_db |
+| psr | csa, bias, loads; 1 mV steps of the VDDP, VDDA and VDDD sources, then a full-scale event | shaper response per mV and in full-scale peaks for each supply |
 | rise | csa, bias, loads on OUT; 1 ns charge step | rise_ns, gain_mv_fc |
-| pm | csa, bias, loads; Tian's method at FB/OUT | pm_deg, pm_reset_deg, crossings |
+| pm | csa, bias, loads; Tian's method at FB/OUT | pm_deg, pm_reset_deg, crossings (margins folded into (-180, 180]) |
 | local | csa, bias, loads; currents injected at the local loops' nodes | loop1/loop2 margin and crossover estimates |
 | ota | shaper with the discriminator; Tian's method at FBK/OUT | pm_deg, crossings |
 | shaper | shaper with the discriminator | peak_mv, peaking_ns, ratio, offset_mv |
 | comp | discriminator | offset_mv, hysteresis_mv, delay_ns |
 | startup | bias, csa and loads, supply ramp, switch closed | settle_us |
 | lin | csa, bias, loads, switch opened after a reset | inl_pct |
-| function | whole channel with the sequencer, 8 us | errors, hits, resets, idd_ma, peak_mv |
-| window | whole channel, both thresholds | hold_fs, reset_fs, hold_worst_fs, reset_worst_fs |
+| function | whole channel with the sequencer, 8 us | errors, hits, resets, idd_ma (VDDP, VDDA, VDDD and IREF), peak_mv |
+| window | whole channel, both thresholds in one 7.6 us run | hold_fs, reset_fs, hold_worst_fs, reset_worst_fs |
 | recovery | whole channel, 3.5 full-scale resets of both signs | residual_pct, extra_resets |
 | logic | Icarus bench of rtl/seq.sv | failures |
 | flow | OpenROAD flow of the sequencer, sky130hd | slack_slow_ns, slack_fast_ns, violations |

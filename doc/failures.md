@@ -105,3 +105,33 @@ At ss cold the leakage, which opposes the upward ramp, and the larger MIM capaci
 At ss cold the HIT pulse reached only 0.82 V of 1.71 V into the bench's 1 pF, because the
 sequencer's flip-flop drove the pin directly, so no photon was counted. The netlist script now puts
 a buf_4 driver on HIT and BUSY.
+
+## Input device on the shared analog supply
+M1's source was on VDDA with the shaper and the comparators. Because M1's gate is held to the
+detector's return, OUT moved by about a hundred times any step of that supply: a 1 mV step of the
+VDDA source with a 10 ns edge gave a 27.5 mV shaper pulse (2.3 full-scale peaks) and a count, and
+each window trip moved OUT by 0.3 mV through the comparators' state-dependent VDDA current. The
+input stage (M1, M3, M6, their loop capacitors, the M7 family with M8, and the window's replica)
+now has its own pin VDDP. The psr bench reads about 0.02 mV at the shaper per mV of VDDA step, and
+the nonlinearity fell from 0.66 to 0.83 % to about 0.3 %, since a window trip no longer reaches OUT.
+
+## Phase margin printed on another branch
+The pm bench read the margin as 180 deg plus the loop's continuous phase at the crossover, and the
+continuous phase can start a whole turn off. At ff, 1.89 V, 70 C with res and cap high it printed
+435.07 deg for a margin of 75.07 deg, and a margin of 10 deg would have printed 370 and passed.
+Every margin (pm, reset, shaper OTA, the local bench's main loop) is now computed in
+clezta/local.py from Tian's two runs and folded into (-180, 180], with tests on a loop read two
+turns later and on an inverted loop.
+
+## Supply current short of a pin
+With a third supply the idle current summed in the function deck would have left out VDDP,
+about 0.46 of the 0.77 mA. The sum now runs in clezta/measure.py over the pins VDDP, VDDA, VDDD
+and IREF, and fails when any of them is missing.
+
+## Noise from the input sinks and the reset string
+At typical, ngspice's per-device noise summary of the enc bench put 17.7 % of the output noise
+power in the four sinks at M1's drain and 14 % in the reset string, against 43 % in M1. The sinks
+copied the shared bias unit with only 0.2 V of degeneration, and the string, over the substrate
+with the switch open, coupled its thermal noise into IN through its own capacitance. The sinks
+now copy a filtered unit of their own with 0.7 V of degeneration, and the string sits in an
+n-well tied to IN. ENC at typical fell from 182.5 to 166.7 e- rms on the schematic, with the well's junction added by hand.
