@@ -39,7 +39,13 @@ set num_threads=1
 save v(xchan.sh) v(hit) v(xchan.rst) v(xchan.out) i(v.xsup.vp) i(v.xsup.va) i(v.xsup.vd) i(v.xpins.virefs)
 tran 0.2n 8u 0 1n
 wrdata function.txt v(xchan.sh) v(hit) v(xchan.rst) v(xchan.out)
-wrdata function_supply.txt -i(v.xsup.vp) -i(v.xsup.va) -i(v.xsup.vd) -i(v.xpins.virefs)
+
+* current that each pin's source delivers: VDDP, VDDA, VDDD and IREF
+let vddp_a = -i(v.xsup.vp)
+let vdda_a = -i(v.xsup.va)
+let vddd_a = -i(v.xsup.vd)
+let iref_a = -i(v.xpins.virefs)
+wrdata function_supply.txt vddp_a vdda_a vddd_a iref_a
 
 * first full-scale peak
 meas tran base find v(xchan.sh) at=2.29u

@@ -156,6 +156,7 @@ module seq_tb;
     realtime busy_rise_time = 0;
     realtime busy_fall_time = 0;
     realtime hit_time = 0;
+    realtime hit_fall_time = 0;
     int      rst_pulses = 0;
     int      busy_falls = 0;
     int      hits = 0;
@@ -165,6 +166,7 @@ module seq_tb;
     always @(posedge busy) if (reset_seen) busy_rise_time = $realtime;
     always @(negedge busy) if (reset_seen) begin busy_fall_time = $realtime; busy_falls++; end
     always @(posedge hit) if (reset_seen) begin hit_time = $realtime; hits++; end
+    always @(negedge hit) if (reset_seen) hit_fall_time = $realtime;
 
     function automatic bit near(input realtime value, input realtime expected);
         return (value > expected - 0.01) && (value < expected + 0.01);
@@ -425,6 +427,70 @@ module seq_tb;
         end_case("request that stays set");
     endtask
 
+    // A request whose synchronised level first shows on the last clocks of blanking, or on the
+    // first clocks after it, still starts a reset: in blanking at once, idle after the delay.
+    task automatic case_request_around_blanking_end();
+        int arrival;
+        int expected_clocks;
+        bit seen;
+        begin_case("request around the end of blanking");
+        for (arrival = BLANK_CLOCKS - 4; arrival <= BLANK_CLOCKS + 2; arrival++) begin
+            after_clocks(1);
+            serve_request(1'b1);
+            wait_output("rst", 1'b0, PULSE_CLOCKS + 5, seen);
+            // the request is set inside the clock that follows edge number arrival of blanking
+            after_clocks(arrival, 3.0);
+            wlo = 1'b1;
+            if (arrival + 3 <= BLANK_CLOCKS)
+                expected_clocks = arrival + 3;
+            else
+                expected_clocks = arrival + 3 + DEFER_CLOCKS;
+            wait_output("rst", 1'b1, DEFER_CLOCKS + 10, seen);
+            check(seen, $sformatf("no reset for a request after blanking clock %0d", arrival));
+            check(near(rst_rise_time - rst_fall_time, expected_clocks * CLOCK_NS),
+                  $sformatf("request after blanking clock %0d: reset %0.1f ns after the last, expected %0.1f",
+                            arrival, rst_rise_time - rst_fall_time, expected_clocks * CLOCK_NS));
+            #40;
+            wlo = 1'b0;
+            wait_output("rst", 1'b0, PULSE_CLOCKS + 5, seen);
+            check(near(rst_fall_time - rst_rise_time, PULSE_CLOCKS * CLOCK_NS),
+                  $sformatf("reset pulse %0.1f ns", rst_fall_time - rst_rise_time));
+            wait_idle();
+        end
+        end_case("request around the end of blanking");
+    endtask
+
+    // crossings while idle: each counted once, hit one clock long
+    task automatic case_idle_crossings();
+        realtime photon_time;
+        int      hits_before;
+        int      photons;
+        int      counted;
+        begin_case($sformatf("crossings while idle, pol %0d", pol));
+        hits_before = hits;
+        after_clocks(1);
+        serve_request(1'b0);
+        wait_idle();
+        // crossings of growing width and spacing, the first three clocks after busy fell
+        counted = 0;
+        for (photons = 0; photons < 8; photons++) begin
+            photon_time = $realtime;
+            photon(30.0 + 10.0 * photons);
+            after_clocks(3 + photons);
+            if (hits == hits_before + photons + 1) begin
+                counted++;
+                check(hit_time - photon_time > 20.0 && hit_time - photon_time <= 30.0,
+                      $sformatf("idle hit %0.1f ns after the crossing", hit_time - photon_time));
+                check(near(hit_fall_time - hit_time, CLOCK_NS),
+                      $sformatf("idle hit lasts %0.1f ns", hit_fall_time - hit_time));
+            end
+        end
+        check(counted == 8, $sformatf("%0d of 8 idle crossings counted", counted));
+        check(hits == hits_before + 8, $sformatf("%0d hits for 8 idle crossings", hits - hits_before));
+        check(busy === 1'b0 && rst === 1'b0, "idle crossings moved the sequencer");
+        end_case($sformatf("crossings while idle, pol %0d", pol));
+    endtask
+
     task automatic case_crossings_in_blanking();
         realtime photon_time;
         int      hits_before;
@@ -583,12 +649,15 @@ module seq_tb;
         case_request_in_pulse();
         case_request_in_blanking();
         case_request_at_blanking_end();
+        case_request_around_blanking_end();
+        case_idle_crossings();
         case_request_stays_set();
         case_crossings_in_blanking();
 
         restart(1'b0, 30.0);
         wait_idle();
         case_photon_then_request();
+        case_idle_crossings();
         case_crossings_in_blanking();
 
         case_one_clock_reset();
