@@ -99,9 +99,9 @@ FULL_SCALE_ELECTRONS = 11.11e3
 
 # events of the lin bench: (time in us, charge in full-scale electron charges)
 LIN_EVENTS = [
-    (2.0, 1), (3.5, -1), (5.0, -0.5), (6.5, 0.5),        # centre
-    (10.5, 1), (12.0, -1), (13.5, -0.5), (15.0, 0.5),    # upper edge
-    (19.0, -1), (20.5, 1), (22.0, 0.5), (23.5, -0.5),    # lower edge
+    (3.0, 1), (4.5, -1), (6.0, -0.5), (7.5, 0.5),        # centre
+    (11.5, 1), (13.0, -1), (14.5, -0.5), (16.0, 0.5),    # upper edge
+    (20.0, -1), (21.5, 1), (23.0, 0.5), (24.5, -0.5),    # lower edge
 ]
 
 

@@ -17,7 +17,7 @@ def write_table(path, time, *columns):
 
 def lin_waveforms(bend=0.0):
     """Shaper output for the lin bench's events: 12 mV per full scale, a peak bent by `bend`."""
-    us = np.arange(0, 24.6, 0.002)
+    us = np.arange(0, 25.6, 0.002)
     time = us * 1e-6
     shaped = np.full(time.shape, 1.0)
     for start, charge in post.LIN_EVENTS:
