@@ -37,6 +37,7 @@ VDDP and VDDA at opposite ends (lin and window decks with VDDP set apart, writte
 
 | figure | vddp_high | vddp_low |
 |---|---|---|
+| nonlinearity, % of full-scale peak | 0.38 | 0.29 |
 | window hold / reset, full-scale steps | 1.30 / 3.32 | 1.58 / 3.88 |
 | with 6 mV of offset in the worst direction | 1.18 / 3.44 | 1.42 / 4.04 (over the limit of 4) |
 
@@ -45,5 +46,4 @@ cold: 4.04 full-scale steps against at most 4. It stands in signoff/pending. At 
 the lin bench first read 1.61 %, because its first event came 1 us after the release, while the
 charge amplifier's release pedestal still moved the shaper by about 0.5 mV. The sequencer blanks
 the first 1.5 us after every reset, so no counted photon comes that early, and the bench's events
-now start 2 us after the release. The split lin runs were made with the earlier event times and
-are being run again.
+now start 2 us after the release.
