@@ -141,8 +141,10 @@ From the run bash .ci/run on a fresh clone of commit 7b8443e, 2026-12-23, ending
 
 ## Run times
 
-The function bench at typical takes about 8.5 minutes on one core, and the whole CI 30 to 33
-minutes on an 8-core machine; doc/ci.md has the breakdown.
+A whole-channel bench at typical takes about 26 minutes on one core of an 8-core machine with
+other runs beside it, and the whole CI exceeds its 30-minute aim; doc/ci.md has the breakdown.
+The results block below the benches is from the first landing's CI run and has not been
+regenerated for the drawn core yet.
 
 ## Setting up
 
@@ -153,9 +155,11 @@ everything up and run it:
 
 - `make` builds the sequencer netlist and runs the whole channel at typical, printing its peaks
   and counts.
-- `make test` runs the unit tests and the whole sign-off, then prints signoff/pending, the list of
-  what is not met yet.
+- `make test` runs the unit tests, the drawn core's sign-off and the channel's, then prints
+  signoff/pending, the list of what is not met yet.
 
-The channel is not signed off yet. The sign-off ends SIGNOFF OPEN: every row that is run is met on
-the schematic, and the model, the drawn core and the checks that need them stand in
-signoff/pending.
+The channel is not signed off yet. The drawn core (signoff/core.toml) passes its DRC, LVS and rows,
+and the channel's benches simulate its extracted netlist. The sign-off of the channel ends SIGNOFF
+OPEN at best: the recovery row is missed on the extracted core, and the model, the datasheet and
+the CI budget stand in signoff/pending. `make crossings` runs the crossing corners
+(doc/crossings.md).

@@ -1,22 +1,32 @@
 # CI time
 
-CI runs `make test`: the sequencer netlist is built from the RTL, the unit tests run, and
-`signoff run signoff/clezta.toml` runs every bench at every corner, with the mismatch samples and
-the planted faults. The figures below are wall times from a CI run on a clean clone on an 8-core
-machine on 2026-12-23, each ngspice run on one thread and up to eight at once.
+CI runs `make test`: the sequencer netlist and the drawn core's GDS are built from source, the unit
+tests run, then `signoff run signoff/core.toml` (DRC, LVS, extraction and the core rows of the
+drawn csa and bias) and `signoff run signoff/clezta.toml` (every bench at every corner with the
+mismatch samples and the planted faults, on the extracted csa and bias). .ci/run prints its wall
+time and the CPU time of everything it waited for.
 
-| runs | each (min) | runs | total (core-min) |
-|---|---|---|---|
-| short benches (enc, rise, pm, local, ota, startup) at 3 corners and 0 and 70 C | 0.03 to 0.15 | 36 | 3 |
-| lin, 25 us without the sequencer, 3 corners | 0.15 | 3 | 0.5 |
-| function, 8 us, 3 corners and 5 mismatch samples | 8.7 to 10.0 | 8 | 74 |
-| window, 2 x 4.6 us, 3 corners and 5 mismatch samples | 9.3 to 10.4 | 8 | 78 |
-| recovery, 2 x 5.1 us, 3 corners | 11.0 to 12.0 | 3 | 34 |
-| sequencer bench (Icarus) and OpenROAD flow | 0.05 and 1.3 | 2 | 1.5 |
-| planted faults (sequencer bench, pm at every corner) | | 2 | 0.2 |
-| total | | | about 190 |
+## Measured on this machine (8 cores), 2026-12-23
 
-The whole-channel transients dominate, as the plan expected, but each costs about twice the
-plan's 5 core-minutes, because the sequencer's 66 cells switch at 100 MHz through the whole run.
-The plan's 160 core-minutes become about 190, and the CI takes about 30 to 33 minutes against the aim of 30
-minutes. The function run at typical alone takes about 8.5 minutes.
+| run | what was measured | result |
+|---|---|---|
+| first landing, fresh-clone CI | whole CI | 29 min 54 s wall, about 190 core-minutes |
+| function at tt, 8 us, one run, ungated sequencer | CPU time | 1301 s (21.7 min), 53 184 time points |
+| the same with the idle counter and phase clock-gated by sky130_fd_sc_hd__dlclkp_1 | CPU time | 1464 s (24.4 min), 56 129 time points |
+| window deck, first 1.2 us, 1 ns clock edges against 0.2 ns | CPU time | 249 s against 269 s (-7 %) |
+| the same with gear integration | CPU time | 329 s (+22 %) |
+| function, window (7.6 us, one transient) and recovery at tt on the extracted core, four runs at once | wall time each | 1590 s, 1566 s, 1915 s |
+
+The clock gate did not pay: the free clock still reaches the synchronisers, the DISC edge register,
+HIT and the gate itself, so ngspice resolves every clock edge as before, and the gated flip-flops
+switch about 0.2 ns after the free ones, which spreads each edge over more time steps. It was
+withdrawn, and the sequencer bench keeps the cases written for it (crossings while idle, a request
+on each clock around the end of blanking). The window bench now runs both thresholds in one
+7.6 us transient instead of two of 4.6 us, each with its own power-up reset. The recovery bench
+keeps its two transients, because the second side needs a settled baseline that a single run
+cannot give without adding more time than it saves. Faster clock edges and gear integration were
+not taken: the first saves little and was not checked against the figures, the second is slower.
+
+The whole-channel transients cost more per simulated microsecond than at the first landing, and
+with nineteen of them the CI exceeds both the 30 minute and the 150 core-minute aims. This stands
+in signoff/pending (ci_budget).

@@ -135,3 +135,30 @@ copied the shared bias unit with only 0.2 V of degeneration, and the string, ove
 with the switch open, coupled its thermal noise into IN through its own capacitance. The sinks
 now copy a filtered unit of their own with 0.7 V of degeneration, and the string sits in an
 n-well tied to IN. ENC at typical fell from 182.5 to 166.7 e- rms on the schematic, with the well's junction added by hand.
+
+## Layout slips caught by LVS and DRC
+Drawing the core, LVS found M8's ten-finger diffusion across the VDDP well tap (VBP shorted to
+VDDP, with a stray varactor), MC's drain strap one column short, MXD's gate bar not reaching its
+drain (its diode open), and the VBX line under a via stack of GS. Magic's rules found MIM bottom
+plate tabs within 1.34 um of the capacitor (capm.11) and diffusion more than 15 um from a tap
+(LU.2, LU.3). Each was mended in layout/core.py: the tap moved, the strap extended, a link added,
+the line rerouted, the plates widened along a whole side, taps added.
+
+## Couplings into IN in the first drawing
+The long RST wire ran beside the reset string's well and gave 1.26 fF to IN, about 2.3 fC per
+edge, and metal 4 over the MIM plates added 2.2 fF to Cf (gain 6 % low). RST now runs low with
+VDDA and VSSA between it and IN, and every MIM is contacted along one edge, which leaves 0.85 fF of
+wiring from IN to FB. About 0.14 fF from RST and 0.13 fF from the switch gate remain; the
+recovery row is still missed on the extracted core at typical (1.65 %), which this is the first
+suspect for.
+
+## Clock gate slower to simulate
+Gating the idle counter and phase with the kit's clock gate made the function bench's run 12.5 %
+longer (1464 s against 1301 s), because the free clock still needs every edge resolved and the
+gated flip-flops switch 0.2 ns later. The gate was withdrawn.
+
+## Linearity read inside the release transient
+At ff, 1.89 V, 70 C with res and cap high the lin bench read 1.61 % on the extracted core, all of
+it from its first event, 1 us after the switch opened, while the release pedestal still moved the
+shaper by about 0.5 mV. The sequencer blanks 1.5 us after every reset, so the bench's events now
+start 2 us after the release, and the figure is 0.73 %.

@@ -23,3 +23,14 @@ says otherwise; the CI run recorded in doc/ci.md gives the run.
 | second review, case 3 | rise and pm benches with the shaper, discriminator and window on OUT | fixed: phase margin at least 76 deg, rise time at most 28 ns with the loads |
 | second review, case 4 | loop_single_crossing, reset_loop_single_crossing, ota_single_crossing, local_loop1/2 margin and speed rows | the M3 loop was at 11 deg and is now compensated: local-loop margins at least 56.5 deg and crossovers at least 5.7 times the main loop's (estimates); one unity crossing everywhere; the extracted netlist is pending |
 | second review, case 5 | sequencer bench cases "one-clock rst_n pulse" and "rst_n pulse between clock edges" | fixed: RST_N parks the sequencer at the start of a reset pulse; both cases pass |
+| S1 input device on the shared supply | VDDP pin for the input stage; psr bench, rows psr_vdda and psr_vddd | VDDA 0.0017 and VDDD 0.00006 full-scale peaks per mV at tt (at most 0.1); VDDP 2.5 full-scale peaks per mV, stated in the README for the board's bypass |
+| S2 wrapped phase margin | margins computed in clezta/local.py and folded into (-180, 180]; tests on a loop read two turns later and an inverted loop | met: every margin is folded; pm 76 to 79 deg, reset 58 to 63 deg over the crossing runs |
+| S3 CI cost | .ci/run prints wall and CPU time; doc/ci.md | not met: the clock gate measured 12.5 % slower and was withdrawn, the window bench runs one transient; CI exceeds the aims (signoff/pending, ci_budget) |
+| S4 reset dead time | the model's count loss against rate | not built yet (the model is pending) |
+| S5 two document folders | one doc/ folder | met |
+| S6 noise from the sinks and the reset string | enc bench and ngspice's per-device summary | the input sinks copy a unit of their own with 0.7 V of degeneration and the reset string sits in an n-well tied to IN: ENC at tt 182.5 to 167 e- rms on the extracted core, M1 about half of the output noise power |
+| T1 room above the baseline with split supplies | M7 family and M8 on VDDP; lin and window crossing runs with VDDP and VDDA at opposite ends | nonlinearity 0.29 and 0.38 %; window reset with the offset budget 4.04 full-scale steps at VDDP 1.71 V, VDDA 1.89 V (over 4, pending) |
+| T2 clock gating alone | measured first (doc/ci.md) | the gate made the run slower and was withdrawn |
+| T3 supply current without VDDP | idd_ma sums VDDP, VDDA, VDDD and IREF in clezta/measure.py, with a test for each pin left out | 0.876 mA at tt on the extracted core (at most 1.1) |
+| T4 gated clock losing counts | sequencer bench cases for crossings while idle and requests around the end of blanking | the cases pass on the RTL and the gate netlist; the gate itself was withdrawn |
+
