@@ -185,6 +185,11 @@ def test_function_false_operating_point_fails(tmp_path):
         post.function(tmp_path)
 
 
+def printed_figures(printed):
+    return dict((name, float(value)) for name, value in
+                (line.split(" = ") for line in printed.splitlines() if " = " in line))
+
+
 def write_loop(path, gain, freq):
     # with i1 = v2 = i2 = 0 Tian's expression reduces to T = v1 / (1 - v1)
     v1 = gain / (1 + gain)
@@ -209,9 +214,7 @@ def test_pm_prints_both_states(tmp_path, capsys):
     # the closed switch's loop read one turn later must print the same margin
     write_loop(tmp_path / "pm_1_v.txt", two_pole(freq, 16e6, 58.0) * np.exp(-2j * np.pi * freq / 16e6), freq)
     post.pm(tmp_path)
-    printed = capsys.readouterr().out
-    values = dict((name, float(value)) for name, value in
-                  (line.split(" = ") for line in printed.splitlines() if " = " in line))
+    values = printed_figures(capsys.readouterr().out)
     assert values["pm_deg"] == pytest.approx(76.0, abs=0.5)
     assert values["fc_mhz"] == pytest.approx(14.0, rel=0.02)
     assert values["pm_reset_deg"] == pytest.approx(58.0, abs=0.5)
@@ -264,9 +267,7 @@ def psr_waveforms(responses_mv, fs_peak_mv=12.0):
 def test_psr_scales_each_step_by_the_full_scale_peak(tmp_path, capsys):
     write_table(tmp_path / "psr.txt", *psr_waveforms([30.0, -0.6, 0.12]))
     post.psr(tmp_path)
-    printed = capsys.readouterr().out
-    values = dict((name, float(value)) for name, value in
-                  (line.split(" = ") for line in printed.splitlines() if " = " in line))
+    values = printed_figures(capsys.readouterr().out)
     assert values["fs_peak_mv"] == pytest.approx(12.0, rel=0.01)
     assert values["vddp_mv_per_mv"] == pytest.approx(30.0, rel=0.02)
     assert values["vdda_mv_per_mv"] == pytest.approx(-0.6, rel=0.02)
