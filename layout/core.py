@@ -388,7 +388,7 @@ def csa(layout):
     cq_bottom, cq_top = s.mim(57.0, 92.8, 10, 10, strip=True)
     cg_bottom, cg_top = s.mim(69.5, 94.8, 7, 7, strip=True)
     cc_bottom, cc_top = s.mim(88.5, 88.0, 12.2, 12.2, strip=True)
-    _, cf_top = s.mim(5.0, 108.5, 4.32, 4.32, strip=True)
+    cf_bottom, cf_top = s.mim(5.0, 108.5, 4.25, 4.25, strip=True)
 
     # reset switch, its half-size dummy and their drivers on VDDA
     sy = 109.6
@@ -702,7 +702,7 @@ def csa(layout):
     m1(cx("SW", 1) - 0.115, 114.74, cx("SD", 1) + 0.115, 115.06)
     s.pad("m1", "m2", 13.9, 114.9, 0.32)
     # Cf's bottom plate widens whole to the right and up: a tab near the capacitor breaks capm.11
-    s.box(MET3, 9.52, 108.3, 11.15, 113.02)
+    s.box(MET3, um(cf_bottom.right), um(cf_bottom.bottom), 11.15, um(cf_bottom.top))
     s.pad("m1", "m3", 10.9, 110.0)
     m1(10.9, 109.88, cx("SW", 0), 110.12)
     s.pad("m2", "m3", 10.9, 112.6, 0.37)
