@@ -21,6 +21,10 @@ RDC in out 1g noisy=0
 VTST tsts 0 dc 0 ac 1 pwl(0 0 1u 0 1.001u -1.78m)
 RTST tsts tst 50
 
+* trapezoid damped with xmu = 0.4: plain trapezoid rings at half the step rate on the X sinks'
+* filtered gate, and the shaper reads that ringing as a slow baseline error
+.option xmu=0.4
+
 .control
 set num_threads=1
 noise v(sh) vtst dec 40 1k 1g

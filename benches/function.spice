@@ -33,11 +33,14 @@ XCTL clk rst_n pol hit busy controls
 
 * direct solver, about 1.5 times faster here than the default one
 .option klu
+* trapezoid damped with xmu = 0.4: plain trapezoid rings at half the step rate on the X sinks'
+* filtered gate, and the shaper reads that ringing as a slow baseline error
+.option xmu=0.4
 
 .control
 set num_threads=1
 save v(xchan.sh) v(hit) v(xchan.rst) v(xchan.out) i(v.xsup.vp) i(v.xsup.va) i(v.xsup.vd) i(v.xpins.virefs)
-tran 0.2n 8u 0 1n
+tran 0.2n 8u 0 2n
 wrdata function.txt v(xchan.sh) v(hit) v(xchan.rst) v(xchan.out)
 
 * current that each pin's source delivers: VDDP, VDDA, VDDD and IREF

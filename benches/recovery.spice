@@ -24,15 +24,18 @@ XCTL clk rst_n pol hit busy controls
 
 * direct solver, about 1.5 times faster here than the default one
 .option klu
+* trapezoid damped with xmu = 0.4: plain trapezoid rings at half the step rate on the X sinks'
+* filtered gate, and the shaper reads that ringing as a slow baseline error
+.option xmu=0.4
 
 .control
 set num_threads=1
 save v(xchan.sh) v(xchan.out) v(xchan.rst)
-tran 0.2n 5.1u 0 1n
+tran 0.2n 5.1u 0 2n
 wrdata recovery_electrons.txt v(xchan.sh) v(xchan.out) v(xchan.rst)
 alterparam side=-1
 reset
-tran 0.2n 5.1u 0 1n
+tran 0.2n 5.1u 0 2n
 wrdata recovery_holes.txt v(xchan.sh) v(xchan.out) v(xchan.rst)
 .endc
 .end

@@ -49,11 +49,27 @@ def crrc2(time, tau, amplitude=1.0, start=0.0):
 
 
 def level(time, value, start, stop):
-    """Mean of a waveform between two times."""
+    """Time-weighted mean of a waveform between two times.
+
+    ngspice crowds its time points around every clock edge, so a plain mean of the samples would
+    weigh the clock's kickback many times over.
+    """
     mask = (time >= start) & (time <= stop)
     if np.count_nonzero(mask) < 2:
         raise MeasureError(f"fewer than two points between {start:g} and {stop:g}")
-    return float(np.mean(value[mask]))
+    t = time[mask]
+    v = value[mask]
+    if t[-1] <= t[0]:
+        raise MeasureError(f"no time passes between {start:g} and {stop:g}")
+    return float(np.sum(0.5 * (v[1:] + v[:-1]) * np.diff(t)) / (t[-1] - t[0]))
+
+
+def period_means(time, value, start, stop, period):
+    """Time-weighted means over each whole period between two times, in order."""
+    count = int(math.floor((stop - start) / period + 1e-9))
+    if count < 1:
+        raise MeasureError(f"no whole period of {period:g} between {start:g} and {stop:g}")
+    return np.array([level(time, value, start + n * period, start + (n + 1) * period) for n in range(count)])
 
 
 def pulse_peak(time, value, start, stop, baseline, sign):

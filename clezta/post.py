@@ -174,8 +174,13 @@ def window(folder):
     measure.print_figure("reset_worst_fs", reset_worst)
 
 
+# the sequencer's clock period (100 MHz)
+CLOCK_US = 0.01
+
+
 def recovery_side(path, side):
-    """Largest distance of the shaper from its baseline from 2 us after the reset, in % of the FS peak."""
+    """Largest distance of the shaper's clock-period means from its baseline, from 2 us after the
+    reset, in % of the full-scale peak."""
     time, shaped, out, reset = measure.read_table(path, 3)
     us = time * 1e6
     check_baseline(us, out, path.name)
@@ -190,12 +195,17 @@ def recovery_side(path, side):
     pulse_end = measure.crossing(us, reset, logic_high, pulses[0], -1)
     if pulse_end + 2.0 >= 4.65:
         raise measure.MeasureError(f"{path.name}: the reset ended at {pulse_end:.3f} us, too late to judge")
+    # each 10 ns clock period is averaged: the clock kicks the shaper for a fraction of a ns at every
+    # edge, in the baseline as much as after the reset, and that kick is no error of the baseline
+    means = measure.period_means(us, shaped, pulse_end + 2.0, 4.65, CLOCK_US)
+    residual = float(np.max(np.abs(means - base)))
     mask = (us >= pulse_end + 2.0) & (us <= 4.65)
-    residual = float(np.max(np.abs(shaped[mask] - base)))
+    kick = float(np.max(np.abs(shaped[mask] - base)))
     peak = measure.pulse_peak(us, shaped, 4.7, 5.1, measure.level(us, shaped, 4.55, 4.65), side)
     percent = 100.0 * residual / abs(peak)
     print(f"{path.name}: reset {pulses[0]:.3f} to {pulse_end:.3f} us, baseline {base:.5f} V, "
-          f"residual {residual * 1e6:.1f} uV, full-scale peak {peak * 1e3:+.3f} mV, "
+          f"residual {residual * 1e6:.1f} uV over {means.size} clock periods, largest sample "
+          f"{kick * 1e6:.1f} uV from the baseline, full-scale peak {peak * 1e3:+.3f} mV, "
           f"{pulses.size} reset(s) after 1 us")
     return percent, pulses.size - 1
 

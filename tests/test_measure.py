@@ -129,3 +129,38 @@ def test_largest_excursion_picks_the_larger_in_both_orders():
         assert abs(found) == pytest.approx(0.2707 * 3e-3, rel=0.01)
     with pytest.raises(measure.MeasureError):
         measure.largest_excursion(time, small, 3e-6, 4e-6, 0.0)
+
+
+def kicked_steps(low, high, kick, period=10e-9, span=50e-9):
+    """A level of `low` that steps to `high` halfway, with a 0.2 ns kick of `kick` after every
+    clock edge, sampled a hundred times more densely during each kick, as ngspice does."""
+    times, values = [], []
+    for n in range(int(round(span / period))):
+        edge = n * period
+        value = low if edge < span / 2 else high
+        dense = np.linspace(edge, edge + 0.2e-9, 101)
+        times += list(dense) + [edge + 0.2e-9 + 1e-12, edge + period - 1e-12]
+        values += [value + kick] * 101 + [value, value]
+    return np.array(times), np.array(values)
+
+
+def test_level_weighs_time_not_samples():
+    time, value = kicked_steps(1.0, 1.0, 0.1)
+    # 2 % of the time at +0.1 V: a mean of the samples would read about +0.098
+    assert measure.level(time, value, 0, 50e-9) == pytest.approx(1.002, abs=2e-4)
+
+
+def test_period_means_follow_the_step_in_order():
+    time, value = kicked_steps(1.0, 1.01, 0.1)
+    means = measure.period_means(time, value, 0, 50e-9, 10e-9)
+    assert means.size == 5
+    assert means[0] == pytest.approx(1.002, abs=2e-4)
+    assert means[-1] == pytest.approx(1.012, abs=2e-4)
+    reverse = measure.period_means(time, value[::-1].copy(), 0, 50e-9, 10e-9)
+    assert reverse[0] > reverse[-1]
+
+
+def test_period_means_need_a_whole_period():
+    time, value = kicked_steps(1.0, 1.0, 0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.period_means(time, value, 0, 5e-9, 10e-9)

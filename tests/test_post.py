@@ -135,6 +135,29 @@ def test_recovery_takes_the_worse_side(tmp_path, capsys, electron_tail, hole_tai
     assert residual == pytest.approx(100 * worst / (0.2707 * 0.0443), rel=0.03)
 
 
+def test_recovery_averages_the_clock_kick(tmp_path, capsys):
+    """A 0.3 ns kick of 0.5 mV after every clock edge, in the baseline too, is no residual; a tail is."""
+    sides = {}
+    for tail in (0.0, 0.01):
+        time, shaped, out, reset = recovery_waveforms(1, tail)
+        us = time * 1e6
+        edges = np.arange(0, 510) * 0.01
+        kicks = (edges[:, None] + np.linspace(0, 0.0003, 7)).ravel()
+        fine = np.unique(np.concatenate([us, kicks, edges - 1e-6, edges + 0.0003 + 1e-6]))
+        phase = fine - np.floor(fine / 0.01 + 1e-6) * 0.01
+        shaped = np.interp(fine, us, shaped) + np.where(phase <= 0.0003 + 1e-9, 0.0005, 0.0)
+        out = np.full(fine.shape, 1.3)
+        reset = np.interp(fine, us, reset)
+        write_table(tmp_path / "recovery_electrons.txt", fine * 1e-6, shaped, out, reset)
+        write_table(tmp_path / "recovery_holes.txt", *recovery_waveforms(-1, 0.0))
+        post.recovery(tmp_path)
+        printed = capsys.readouterr().out
+        sides[tail] = float(printed.split("residual_pct = ")[1].split()[0])
+    # the kick alone would read 0.0005 / 0.012 = 4 %
+    assert sides[0.0] < 0.05
+    assert sides[0.01] == pytest.approx(100 * 0.01 * np.exp(-4.0) / (0.2707 * 0.0443), rel=0.05)
+
+
 def test_recovery_garbled_file_fails(tmp_path):
     write_table(tmp_path / "recovery_electrons.txt", *recovery_waveforms(1, 0.01))
     (tmp_path / "recovery_holes.txt").write_text("0 1 0 1 0 x\n")
