@@ -16,6 +16,40 @@ time and the CPU time of everything it waited for.
 | window deck, first 1.2 us, 1 ns clock edges against 0.2 ns | CPU time | 249 s against 269 s (-7 %) |
 | the same with gear integration | CPU time | 329 s (+22 %) |
 | function, window (7.6 us, one transient) and recovery at tt on the extracted core, four runs at once | wall time each | 1590 s, 1566 s, 1915 s |
+| fresh-clone CI of the state before the damped trapezoid (8ea0506) | whole CI | 5527 s (92 min), failed on two rows and a fault patch |
+
+## Integration and step control, function deck, first 3 us at tt, extracted core (2026-12-23)
+
+Each line is one ngspice run of the same deck with `rusage all`; runs started together share the
+machine, so time points are the steadier measure. The shaper peak is the deck's first full-scale
+peak; it shows whether a setting moves a figure.
+
+| setting | time points | rejected | analysis time | peak (mV) |
+|---|---|---|---|---|
+| trapezoid, 1 ns steps (as before) | 25 097 | 4 878 | 359 s | 11.588 |
+| the same, no step limit | 33 867 | 4 595 | 321 s (lighter load) | 11.520 |
+| 0.5 ns, 2 ns step limit | 27 379, 24 464 | 4 876, 4 977 | 289 s, 297 s | 11.467, 11.623 |
+| 1 ns clock edges | 24 933 | 5 102 | 287 s | 11.476 |
+| reltol 3e-3, trtol 20 | 16 892, 17 321 | 2 543, 2 660 | 189 s, 197 s (lighter load) | 11.731, 11.477 |
+| device bypass | 28 286 | 5 793 | 275 s | 3.405 (wrong) |
+| gear | 31 394 | 6 412 | 387 s | 11.509 |
+| trapezoid damped, xmu 0.4 | 23 458 | 4 264 | 318 s | 11.501 |
+| xmu 0.3, 0.45 | 23 139, 23 782 | 4 013, 4 353 | 324 s, 331 s | 11.471, 11.501 |
+| xmu 0.4, 2 ns step limit (taken) | 22 374 | 4 200 | 305 s; 419 s under a heavier load | 11.501 |
+| the same with trtol 14 / reltol 2e-3 | 18 202 / 18 217 | 3 132 / 3 136 | 360 s / 381 s (heavier load) | 11.488 / 11.488 |
+| the same with 0.5 ns clock edges | 22 082 | 3 735 | 408 s (heavier load) | 11.450 |
+
+Plain trapezoid rang at half the step rate on the X sinks' filtered gate after every release
+(doc/failures.md), and that ringing both cost time points and moved the peaks: the settings that
+damp it (gear, xmu) agree on 11.50 mV, where plain trapezoid read 11.52 to 11.73 mV depending on
+the step limit. The whole-channel and charge-amplifier transients now use xmu = 0.4, and the
+whole-channel decks a 2 ns step limit, which together save about 15 % of the time points against
+the old setting. A looser trtol or reltol would save 10 to 14 % more but moves the peak by 0.1 %,
+and the clock's edge rate moves it by 0.45 %, so neither was taken.
+
+With these settings the function and window decks at tt (8 and 7.6 us) took 880 s each, eight
+runs sharing the 8 cores, against 1590 and 1566 s before. Nineteen whole-channel runs still put
+CI near 250 core-minutes, over the 150 core-minute aim (signoff/pending, ci_budget).
 
 The clock gate did not pay: the free clock still reaches the synchronisers, the DISC edge register,
 HIT and the gate itself, so ngspice resolves every clock edge as before, and the gated flip-flops
@@ -29,4 +63,4 @@ not taken: the first saves little and was not checked against the figures, the s
 
 The whole-channel transients cost more per simulated microsecond than at the first landing, and
 with nineteen of them the CI exceeds both the 30 minute and the 150 core-minute aims. This stands
-in signoff/pending (ci_budget).
+in signoff/pending (ci_budget); the step-control runs above are the third set of attempts.

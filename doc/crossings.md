@@ -41,8 +41,12 @@ VDDP and VDDA at opposite ends (lin and window decks with VDDP set apart, writte
 | window hold / reset, full-scale steps | 1.30 / 3.32 | 1.58 / 3.88 |
 | with 6 mV of offset in the worst direction | 1.18 / 3.44 | 1.42 / 4.04 (over the limit of 4) |
 
-The only miss is the window's reset with the offset budget at VDDP 1.71 V, VDDA 1.89 V, slow and
-cold: 4.04 full-scale steps against at most 4. It stands in signoff/pending. At ff_passives_high
+The only miss was the window's reset with the offset budget at VDDP 1.71 V, VDDA 1.89 V, slow and
+cold: 4.04 full-scale steps against at most 4, because the drawn cell's wiring added about 1.2 fF
+to Cf. With Cf drawn smaller to make up for it, and the damped trapezoid, the window_split deck
+at vddp_low read again (`signoff sim crossings/crossings.toml window_split --corner vddp_low`,
+2026-12-23, extracted core): hold 1.50 and reset 3.82 full-scale steps, 1.34 and 3.98 with the
+offset budget, met. The other crossing figures above were not run again after that change. At ff_passives_high
 the lin bench first read 1.61 %, because its first event came 1 us after the release, while the
 charge amplifier's release pedestal still moved the shaper by about 0.5 mV. The sequencer blanks
 the first 1.5 us after every reset, so no counted photon comes that early, and the bench's events

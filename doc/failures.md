@@ -148,9 +148,9 @@ the line rerouted, the plates widened along a whole side, taps added.
 The long RST wire ran beside the reset string's well and gave 1.26 fF to IN, about 2.3 fC per
 edge, and metal 4 over the MIM plates added 2.2 fF to Cf (gain 6 % low). RST now runs low with
 VDDA and VSSA between it and IN, and every MIM is contacted along one edge, which leaves 0.85 fF of
-wiring from IN to FB. About 0.14 fF from RST and 0.13 fF from the switch gate remain; the
-recovery row is still missed on the extracted core at typical (1.65 %), which this is the first
-suspect for.
+wiring from IN to FB. About 0.14 fF from RST and 0.13 fF from the switch gate remain. They were
+the first suspects for the recovery miss on the extracted core, which turned out to have other
+causes (below).
 
 ## Clock gate slower to simulate
 Gating the idle counter and phase with the kit's clock gate made the function bench's run 12.5 %
@@ -162,3 +162,42 @@ At ff, 1.89 V, 70 C with res and cap high the lin bench read 1.61 % on the extra
 it from its first event, 1 us after the switch opened, while the release pedestal still moved the
 shaper by about 0.5 mV. The sequencer blanks 1.5 us after every reset, so the bench's events now
 start 2 us after the release, and the figure is 0.73 %.
+
+## Recovery missed on the extracted core: integration ringing and the clock's kick
+On the extracted core the recovery bench read 1.65 % at typical (1.72 % after the Cf change) and
+up to 1.77 % at ff_hot in the CI run, against 0.47 % on the schematic. A short run of the
+charge amplifier, bias and loads with a reset at 1 us and another after a 3.5 full-scale event
+(not a product bench) showed the X node and the X sinks' filtered gate VBX ringing at 250 MHz,
+half the 2 ns step rate, for microseconds after every release, on the schematic as well as on
+the extracted core (45 against 16 uV rms on X). That is trapezoidal integration ringing on a
+stiff node, not a circuit oscillation: with gear integration, or with the trapezoid damped by
+xmu = 0.4, it is gone (X below 0.1 uV rms) and the shaper settles to within 10 uV. The ringing
+read into the shaper and into the function bench's first peak (11.59 mV plain against 11.50 mV
+damped or gear). Every transient deck that holds the charge amplifier now sets xmu = 0.4, which
+was also 11 % faster than plain trapezoid on the function deck, where gear was 8 % slower.
+
+The rest of the figure, about 100 uV on the shaper, is the clock: within 0.5 ns of each clock
+edge the shaper output kicks by up to 0.1 mV, in the baseline window as much as after the reset,
+and the recovery measurement took the largest single sample. ngspice crowds its time points
+around the edges, so the plain sample mean of the baseline weighed the kick too. Measurement
+fix: waveform levels are now time-weighted means, and the recovery residual is the largest
+distance of a whole clock period's mean from the baseline; the largest single sample is still
+printed in the bench's log. Result at typical on the extracted core: 0.036 % (1.9 and 4.3 uV), with
+the largest single samples at 103 and 101 uV. The same time-weighted mean moved the function
+bench's supply current at typical from 0.876 to 0.758 mA: the sample mean had weighed the current
+spikes at the clock edges many times over.
+
+## Window reset bound missed at ss_cold on the extracted core
+The CI run read window_reset_offset 4.04 full-scale steps at ss_cold, against at most 4. The
+charge gain on the extracted core was 2.6 to 3.6 % below the schematic's (20.86 against 21.42
+mV/fC at ss_cold), because the drawn cell adds about 1.2 fF to the feedback capacitance (0.85 fF
+of IN-FB wiring, part of the 1.4 fF from IN to S), and the window's thresholds are fixed in
+volts. Cf is now drawn 4.25 um square (38.8 fF of MIM) so that MIM and wiring make 40 fF again.
+
+## Planted reset-path fault no longer applied
+The fault csa_short_reset_resistor patched the reset string in spice/csa.spice, but the string's
+body terminal had moved to IN, so the patch no longer applied (CI: "1 out of 1 hunk FAILED"), and
+with csa drawn the benches simulate the extracted cell, which a schematic patch does not reach.
+The fault is now a slip in layout/core.py, node S's lead dropped on the first strip (IN) instead
+of the tenth, rebuilt with `make layout`; the reset-mode margin reads -13 to -63 deg with it and
+the pm bench catches it.
