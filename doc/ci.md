@@ -16,7 +16,8 @@ time and the CPU time of everything it waited for.
 | window deck, first 1.2 us, 1 ns clock edges against 0.2 ns | CPU time | 249 s against 269 s (-7 %) |
 | the same with gear integration | CPU time | 329 s (+22 %) |
 | function, window (7.6 us, one transient) and recovery at tt on the extracted core, four runs at once | wall time each | 1590 s, 1566 s, 1915 s |
-| fresh-clone CI of the state before the damped trapezoid (8ea0506) | whole CI | 5527 s (92 min), failed on two rows and a fault patch |
+| CI run of the previous submission (8ea0506), before the damped trapezoid | whole CI | 5527 s (92 min), failed on two rows and a fault patch |
+| fresh-clone CI of b85f4e2 (damped trapezoid, 2 ns steps, Cf redrawn), empty HOME | whole CI | 42 min 23 s wall, 281.7 core-minutes; SIGNOFF PASS core, SIGNOFF OPEN clezta |
 
 ## Integration and step control, function deck, first 3 us at tt, extracted core (2026-12-23)
 
