@@ -23,9 +23,7 @@ XD in tst 0 detector
 RTST tsts tst 50
 VTST tsts 0 pwl(0 0 2u 0 2.001u -17.8m)
 
-* trapezoid damped with xmu = 0.4: plain trapezoid rings at half the step rate on the X sinks'
-* filtered gate, and the shaper reads that ringing as a slow baseline error
-.option xmu=0.4
+.include integration.spice
 
 .control
 set num_threads=1

@@ -21,9 +21,7 @@ RDC in out 1g noisy=0
 VTST tsts 0 dc 0 ac 1 pwl(0 0 1u 0 1.001u -1.78m)
 RTST tsts tst 50
 
-* trapezoid damped with xmu = 0.4: plain trapezoid rings at half the step rate on the X sinks'
-* filtered gate, and the shaper reads that ringing as a slow baseline error
-.option xmu=0.4
+.include integration.spice
 
 .control
 set num_threads=1

@@ -33,9 +33,7 @@ XCTL clk rst_n pol hit busy controls
 
 * direct solver, about 1.5 times faster here than the default one
 .option klu
-* trapezoid damped with xmu = 0.4: plain trapezoid rings at half the step rate on the X sinks'
-* filtered gate, and the shaper reads that ringing as a slow baseline error
-.option xmu=0.4
+.include integration.spice
 
 .control
 set num_threads=1

@@ -41,9 +41,7 @@ VTST tsts 0 pwl(
 + 23.0u 25.81m 23.08u 16.91m
 + 24.5u 16.91m 24.58u 25.81m)
 
-* trapezoid damped with xmu = 0.4: plain trapezoid rings at half the step rate on the X sinks'
-* filtered gate, and the shaper reads that ringing as a slow baseline error
-.option xmu=0.4
+.include integration.spice
 
 .control
 set num_threads=1

@@ -24,9 +24,7 @@ XD in tst 0 detector ileak=0
 RTST tsts tst 50
 VTST tsts 0 pwl(0 0 8.5u 0 8.58u -17.8m)
 
-* trapezoid damped with xmu = 0.4: plain trapezoid rings at half the step rate on the X sinks'
-* filtered gate, and the shaper reads that ringing as a slow baseline error
-.option xmu=0.4
+.include integration.spice
 
 .control
 set num_threads=1

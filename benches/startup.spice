@@ -38,9 +38,7 @@ XA in out out rst vbn vddp vdda vssa csa
 XL out sh vref vthr vbnu vddp vdda vssa vddd vssd loads
 RRST SD rst 100
 
-* trapezoid damped with xmu = 0.4: plain trapezoid rings at half the step rate on the X sinks'
-* filtered gate, and the shaper reads that ringing as a slow baseline error
-.option xmu=0.4
+.include integration.spice
 
 .control
 set num_threads=1
