@@ -18,6 +18,7 @@ time and the CPU time of everything it waited for.
 | function, window (7.6 us, one transient) and recovery at tt on the extracted core, four runs at once | wall time each | 1590 s, 1566 s, 1915 s |
 | CI run of the previous submission (8ea0506), before the damped trapezoid | whole CI | 5527 s (92 min), failed on two rows and a fault patch |
 | fresh-clone CI of b85f4e2 (damped trapezoid, 2 ns steps, Cf redrawn), empty HOME | whole CI | 42 min 23 s wall, 281.7 core-minutes; SIGNOFF PASS core, SIGNOFF OPEN clezta |
+| fresh-clone CI of dd5e906 (the same decks, the integration setting in one included file), empty HOME | whole CI | 50 min 12 s wall, 343.6 core-minutes; the same table of results |
 
 ## Integration and step control, function deck, first 3 us at tt, extracted core (2026-12-23)
 
