@@ -2,7 +2,7 @@
 
 Each finding of the plan's design review (doc/design_review.rst) with the bench, row or test that
 answers it and its result now. Figures are the worst over the corners from the fresh-clone CI run of
-b85f4e2 (doc/ci.md, README results), on the extracted charge amplifier and bias wherever a bench
+b85f4e2 and of dd5e906, which gave the same table (doc/ci.md, README results), on the extracted charge amplifier and bias wherever a bench
 holds them, unless a row says otherwise.
 
 | finding | answered by | result now |
