@@ -1,9 +1,9 @@
 * Clezta detector model
-.subckt detector IN TEST VSS ileak=100p ishot=100p
+.subckt detector IN TEST VSS ileak=100p ishot=100p cdet=3.9p
 
 * strip and test capacitor, 4 pF in all
 * a step dv on TEST injects 0.1 pF x dv; a ramp over 80 ns is the CZT electron collection time
-CDET IN VSS 3.9p
+CDET IN VSS {cdet}
 CTEST TEST IN 0.1p
 
 * leakage, positive into IN; .noise and .ac benches set ileak = 0 and keep ishot

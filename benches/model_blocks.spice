@@ -1,0 +1,68 @@
+* Clezta model block runs
+.include detector.spice
+.include supply.spice
+.include pins.spice
+.include loads.spice
+.include ../spice/shaper.spice
+.include ../spice/window.spice
+
+* strip capacitance without the test capacitor; the model bench sets it for each run
+.param cstrip=3.9p
+
+XSUP vddp vdda vssa vddd vssd supply
+XPINS iref vref vthr pins
+XB iref vbn vbnu vdda vssa bias
+XA in out out rst vbn vddp vdda vssa csa
+XL out sh vref vthr vbnu vddp vdda vssa vddd vssd loads
+VRST rst 0 0
+
+* leakage DC part at zero, its shot noise kept; noiseless DC path across Cf, pole at 4 kHz
+* IPOS moves OUT by IPOS x 1 GOhm, to read the charge gain across the window
+XD in tst 0 detector ileak=0 cdet={cstrip}
+RDC in out 1g noisy=0
+IPOS 0 in dc 0
+VTST tsts 0 dc 0 ac 1
+RTST tsts tst 50
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* charge and shaper transfers from the test capacitor's source
+ac dec 20 1k 200meg
+let out_re = real(v(out))
+let out_im = imag(v(out))
+let sh_re = real(v(sh))
+let sh_im = imag(v(sh))
+wrdata model_ac.txt out_re out_im sh_re sh_im
+
+* output noise spectrum and each device's share
+noise v(sh) vtst dec 20 1k 1g 1
+setplot noise1
+wrdata model_noise.txt onoise_spectrum
+setplot noise2
+echo "begin noise totals"
+print all
+echo "end noise totals"
+
+* charge gain at OUT positions across the window, at 1 MHz
+setplot ac1
+foreach shift -100p -50p 50p 100p
+  alter ipos dc = $shift
+  op
+  let outdc = v(out)
+  echo "position $shift $&outdc"
+  ac lin 1 1meg 1meg
+  let gain = mag(v(out))
+  echo "gain $shift $&gain"
+end
+alter ipos dc = 0
+op
+let outdc = v(out)
+echo "position 0 $&outdc"
+ac lin 1 1meg 1meg
+let gain = mag(v(out))
+echo "gain 0 $&gain"
+.endc
+.end

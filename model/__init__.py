@@ -1,0 +1,1 @@
+"""Clezta channel model"""
