@@ -155,8 +155,22 @@ def fit_amplifier(capacitances, transfers, frequencies):
     return Amplifier(feedback, loop_gain, a1, a1_per_f, a2, a2_per_f, float(sign))
 
 
-def fit_shaper(frequencies, transfer, zeros=4, poles=5, iterations=12):
-    """Fit the shaper's rational transfer to V(SH)/V(OUT) from 10 kHz to 50 MHz.
+SHAPER_ORDERS = ((1, 3), (2, 4), (3, 5), (4, 5))
+
+
+def fit_shaper(frequencies, transfer):
+    """The shaper's rational transfer of lowest order (zeros, poles) that fits within 5 %."""
+    errors = []
+    for zeros, poles in SHAPER_ORDERS:
+        try:
+            return fit_rational(frequencies, transfer, zeros, poles)
+        except ModelError as error:
+            errors.append(f"{zeros}/{poles}: {error}")
+    raise ModelError("no shaper fit: " + "; ".join(errors))
+
+
+def fit_rational(frequencies, transfer, zeros, poles, iterations=12):
+    """Fit s N(s) / D(s) to V(SH)/V(OUT) from 10 kHz to 50 MHz.
 
     Sanathanan-Koerner iteration: H D = N is linear in the coefficients, and each pass weighs
     the points by 1 / |H D| of the last, so the result minimises the relative error.
@@ -187,7 +201,7 @@ def fit_shaper(frequencies, transfer, zeros=4, poles=5, iterations=12):
     inner = (frequencies >= 1e4) & (frequencies <= 1e7)
     error = np.abs(shaper.response(2j * np.pi * frequencies[inner]) / transfer[inner] - 1)
     if np.max(error) > 0.05 or np.any(np.real(np.roots(shaper.polynomials()[1])) >= 0):
-        raise ModelError(f"the shaper fit leaves {np.max(error):.3f} of relative error or an unstable pole")
+        raise ModelError(f"{np.max(error):.3f} of relative error or an unstable pole")
     return shaper
 
 

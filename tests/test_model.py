@@ -1,0 +1,248 @@
+"""Clezta model tests"""
+
+import numpy as np
+import pytest
+
+from clezta.measure import crrc2
+from model import bench, clezta
+
+TAU = 100e-9
+CF = 40e-15
+FREQUENCIES = np.logspace(3, np.log10(2e8), 107)
+
+
+def ideal_shaper(frequencies, tau=TAU, gain=1.0):
+    s = 2j * np.pi * frequencies
+    return gain * s * tau / (1 + s * tau) ** 3
+
+
+def ideal_chain(tau=TAU, gain=1.0):
+    amplifier = clezta.Amplifier(CF, 1e6, 0.1e-9, 0.0, 0.0, 0.0, -1.0)
+    return clezta.Chain(amplifier, clezta.fit_shaper(FREQUENCIES, ideal_shaper(FREQUENCIES, tau, gain)), 4e-12)
+
+
+def amplifier_transfers(capacitances, feedback=CF, loop_gain=2000.0, a1=10e-9, a2=60e-18):
+    s = 2j * np.pi * FREQUENCIES
+    transfers = []
+    for capacitance in capacitances:
+        gain = 1.0 / (feedback + (capacitance + feedback) / loop_gain)
+        high_pass = s * 40e-6 / (1 + s * 40e-6)
+        poles = 1 + s * a1 * capacitance / 4e-12 + s * s * a2
+        transfers.append(-clezta.TEST_CAPACITANCE_F * gain * high_pass / poles)
+    return transfers
+
+
+# ---- the shaper and the peak ----
+
+def test_crrc2_peak_is_known():
+    chain = ideal_chain()
+    charge = -clezta.ELECTRON_C * clezta.FULL_SCALE_ELECTRONS
+    expected = abs(charge) / CF * 2 * np.exp(-2)
+    assert chain.peak(charge, 1e-9) == pytest.approx(expected, rel=0.01)
+    assert chain.peaking_time() == pytest.approx(2 * TAU, rel=0.02)
+
+
+def test_crrc2_pulse_follows_the_reference_shape():
+    chain = ideal_chain()
+    time, output = chain.pulse(-1e-15, 0.1e-9, 0.1e-9, 1e-6)
+    reference = crrc2(time, TAU, 1e-15 / CF)
+    assert np.max(np.abs(output - reference)) < 0.01 * np.max(reference)
+
+
+def test_collection_time_lowers_and_delays_the_peak():
+    chain = ideal_chain()
+    assert abs(chain.peak(-1e-15, 80e-9)) < abs(chain.peak(-1e-15, 1e-9))
+    slow = chain.pulse(-1e-15, 80e-9)[1]
+    fast = chain.pulse(-1e-15, 1e-9)[1]
+    assert np.argmax(slow) > np.argmax(fast)
+
+
+def test_factor_of_two_in_gain_fails_the_agreement():
+    assert bench.error_percent(ideal_chain(gain=2.0).peak(-1e-15), ideal_chain().peak(-1e-15)) > 5
+    assert bench.error_percent(ideal_chain().peak(-1e-15), ideal_chain(gain=2.0).peak(-1e-15)) > 5
+
+
+def test_inverted_sign_fails_the_agreement():
+    peak = ideal_chain().peak(-1e-15)
+    assert bench.error_percent(-peak, peak) > 100
+    assert bench.error_percent(peak, -peak) > 100
+
+
+def test_agreement_within_limit_passes():
+    assert bench.error_percent(1.02, 1.0) == pytest.approx(2.0)
+    assert bench.error_percent(-0.98, -1.0) == pytest.approx(2.0)
+
+
+def test_zero_or_nan_peak_fails():
+    with pytest.raises(clezta.ModelError):
+        bench.error_percent(1.0, 0.0)
+    with pytest.raises(clezta.ModelError):
+        bench.error_percent(float("nan"), 1.0)
+
+
+def test_peak_picks_the_larger_excursion_in_both_orders():
+    time = np.arange(0, 3e-6, 1e-9)
+    up = 2.0 * np.exp(-((time - 1e-6) / 50e-9) ** 2)
+    down = -1.0 * np.exp(-((time - 2e-6) / 50e-9) ** 2)
+    quiet = np.zeros_like(time)
+    assert bench.chain_peak(time, up + down, time, quiet, 0.0) == pytest.approx(2.0, rel=1e-3)
+    swapped = -2.0 * np.exp(-((time - 2e-6) / 50e-9) ** 2) + np.exp(-((time - 1e-6) / 50e-9) ** 2)
+    assert bench.chain_peak(time, swapped, time, quiet, 0.0) == pytest.approx(-2.0, rel=1e-3)
+
+
+def test_chain_peak_removes_the_quiet_tail():
+    time = np.arange(0, 4e-6, 1e-9)
+    tail = 1e-3 * np.exp(-time / 1e-6)
+    pulse = crrc2(time, TAU, 0.0443, 3e-6)
+    assert bench.chain_peak(time, tail + pulse, time[::3], tail[::3]) == pytest.approx(0.0443 * 0.2707, rel=2e-3)
+
+
+def test_chain_that_ends_early_fails():
+    time = np.arange(0, 3.2e-6, 1e-9)
+    with pytest.raises(clezta.ModelError):
+        bench.chain_peak(time, time * 0, time, time * 0)
+
+
+# ---- fits ----
+
+def test_amplifier_fit_recovers_feedback_and_loop_gain():
+    capacitances = [2e-12, 4e-12, 8e-12]
+    amplifier = clezta.fit_amplifier(capacitances, amplifier_transfers(capacitances), FREQUENCIES)
+    assert amplifier.feedback_f == pytest.approx(CF, rel=0.01)
+    assert amplifier.loop_gain == pytest.approx(2000.0, rel=0.05)
+    assert amplifier.sign == -1.0
+    assert amplifier.charge_gain(4e-12) == pytest.approx(1 / (CF + 4.04e-12 / 2000), rel=0.01)
+
+
+def test_amplifier_fit_with_one_capacitance_fails():
+    with pytest.raises(clezta.ModelError):
+        clezta.fit_amplifier([4e-12], amplifier_transfers([4e-12]), FREQUENCIES)
+
+
+def test_amplifier_fit_of_garbled_transfer_fails():
+    transfers = amplifier_transfers([2e-12, 4e-12])
+    transfers[1] = transfers[1][:-5]
+    with pytest.raises(clezta.ModelError):
+        clezta.fit_amplifier([2e-12, 4e-12], transfers, FREQUENCIES)
+    transfers = amplifier_transfers([2e-12, 4e-12])
+    transfers[0][10] = np.nan
+    with pytest.raises(clezta.ModelError):
+        clezta.fit_amplifier([2e-12, 4e-12], transfers, FREQUENCIES)
+
+
+def test_shaper_fit_finds_the_three_poles():
+    shaper = clezta.fit_shaper(FREQUENCIES, ideal_shaper(FREQUENCIES))
+    assert shaper.poles_s()[:3] == pytest.approx([TAU] * 3, rel=0.05)
+
+
+def test_shaper_fit_of_noise_fails():
+    generator = np.random.default_rng(1)
+    transfer = generator.normal(size=FREQUENCIES.size) + 1j * generator.normal(size=FREQUENCIES.size)
+    with pytest.raises(clezta.ModelError):
+        clezta.fit_shaper(FREQUENCIES, transfer)
+
+
+# ---- noise ----
+
+def test_enc_of_a_known_noise():
+    chain = ideal_chain()
+    per_electron = clezta.ELECTRON_C / CF * 2 * np.exp(-2)
+    assert clezta.enc_electrons(100 * per_electron, chain) == pytest.approx(100, rel=0.01)
+
+
+def test_spectrum_rms_of_white_noise():
+    frequencies = np.linspace(0, 1e6, 1001)
+    assert clezta.spectrum_rms(frequencies, np.full(1001, 1e-8)) == pytest.approx(1e-5, rel=1e-6)
+    with pytest.raises(clezta.ModelError):
+        clezta.spectrum_rms(frequencies, -np.ones(1001))
+
+
+def test_noise_against_capacitance_separates_series_and_parallel():
+    capacitances = np.array([2e-12, 4e-12, 8e-12])
+    spectra = [np.sqrt(1e-16 + 3e-16 * (c / 4e-12) ** 2) * np.ones(5) for c in capacitances]
+    parallel = clezta.noise_versus_capacitance(capacitances, spectra)[2]
+    assert parallel == pytest.approx(np.full(5, 1e-16), rel=1e-6)
+
+
+def test_noise_shares_group_devices_by_block():
+    totals = {"onoise_total": 5.0, "onoise_total.m.xa.x0.msky130_fd_pr__pfet_01v8_lvt": 4.0,
+              "onoise_total.m.xa.x0.msky130_fd_pr__pfet_01v8_lvt.id": 3.9,
+              "onoise_total_r.xl.xshaper.xrd.rbody": 3.0, "onoise_total_r.xl.xshaper.xrd.rbody_thermal": 3.0}
+    assert clezta.shares(totals) == pytest.approx({"csa": 16 / 25, "shaper": 9 / 25})
+    with pytest.raises(clezta.ModelError):
+        clezta.shares({"onoise_total": 1.0})
+
+
+# ---- simulator output ----
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(clezta.ModelError):
+        bench.read_named_table(tmp_path / "model_ac.txt", ["frequency", "out_re"])
+
+
+def test_garbled_table_fails(tmp_path):
+    path = tmp_path / "model_ac.txt"
+    path.write_text(" frequency out_re\n 1e3 0.5\n 2e3 0.6\n 3e3 nan-ish\n")
+    with pytest.raises(clezta.ModelError):
+        bench.read_named_table(path, ["frequency", "out_re"])
+    path.write_text(" frequency sh_re\n 1e3 0.5\n 2e3 0.6\n 3e3 0.7\n")
+    with pytest.raises(clezta.ModelError):
+        bench.read_named_table(path, ["frequency", "out_re"])
+
+
+def test_missing_noise_totals_fail():
+    with pytest.raises(clezta.ModelError):
+        bench.noise_totals("Note: no noise here\n")
+    with pytest.raises(clezta.ModelError):
+        bench.noise_totals("begin noise totals\ninoise_total = 1\nend noise totals")
+
+
+def test_missing_gain_positions_fail():
+    with pytest.raises(clezta.ModelError):
+        bench.positions("position 0 1.3\ngain 0 2.49\n")
+
+
+def test_bench_without_signoff_environment_fails(monkeypatch):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        monkeypatch.delenv(name, raising=False)
+    assert bench.main() == 1
+
+
+# ---- counts ----
+
+def test_isolated_photons_above_threshold_all_count():
+    chain = ideal_chain()
+    times = np.arange(1, 11) * 10e-6
+    electrons = np.full(10, 8000.0)
+    hits, resets, _ = clezta.count(times, electrons, chain, clezta.Window(half_width_v=10.0))
+    assert (hits, resets) == (10, 0)
+
+
+def test_photons_below_threshold_never_count():
+    chain = ideal_chain()
+    times = np.arange(1, 11) * 10e-6
+    hits, _, _ = clezta.count(times, np.full(10, 2000.0), chain, clezta.Window(half_width_v=10.0))
+    assert hits == 0
+
+
+def test_window_fill_resets_and_blanks():
+    chain = ideal_chain()
+    times = np.array([2e-6, 4e-6, 6e-6, 6.5e-6, 7e-6, 12e-6])
+    electrons = np.full(6, 8000.0)
+    hits, resets, blanked = clezta.count(times, electrons, chain)
+    assert resets == 1
+    assert blanked == pytest.approx(600e-9 + 1.5e-6, rel=0.01)
+    assert hits == 4
+
+
+def test_photons_in_wrong_order_fail():
+    with pytest.raises(clezta.ModelError):
+        clezta.count([2e-6, 1e-6], [8000.0, 8000.0], ideal_chain())
+
+
+def test_photon_train_is_seeded():
+    first = clezta.photon_train(1e6, 1e-4, 7)
+    second = clezta.photon_train(1e6, 1e-4, 7)
+    assert np.array_equal(first[0], second[0]) and np.array_equal(first[1], second[1])
+    assert 60 < first[0].size < 140
+    assert np.all((first[1] > 20e3 / 4.64) & (first[1] < 50e3 / 4.64))
