@@ -169,7 +169,7 @@ def main():
         # gain, shape and noise
         print(f"gain_mv_fc = {chain.amplifier.charge_gain(chain.capacitance_f) * 1e-12:.3f}")
         print(f"cf_ff = {chain.amplifier.feedback_f * 1e15:.2f}")
-        print(f"loop_gain = {chain.amplifier.loop_gain:.0f}")
+        print(f"inverse_loop_gain_ppm = {1e6 / chain.amplifier.loop_gain:.3f}")
         print(f"csa_a1_ns = {chain.amplifier.denominator(chain.capacitance_f)[1] * 1e9:.2f}")
         for index, tau in enumerate(chain.shaper.poles_s()[:3], 1):
             print(f"shaper_tau{index}_ns = {tau * 1e9:.2f}")

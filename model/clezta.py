@@ -144,11 +144,14 @@ def fit_amplifier(capacitances, transfers, frequencies):
     if not np.all(np.sign(gains) == sign):
         raise ModelError("the charge gain changes sign between capacitances")
 
-    # 1 / A_q = Cf (1 + 1/A0) + C / A0 is a line in C
-    slope, intercept = np.polyfit(capacitances, 1.0 / np.abs(gains), 1)
-    if slope <= 0 or intercept <= 0:
-        raise ModelError("the charge gain does not fall with capacitance")
-    loop_gain = 1.0 / slope
+    # 1 / A_q = Cf (1 + 1/A0) + C / A0 is a line in C whose slope, 1/A0, cannot be negative
+    # Above about 1e5 the slope is within the fit's error, and the bound gives A0 = infinity.
+    matrix = np.column_stack([capacitances / 1e-12, np.ones_like(capacitances)])
+    fit = optimize.lsq_linear(matrix, 1e15 / np.abs(gains), bounds=([0.0, 0.0], [np.inf, np.inf]))
+    slope, intercept = fit.x[0] * 1e-3, fit.x[1] * 1e-15
+    if intercept <= 0:
+        raise ModelError("the charge gain gives no feedback capacitance")
+    loop_gain = 1.0 / slope if slope > 0 else np.inf
     feedback = intercept / (1.0 + slope)
     a1_per_f, a1 = np.polyfit(capacitances, poles[:, 0], 1)
     a2_per_f, a2 = np.polyfit(capacitances, poles[:, 1], 1)
