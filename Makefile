@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export TMPDIR := /tmp
 
-.PHONY: all channel build venv test pytest signoff crossings clean
+.PHONY: all channel build venv test pytest signoff crossings clean records
 
 # run the whole channel at typical and print its peaks and counts
 all: channel
@@ -37,6 +37,15 @@ test: build
 # each block's shortest bench once at the crossing corners, outside CI (doc/crossings.md)
 crossings: build
 	bash crossings/run.sh 2>&1 | tee build/crossings.log
+
+# records too long for CI, from the model bench's block runs at each corner (doc/records/)
+RECORDS := build/records
+
+records: build
+	for corner in tt ss_cold ff_hot; do \
+	    signoff sim $(CONFIG) model --corner $$corner --samples 0 --out $(RECORDS)/model_$$corner || exit 1; \
+	done
+	$(PYTHON) -m model.records $(RECORDS) doc/records
 
 clean:
 	rm -rf build spec

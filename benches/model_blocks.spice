@@ -46,8 +46,17 @@ echo "begin noise totals"
 print all
 echo "end noise totals"
 
+* VDDP to the shaper output, for the supply noise that the ENC assumes
+alter @vtst[acmag] = 0
+alter @v.xsup.vp[acmag] = 1
+ac dec 20 1k 200meg
+let vddp_re = real(v(sh))
+let vddp_im = imag(v(sh))
+wrdata model_vddp.txt vddp_re vddp_im
+alter @v.xsup.vp[acmag] = 0
+alter @vtst[acmag] = 1
+
 * charge gain at OUT positions across the window, at 1 MHz
-setplot ac1
 foreach shift -100p -50p 50p 100p
   alter ipos dc = $shift
   op

@@ -99,9 +99,10 @@ def block_runs(folder, header, netlist):
         frequency, out_re, out_im, sh_re, sh_im = read_named_table(
             path.parent / "model_ac.txt", ["frequency", "out_re", "out_im", "sh_re", "sh_im"])
         noise_frequency, density = read_named_table(path.parent / "model_noise.txt", ["frequency", "onoise_spectrum"])
+        _, vddp_re, vddp_im = read_named_table(path.parent / "model_vddp.txt", ["frequency", "vddp_re", "vddp_im"])
         runs.append({"capacitance": strip + clezta.TEST_CAPACITANCE_F, "frequency": frequency,
                      "out": out_re + 1j * out_im, "sh": sh_re + 1j * sh_im,
-                     "noise_frequency": noise_frequency, "density": density,
+                     "noise_frequency": noise_frequency, "density": density, "vddp": vddp_re + 1j * vddp_im,
                      "totals": noise_totals(log), "positions": positions(log)})
     return runs
 
@@ -176,7 +177,10 @@ def main():
         print(f"peaking_ns = {chain.peaking_time() * 1e9:.1f}")
         rms = clezta.spectrum_rms(nominal["noise_frequency"], nominal["density"])
         print(f"enc_e = {clezta.enc_electrons(rms, chain):.1f}")
-        for block, share in clezta.shares(nominal["totals"]).items():
+        supply_rms = clezta.spectrum_rms(nominal["frequency"], 1e-9 * np.abs(nominal["vddp"]))
+        print(f"vddp_noise_e_per_nv = {clezta.enc_electrons(supply_rms, chain):.1f}")
+        noise_shares = clezta.shares(nominal["totals"])
+        for block, share in noise_shares.items():
             print(f"noise_share_{block}_pct = {100 * share:.2f}")
 
         # parameters for the records
@@ -185,6 +189,12 @@ def main():
         record["noise"] = {"capacitances_f": [run["capacitance"] for run in runs],
                            "frequency_hz": nominal["noise_frequency"].tolist(),
                            "density_v": [run["density"].tolist() for run in runs]}
+        record["noise_shares"] = noise_shares
+        record["enc_e"] = clezta.enc_electrons(rms, chain)
+        record["vddp_noise_e_per_nv"] = clezta.enc_electrons(supply_rms, chain)
+        record["vddp_transfer"] = {"frequency_hz": nominal["frequency"].tolist(),
+                                   "magnitude": np.abs(nominal["vddp"]).tolist()}
+        record["chain_peak_v"] = transistors
         record["window_gain"] = {"out_v": [levels[key] - levels["0"] for key in gains],
                                  "transfer": list(gains.values())}
         (folder / "model_parameters.json").write_text(json.dumps(record, indent=1))

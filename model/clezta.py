@@ -297,36 +297,63 @@ def photon_train(rate_hz, duration_s, seed, low_kev=20.0, high_kev=50.0):
     return times, energies * 1e3 / PAIR_ENERGY_EV
 
 
-def count(times_s, electrons, chain, window=None, sequencer=None, leakage_a=0.0, step_s=1e-9):
+def count(times_s, electrons, chain, window=None, sequencer=None, leakage_a=0.0, step_s=1e-9, gap_s=10e-6):
     """Counts of a photon train: the shaped sum against the threshold, outside blanking.
 
     OUT integrates every charge and the leakage; leaving baseline +/- half_width starts the
     sequencer's delay, the reset pulse returns OUT to baseline, and blanking runs from the
-    pulse's start to blank_s after its end. Returns (hits, resets, blanked seconds).
+    pulse's start to blank_s after its end. A request during blanking resets at once. Events
+    more than gap_s apart are simulated as separate stretches, OUT's level carried between
+    them. Returns (hits, resets, blanked seconds).
     """
     window = window or Window()
     sequencer = sequencer or Sequencer()
     times_s, electrons = np.asarray(times_s, float), np.asarray(electrons, float)
-    if times_s.size != electrons.size or np.any(np.diff(times_s) < 0):
-        raise ModelError("event times must be sorted and match the charges")
+    if times_s.size != electrons.size or np.any(np.diff(times_s) < 0) or np.any(times_s < 0):
+        raise ModelError("event times must be sorted, not negative, and match the charges")
     gain = chain.amplifier.sign * chain.amplifier.charge_gain(chain.capacitance_f)
-    length = (times_s[-1] if times_s.size else 0.0) + 5e-6
-    samples = int(np.ceil(length / step_s))
+    step = Chain(Amplifier(**{**asdict(chain.amplifier), "sign": 1.0}), chain.shaper, chain.capacitance_f)
+    response = step.impulse(step_s, 3e-6) / step.amplifier.charge_gain(chain.capacitance_f)
+    counting = np.sign(chain.peak(-ELECTRON_C))
+    drift = gain * leakage_a
+
+    hits, resets, blanked, level, clock = 0, 0, 0.0, 0.0, 0.0
+    for cluster in np.split(np.arange(times_s.size), np.nonzero(np.diff(times_s) > gap_s)[0] + 1):
+        if cluster.size == 0:
+            continue
+
+        # leakage between stretches; a window it fills resets with no event near
+        begin = max(clock, times_s[cluster[0]] - 1e-6)
+        level += drift * (begin - clock)
+        if abs(level) > window.half_width_v:
+            level = 0.0
+            resets += 1
+            blanked += sequencer.reset_s + sequencer.blank_s
+        found = _stretch(times_s[cluster] - begin, electrons[cluster], level, gain, drift, response, counting,
+                         window, sequencer, step_s)
+        hits, resets, blanked = hits + found[0], resets + found[1], blanked + found[2]
+        level, clock = found[3], begin + found[4]
+    return hits, resets, blanked
+
+
+def _stretch(times_s, electrons, level, gain, drift, response, counting, window, sequencer, step_s):
+    """One stretch of events from OUT's starting level; returns its counts, end level and length."""
+    samples = int(np.ceil((times_s[-1] + 5e-6) / step_s))
     current = np.zeros(samples)
-    indices = np.minimum((times_s / step_s).astype(int), samples - 1)
-    np.add.at(current, indices, -ELECTRON_C * electrons)
+    np.add.at(current, np.minimum((times_s / step_s).astype(int), samples - 1), -ELECTRON_C * electrons)
 
     # OUT as a staircase, with resets found in time order
-    out = np.cumsum(current) * gain + gain * leakage_a * step_s * np.arange(samples)
+    out = level + np.cumsum(current) * gain + drift * step_s * np.arange(samples)
     blanked = np.zeros(samples, bool)
-    resets = 0
-    index = 0
+    resets, index, blank_end = 0, 0, -1
+    synchroniser = int(round(sequencer.synchroniser_s / step_s))
     while True:
         outside = np.nonzero(np.abs(out[index:]) > window.half_width_v)[0]
         if outside.size == 0:
             break
         request = index + outside[0]
-        start = request + int(round((sequencer.synchroniser_s + sequencer.defer_s) / step_s))
+        delay = 0 if request < blank_end else int(round(sequencer.defer_s / step_s))
+        start = request + synchroniser + delay
         if start >= samples:
             break
         end = min(samples, start + int(round(sequencer.reset_s / step_s)))
@@ -337,18 +364,15 @@ def count(times_s, electrons, chain, window=None, sequencer=None, leakage_a=0.0,
         resets += 1
         index = end
 
-    # shaper output: OUT's steps through the shaper's step response
-    step = Chain(Amplifier(**{**asdict(chain.amplifier), "sign": 1.0}), chain.shaper, chain.capacitance_f)
-    response = step.impulse(step_s, 3e-6) / step.amplifier.charge_gain(chain.capacitance_f)
-    shaped = signal.fftconvolve(np.diff(out, prepend=0.0), response)[:samples]
+    # shaper output: OUT's steps through the shaper's response
+    shaped = signal.fftconvolve(np.diff(out, prepend=level), response)[:samples]
 
-    # discriminator: one hit a crossing of the threshold in the counting sense, re-armed below
-    counting = np.sign(chain.peak(-ELECTRON_C))
+    # discriminator: one hit a crossing in the counting sense, re-armed below threshold
     above = counting * shaped > window.threshold_v
     rising = np.nonzero(above[1:] & ~above[:-1])[0] + 1
-    sensed = np.minimum(rising + int(round(sequencer.synchroniser_s / step_s)), samples - 1)
+    sensed = np.minimum(rising + synchroniser, samples - 1)
     hits = int(np.count_nonzero(~blanked[sensed]))
-    return hits, resets, float(np.count_nonzero(blanked) * step_s)
+    return hits, resets, float(np.count_nonzero(blanked) * step_s), float(out[-1]), samples * step_s
 
 
 def parameters(chain, window=None, sequencer=None):

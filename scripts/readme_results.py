@@ -17,7 +17,8 @@ EXTRACTED = "extracted core"
 NETLISTS = {bench: EXTRACTED for bench in ("enc", "rise", "pm", "local", "psr", "startup", "lin",
                                            "function", "window", "recovery")}
 NETLISTS.update({"ota": "schematic", "shaper": "schematic", "comp": "schematic",
-                 "logic": "RTL", "flow": "routed gates", "model": "model, not built yet"})
+                 "logic": "RTL", "gates": "synthesised gates", "flow": "routed gates",
+                 "model": "model, from block runs on the extracted core"})
 
 
 def main():
@@ -61,8 +62,9 @@ def main():
                        "their drawn layout (capacitance only) with the other blocks from their "
                        "schematics and estimated wire loads between them; 'schematic' has no drawn "
                        "block in it. The status column is signoff's own words, which say 'on the schematic' "
-                       "wherever any block of a deck is undrawn. Nothing is from the "
-                       "model yet.", ""] + lines + ["", END])
+                       "wherever any block of a deck is undrawn. The model rows "
+                       "compare or use the Python model, whose parameters come from block runs at the same "
+                       "corner.", ""] + lines + ["", END])
     text = args.readme.read_text()
     pattern = re.compile(re.escape(BEGIN) + ".*?" + re.escape(END), re.S)
     if pattern.search(text):
