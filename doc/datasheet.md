@@ -37,8 +37,9 @@ device's gate-source voltage), so the shaper sees VDDP almost as it sees the sig
 VDDP gives a 29 mV shaper pulse at tt, 2.5 full-scale peaks (psr bench). You must therefore bypass
 VDDP together with the detector's return. A step or ripple of VDDP within the shaper's band must stay
 below about 0.1 mV to stay clear of a 5 mV threshold, and the ENC figures below assume a quiet VDDP:
-each nV/rtHz of white noise on VDDP adds the electrons given in the model table in quadrature to the
-ENC. VDDA and VDDD reach the shaper 10^3 to 10^4 times more weakly (rows psr_vdda and psr_vddd).
+each nV/rtHz of white noise on VDDP adds the electrons given in the model table (about 56 at tt)
+in quadrature to the ENC, with the detector returned to ground as in the benches. Returning the
+detector to VDDP instead moves IN with VDDP and cancels most of this, but that was not simulated. VDDA and VDDD reach the shaper 10^3 to 10^4 times more weakly (rows psr_vdda and psr_vddd).
 
 ## Operating conditions
 
@@ -146,10 +147,14 @@ Each photon moves the amplifier output by about 0.4 to 1 full-scale step, and th
 about 1.45 steps either side of the baseline, so the channel resets after every two or three
 photons. Each reset costs 2.5 us (delay, pulse and blanking). The model counts a photon train
 against the threshold with this timing and with pile-up of the shaped pulses (`make records`,
-model/records.py). The plot gives the count loss for photons of 20 to 50 keV, spread evenly, with
-100 pA of leakage of either sign, against the photons above threshold. At 10 kcps about 1 % of the
-photons are lost, most of them in blanking; at 1 Mcps about two thirds. doc/rate.md compares one
-transistor-level run with the model's count for the same photons.
+model/records.py). The plot gives the count loss for 2000 photons of 20 to 50 keV at each rate,
+spread evenly in energy, with 100 pA of leakage of either sign, against the photons whose isolated
+pulse crosses the threshold. Above about 100 kcps the reset dead time and pile-up dominate, and at
+1 Mcps about two thirds of the photons are lost. Below that the loss is -2 to +6 %, set by the
+leakage: the amplifier output ramps with it, and the shaper's CR stage turns the ramp into a
+baseline shift of about 0.2 mV, which moves the effective threshold by about 2 % of full scale in
+the leakage's direction. doc/rate.md compares one transistor-level run with the model's count for
+the same photons.
 
 ![count loss against rate](datasheet_rate.png)
 
@@ -165,7 +170,10 @@ strip capacitances, with the transistor bench's figure at 4 pF):
 ![noise](datasheet_noise.png)
 
 Charge gain at each corner (transistors) and the model's deviation from one straight line for
-charges of either sign from start positions across the window:
+charges of either sign from start positions across the window. The model's nonlinearity holds only
+the amplifier's charge gain against its output level, read at 1 MHz in the model bench, and stays
+under 0.1 %; the transistor lin bench, which also sees the shaper and the transient settling,
+reads 0.15 to 0.30 % (row nonlinearity).
 
 ![linearity](datasheet_linearity.png)
 
