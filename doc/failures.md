@@ -201,3 +201,23 @@ with csa drawn the benches simulate the extracted cell, which a schematic patch 
 The fault is now a slip in layout/core.py, node S's lead dropped on the first strip (IN) instead
 of the tenth, rebuilt with `make layout`; the reset-mode margin reads -13 to -63 deg with it and
 the pm bench catches it.
+
+## Model: one pole for the charge amplifier
+The first model gave the charge amplifier one closed-loop pole. Against the model bench's AC
+transfer it left 11 % of relative error near 10 MHz, because the main loop (76 deg of margin) has
+a second pole close enough to bend the phase. The model now fits both poles of the closed loop,
+within 2.4 % up to 20 MHz at every corner.
+
+## Model: the shaper as CR times a double pole
+A shaper fitted as a CR stage times a separate double pole left 13 to 27 % of relative error,
+because the CR stage is loaded by the Sallen-Key input and the two are one network, and because
+the Sallen-Key feedthrough puts a notch near 6 MHz. The model now fits a rational transfer of the
+lowest order that comes within 5 % from 10 kHz to 10 MHz (4 zeros and 5 poles here; the ideal
+CR-RC^2 of the tests needs 1 and 3). The peak then agrees with the transistor chain within 0.2 to
+0.35 %.
+
+## Model: loop gain beyond resolution at ff_hot
+The loop gain comes from the fall of the charge gain between 2, 4 and 8 pF. At ff_hot the fall is
+smaller than the fit's error and the slope came out negative. The slope is now bounded at zero,
+so the model takes the loop gain as infinite there, which changes the charge gain by less than
+0.01 %.
