@@ -83,13 +83,26 @@ have a Python post-processing step in clezta/post.py (tested in tests/).
 | function | whole channel with the sequencer, 8 us | errors, hits, resets, idd_ma (VDDP, VDDA, VDDD and IREF), peak_mv |
 | window | whole channel, both thresholds in one 7.6 us run | hold_fs, reset_fs, hold_worst_fs, reset_worst_fs |
 | recovery | whole channel, 3.5 full-scale resets of both signs | residual_pct, extra_resets |
+| model | command bench (model/bench.py): csa, bias, shaper and loads in AC, .noise and a VDDP AC run at 2, 4 and 8 pF, then the chain's full-scale transient | peak_err_pct against the chain, peaking_ns, gain, enc_e, each block's noise share |
 | logic | Icarus bench of rtl/seq.sv | failures |
+| gates | the same bench on the synthesised netlist (build/seq_gates.v) with the kit's cell models | failures |
 | flow | OpenROAD flow of the sequencer, sky130hd | slack_slow_ns, slack_fast_ns, violations |
 
 The detector is a bench model (benches/detector.spice): 3.9 pF and a 0.1 pF test capacitor driven
 with real edges, 100 pA of leakage with its shot noise in .noise, and charge ramped over the 80 ns
 CZT collection time. Noise figures are estimates from .noise, because ngspice has no periodic noise
 analysis and its devices are silent in transient runs.
+
+## Model
+
+model/clezta.py is the channel's model in numpy and scipy. Its charge amplifier is Cf with a finite
+loop gain and the closed loop's two poles, its shaper a rational transfer fitted to the shaper's AC
+response, and its event simulation counts a photon train against the threshold with pile-up and the
+sequencer's reset delay, pulse and blanking. The model bench takes every parameter from block runs
+at the corner it runs at (the drawn core extracted) and prints the model's full-scale peak against
+the transistor chain's, the model_agreement row. The model's ENC is the .noise output over its peak
+per electron, with each block's share of the noise power. The datasheet's curves and the records
+in doc/records/ come from it.
 
 ## Results
 
@@ -166,5 +179,15 @@ everything up and run it:
 
 The channel is not signed off yet. The drawn core (signoff/core.toml) passes its DRC, LVS and rows,
 and the channel's benches simulate its extracted netlist. The sign-off of the channel ends SIGNOFF
-OPEN at best: the model, its agreement row and its planted fault, the datasheet and the CI time
-budget stand in signoff/pending. `make crossings` runs the crossing corners (doc/crossings.md).
+OPEN at best, because signoff/pending still holds rows (see Results).
+
+Records too long for CI, and the datasheet:
+
+- `make records` runs the model bench at each corner and writes the model's records to
+  doc/records/: the linearity across the window, ENC against strip capacitance, the output noise
+  spectrum and the count loss against rate.
+- `make rate-transistors` runs one whole-channel count-rate transient on transistors and compares
+  its counts with the model's (doc/rate.md).
+- `make crossings` runs the crossing corners (doc/crossings.md).
+- `python scripts/datasheet.py --run "..."` makes the datasheet's tables and plots from a sign-off
+  run and the records. The datasheet is doc/datasheet.md.
