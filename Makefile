@@ -14,7 +14,7 @@ all: channel
 channel: build
 	signoff sim $(CONFIG) function --corner tt
 
-build: venv build/seq.spice
+build: venv build/seq.spice build/seq_cosim.so
 
 venv: $(VENV)/installed
 
@@ -25,6 +25,16 @@ $(VENV)/installed: requirements.txt
 
 build/seq.spice: rtl/seq.sv scripts/seq_netlist.py | venv
 	$(PYTHON) scripts/seq_netlist.py
+
+# the sequencer's RTL as a Verilator model for the whole-channel decks' d_cosim (spice/seq_cosim.spice),
+# built by ngspice's vlnggen script; Icarus (ivlng) can run only one simulation in an ngspice process,
+# and the recovery deck runs two transients
+build/seq_cosim.so: benches/seq_cosim.v rtl/seq.sv
+	rm -rf build/seq_cosim_obj_dir $@
+	mkdir -p build
+	cd build && ngspice -- vlnggen --timing --timescale 1ps/1ps --top-module seq_cosim \
+		../benches/seq_cosim.v ../rtl/seq.sv > seq_cosim.log 2>&1
+	test -f $@ || { cat build/seq_cosim.log; exit 1; }
 
 # unit tests, then the whole sign-off and the list of what is still open
 test: build

@@ -37,8 +37,12 @@ feedback resistor. doc/porting.md gives each change and its reason.
 | channel | spice/channel.spice | IN IREF VREF VTHR CLK RST_N POL HIT BUSY VDDP VDDA VSSA VDDD VSSD |
 | reset sequencer | rtl/seq.sv | clk rst_n whi wlo disc pol, rst hit busy |
 
-The sequencer is synthesised by Yosys to the kit's sky130_fd_sc_hd cells, and every
-whole-channel bench simulates it as the cells' transistor netlists on VDDD.
+The sequencer is synthesised by Yosys to the kit's sky130_fd_sc_hd cells (build/seq.spice, their
+transistor netlists on VDDD). The whole-channel benches (function, window, recovery) run its logic,
+rtl/seq.sv, as a Verilator model in ngspice's d_cosim (spice/seq_cosim.spice), with real hd cells
+at the boundary: a buf_1 input on each of RST_N, POL, WHI, WLO and DISC, and the transistor drivers
+of RST (and2_0), HIT and BUSY (buf_4). The 100 MHz clock is made inside the logic. The 66 cells'
+own supply current (about 23 uA of VDDD at idle) and their clock kick are not in those benches.
 
 ## Pins
 
@@ -150,11 +154,15 @@ took 42 min 23 s and 281.7 core-minutes. Both are over the aims of 30 minutes an
 corners and five mismatch samples, recovery at three corners), each about 13 to 15 minutes of one
 core, because ngspice resolves every 100 MHz clock edge of the sequencer's standard cells. The
 short block benches take seconds each, the core's sign-off about 30 s, the sequencer's flow a
-few minutes. doc/ci.md has the measurements.
+few minutes. doc/ci.md has the measurements. Since then the whole-channel decks run the
+sequencer's logic co-simulated (spice/seq_cosim.spice): at tt, function and window take about 20 s
+each instead of about 15 minutes, with the same counts and window figures; the table above is still
+from the transistor sequencer, and no CI run of the new decks has been made yet.
 
 ## Setting up
 
 You need the tools of this machine's kind on PATH: ngspice, Yosys with read_slang, Icarus Verilog,
+Verilator (for ngspice's vlnggen),
 the OpenROAD flow scripts in $FLOW_HOME, the SKY130 kit in $PDK_ROOT, and `signoff`, the project's
 sign-off command. Only a run whose last line is SIGNOFF PASS is signed off. Two commands set
 everything up and run it:

@@ -1,6 +1,7 @@
 # CI time
 
-CI runs `make test`: the sequencer netlist and the drawn core's GDS are built from source, the unit
+CI runs `make test`: the sequencer netlist, its Verilator model for the whole-channel decks and the
+drawn core's GDS are built from source, the unit
 tests run, then `signoff run signoff/core.toml` (DRC, LVS, extraction and the core rows of the
 drawn csa and bias) and `signoff run signoff/clezta.toml` (every bench at every corner with the
 mismatch samples and the planted faults, on the extracted csa and bias). .ci/run prints its wall
@@ -19,6 +20,9 @@ time and the CPU time of everything it waited for.
 | CI run of the previous submission (8ea0506), before the damped trapezoid | whole CI | 5527 s (92 min), failed on two rows and a fault patch |
 | fresh-clone CI of b85f4e2 (damped trapezoid, 2 ns steps, Cf redrawn), empty HOME | whole CI | 42 min 23 s wall, 281.7 core-minutes; SIGNOFF PASS core, SIGNOFF OPEN clezta |
 | fresh-clone CI of dd5e906 (the same decks, the integration setting in one included file), empty HOME | whole CI | 50 min 12 s wall, 343.6 core-minutes; the same table of results |
+| function at tt, transistor sequencer (8b11bb9) against the logic in d_cosim, `signoff sim --samples 0`, at most two runs of ours at once | wall / CPU, time points | 934 s / 936 s, 48 166 points, against 20 s / 20 s, 5 336 points |
+| window at tt, the same pair | wall / CPU, time points | 910 s / 904 s, 45 851 points, against 20 s / 20 s, 4 704 points |
+| recovery at tt (two transients), the same pair | wall / CPU, time points | RECOLD |
 
 ## Integration and step control, function deck, first 3 us at tt, extracted core (2026-12-23)
 
@@ -66,3 +70,54 @@ not taken: the first saves little and was not checked against the figures, the s
 The whole-channel transients cost more per simulated microsecond than at the first landing, and
 with nineteen of them the CI exceeds both the 30 minute and the 150 core-minute aims. This stands
 in signoff/pending (ci_budget); the step-control runs above are the third set of attempts.
+
+## Sequencer logic co-simulated (2026-12-23)
+
+The function, window and recovery decks now include spice/seq_cosim.spice in place of
+build/seq.spice: rtl/seq.sv runs as a Verilator model (build/seq_cosim.so, from ngspice's
+vlnggen) in ngspice's d_cosim, and only the boundary is transistor-level: a sky130_fd_sc_hd__buf_1
+input on each of RST_N, POL, WHI, WLO and DISC (into an adc_bridge at half of vddd), and the
+transistor drivers of RST (and2_0, the cell that drives it in the synthesised netlist) and of HIT
+and BUSY (buf_4, as in build/seq.spice), each fed by a dac_bridge with 0.1 ns edges. The clock is
+made inside the logic. Each run at tt, old against new, one old and one new run at a time (another
+project's run shared the machine for part of it). Wall and CPU are of the whole `signoff sim`
+command, whose own share is a few seconds; time points are ngspice's data rows:
+
+| figure | transistor sequencer | d_cosim |
+|---|---|---|
+| function wall / CPU | 934 s / 936 s | 20 s / 20 s |
+| function time points | 48 166 | 5 336 |
+| function errors, hits, resets | 0, 2, 2 | 0, 2, 2 |
+| function hits and resets (us) | hits 2.472, 7.362; resets 5.021, 7.711 | hits 2.474, 7.364; resets 5.023, 7.713 |
+| function.idd_ma | 0.75794 | 0.73452 (-23.4 uA) |
+| function.peak_mv | 11.845 | 11.754 |
+| window wall / CPU | 910 s / 904 s | 20 s / 20 s |
+| window time points | 45 851 | 4 704 |
+| window hold_fs / reset_fs | 1.4545 / 3.4810 | 1.4558 / 3.4825 |
+| window hold_worst_fs / reset_worst_fs | 1.3169 / 3.6141 | 1.3181 / 3.6156 |
+| recovery wall / CPU | RECWALL | 20 s / 20 s |
+| recovery time points | RECPTS | 3 260 + 3 050 |
+| recovery residual_pct / extra_resets | RECFIG | 0.013635 / 0 |
+
+Supply current: function.idd_ma is the idle current of VDDP, VDDA, VDDD and IREF from 1.2 to
+2.2 us. With the transistor sequencer it includes the 66 cells' VDDD current, about 23 uA at idle,
+nearly all the 100 MHz clock's switching in the flip-flops. The co-simulated logic draws nothing:
+the figure now holds only the boundary cells' leakage (five buf_1, one and2_0, two buf_4, idle) and
+the comparators' VDDD, so it reads 23.4 uA lower. The 66 cells' clock kick on VDDD and the shaper
+is gone too: the old peak_mv, a maximum, read one clock edge's kick on top of the peak (the
+largest 10 ns mean over the pulse is 11.768 mV old and 11.752 mV new, 0.14 % apart).
+
+Timing: the logic is zero-delay and its outputs leave d_cosim 2 ns after the clock edge, against
+about 0.5 ns of the cells, so resets and hits come 2 ns later. A delay shorter than the decks' 2 ns
+step limit lets d_cosim cut ngspice's step back to an output inside the step, and a step rejected
+after that left the co-simulator ahead of ngspice (with Icarus, "Error: time reversal ... in Icarus
+Shim VPI!", which voids a signoff run; at tt with a d_osc clock and at ss_cold with the clock inside
+the logic). With 2 ns no step is cut, and function, window and recovery ran clean at tt, ss_cold
+and ff_hot (function at ss_cold: errors 0, hits 2, resets 2, idd_ma 0.6913, peak_mv 10.309, 21 s).
+
+Why Verilator and the RTL: Icarus through ivlng (on the gate netlist build/seq_gates.v with the
+kit's functional cell models) gave the same hits and resets as Verilator on the RTL, but libvvp runs
+one simulation per ngspice process ("This VVP simulation has already run and can not be reused"),
+and the recovery deck's second transient after `reset` got a logic with no ports. Verilator's
+model is built anew for each transient. Verilator on the gate netlist with the kit's functional
+models compiled but counted no hits and reset 10 ns early (not pursued), so the RTL is what runs; the logic bench checks the RTL and `bash tests/logic/run.sh --gates` runs the same bench on the gate netlist (it passes).
