@@ -22,7 +22,7 @@ time and the CPU time of everything it waited for.
 | fresh-clone CI of dd5e906 (the same decks, the integration setting in one included file), empty HOME | whole CI | 50 min 12 s wall, 343.6 core-minutes; the same table of results |
 | function at tt, transistor sequencer (8b11bb9) against the logic in d_cosim, `signoff sim --samples 0`, at most two runs of ours at once | wall / CPU, time points | 934 s / 936 s, 48 166 points, against 20 s / 20 s, 5 336 points |
 | window at tt, the same pair | wall / CPU, time points | 910 s / 904 s, 45 851 points, against 20 s / 20 s, 4 704 points |
-| recovery at tt (two transients), the same pair | wall / CPU, time points | RECOLD |
+| recovery at tt (two transients), the same pair | wall / CPU, time points | 1120 s / 1122 s, 30 874 + 30 784 points, against 20 s / 20 s, 3 260 + 3 050 points |
 
 ## Integration and step control, function deck, first 3 us at tt, extracted core (2026-12-23)
 
@@ -95,9 +95,11 @@ command, whose own share is a few seconds; time points are ngspice's data rows:
 | window time points | 45 851 | 4 704 |
 | window hold_fs / reset_fs | 1.4545 / 3.4810 | 1.4558 / 3.4825 |
 | window hold_worst_fs / reset_worst_fs | 1.3169 / 3.6141 | 1.3181 / 3.6156 |
-| recovery wall / CPU | RECWALL | 20 s / 20 s |
-| recovery time points | RECPTS | 3 260 + 3 050 |
-| recovery residual_pct / extra_resets | RECFIG | 0.013635 / 0 |
+| recovery wall / CPU | 1120 s / 1122 s | 20 s / 20 s |
+| recovery time points | 30 874 + 30 784 | 3 260 + 3 050 |
+| recovery residual_pct / extra_resets | 0.036220 / 0 | 0.013635 / 0 |
+| recovery resets, electrons and holes (us) | 2.001 to 2.601, 2.011 to 2.611 | 2.003 to 2.602, 2.013 to 2.612 |
+| recovery largest shaper sample from the baseline | 103.4 uV, 101.0 uV | 1.6 uV, 1.0 uV |
 
 Supply current: function.idd_ma is the idle current of VDDP, VDDA, VDDD and IREF from 1.2 to
 2.2 us. With the transistor sequencer it includes the 66 cells' VDDD current, about 23 uA at idle,
@@ -105,7 +107,10 @@ nearly all the 100 MHz clock's switching in the flip-flops. The co-simulated log
 the figure now holds only the boundary cells' leakage (five buf_1, one and2_0, two buf_4, idle) and
 the comparators' VDDD, so it reads 23.4 uA lower. The 66 cells' clock kick on VDDD and the shaper
 is gone too: the old peak_mv, a maximum, read one clock edge's kick on top of the peak (the
-largest 10 ns mean over the pulse is 11.768 mV old and 11.752 mV new, 0.14 % apart).
+largest 10 ns mean over the pulse is 11.768 mV old and 11.752 mV new, 0.14 % apart). The
+recovery residual falls from 0.036 % to 0.014 %: it is the largest 10 ns mean of the shaper from
+its baseline, and the transistor cells' kick at each clock edge (about 100 uV at its largest
+sample) left up to 4.3 uV in those means, against 1.6 uV without it.
 
 Timing: the logic is zero-delay and its outputs leave d_cosim 2 ns after the clock edge, against
 about 0.5 ns of the cells, so resets and hits come 2 ns later. A delay shorter than the decks' 2 ns
@@ -120,4 +125,6 @@ kit's functional cell models) gave the same hits and resets as Verilator on the 
 one simulation per ngspice process ("This VVP simulation has already run and can not be reused"),
 and the recovery deck's second transient after `reset` got a logic with no ports. Verilator's
 model is built anew for each transient. Verilator on the gate netlist with the kit's functional
-models compiled but counted no hits and reset 10 ns early (not pursued), so the RTL is what runs; the logic bench checks the RTL and `bash tests/logic/run.sh --gates` runs the same bench on the gate netlist (it passes).
+models compiled but counted no hits and reset 10 ns early (not pursued), so the RTL is what runs;
+the logic bench checks the RTL, and `bash tests/logic/run.sh --gates` runs the same bench on the
+gate netlist (it passes).
