@@ -5,8 +5,8 @@
 //   in  = {rst_n, whi, wlo, disc, pol}
 //   out = {~rst, hit, ~busy}
 // The 100 MHz clock is made here, with its edges at 0.1 ns and 5.1 ns of each 10 ns period (the
-// mid-points of the bench's former analog clock, 0.2 ns edges from 0 and 5 ns); see
-// spice/seq_cosim.spice for why it is not an ngspice digital source.
+// mid-points of the bench's former analog clock, 0.2 ns edges from 0 and 5 ns); an ngspice digital
+// source for it gave "time reversal" errors (spice/seq_cosim.spice).
 // d_cosim holds every output at 0 until the logic's first step after the operating point, so RST
 // and BUSY, which are high in reset, leave here inverted and are inverted back at the instance:
 // the operating point then has the reset switch closed, as with the transistor sequencer.

@@ -13,8 +13,8 @@
 * d_cosim cuts ngspice's step back to an output that falls more than its delay inside the step; a
 * step rejected after that left the logic ahead of ngspice (with Icarus: "time reversal" errors, at
 * tt and ss_cold). A delay of at least the decks' 2 ns step limit never cuts the step.
-* The clock is not an ngspice digital source (d_osc) for the same reason: ngspice forced a step onto
-* each clock event and could reject it after the logic had run to it.
+* A clock from an ngspice digital source (d_osc) into the logic gave the same error at tt, with a
+* 0.3 ns delay, and is not used.
 * Left out against build/seq.spice: the 66 cells' own switching and leakage current on VDDD (about
 * 23 uA at idle, mostly the 100 MHz clock) and their kick on the analog parts at each clock edge,
 * their input loads on CLK and RST_N, and their gate delays (the logic is zero-delay).
