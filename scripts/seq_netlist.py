@@ -212,10 +212,12 @@ def build(rtl, output, verilog):
         "sky130_fd_sc_hd.spice",
         "* The kit's cell file gives no junction areas: ad, as, pd and ps are added here as",
         "* 0.29 W and 2 W + 0.58 (um) on every transistor.",
+        "* The whole-channel decks run the logic co-simulated (spice/seq_cosim.spice); the function",
+        "* deck clocks these cells beside it for the sequencer's own supply current.",
         "",
-        f".subckt seq {' '.join(PORTS)} VDDD VSSD",
+        f".subckt seq_cells {' '.join(PORTS)} VDDD VSSD",
         *instances,
-        ".ends seq",
+        ".ends seq_cells",
         "",
     ]
     for cell_type in sorted(used_cells):
