@@ -55,3 +55,22 @@ $(LAYOUT) &: layout/core.py | venv
 # the committed pictures of the drawn cells
 layout-plots: $(LAYOUT)
 	$(PYTHON) layout/plot.py build/layout doc csa bias
+
+# one transistor-level count-rate run outside CI, and the model's count of the same photon train
+# (doc/rate.md); about 40 core-minutes. records/rate.toml is kept out of signoff/, which CI runs.
+.PHONY: rate-transistors rate-events rate-run rate-model
+
+rate-transistors: rate-run rate-model
+	$(PYTHON) scripts/rate_compare.py
+
+rate-events: venv
+	$(PYTHON) scripts/rate_events.py
+
+rate-run: build rate-events
+	mkdir -p build/records
+	signoff validate records/rate.toml
+	/usr/bin/time -f "%e %U %S" -o build/records/rate_time.txt \
+		signoff sim records/rate.toml rate --corner tt --samples 0 --out build/records/rate
+
+rate-model: build
+	signoff sim $(CONFIG) model --corner tt --samples 0 --out build/records/model_tt

@@ -73,6 +73,22 @@ FUNCTION_RESETS = [(1.0, 4.5, 0), (4.5, 5.2, 1), (5.2, 7.2, 0), (7.2, 8.0, 1)]
 IDLE_WINDOW = (1.2, 2.2)
 
 
+# the power-up reset pulse ends before this time (us); a reset that starts later is a window's
+RESET_COUNT_FROM_US = 1.0
+
+
+def hits_and_resets(us, hit, reset):
+    """Times (us) of the rising edges of HIT, and of RST from RESET_COUNT_FROM_US on, at half the
+    higher of the two logic levels."""
+    logic_high = 0.5 * max(np.max(hit), np.max(reset))
+    if logic_high < 0.5:
+        raise measure.MeasureError("no logic level reached 1 V on HIT or RST")
+    hits = measure.rising_edges(us, hit, logic_high)
+    late = us >= RESET_COUNT_FROM_US
+    resets = measure.rising_edges(us[late], reset[late], logic_high)
+    return hits, resets
+
+
 def function(folder):
     time, *currents = measure.read_table(folder / "function_supply.txt", len(measure.SUPPLY_PINS))
     idle = measure.supply_current(time, dict(zip(measure.SUPPLY_PINS, currents)),
@@ -82,12 +98,7 @@ def function(folder):
     time, shaped, hit, reset, out = measure.read_table(folder / "function.txt", 4)
     us = time * 1e6
     check_baseline(us, out, "function.txt")
-    logic_high = 0.5 * max(np.max(hit), np.max(reset))
-    if logic_high < 0.5:
-        raise measure.MeasureError("no logic level reached 1 V on HIT or RST")
-    hits = measure.rising_edges(us, hit, logic_high)
-    late = us >= 1.0
-    resets = measure.rising_edges(us[late], reset[late], logic_high)
+    hits, resets = hits_and_resets(us, hit, reset)
     errors = measure.count_errors(hits, FUNCTION_HITS) + measure.count_errors(resets, FUNCTION_RESETS)
     print(f"hits at {', '.join(f'{t:.3f}' for t in hits)} us; resets at {', '.join(f'{t:.3f}' for t in resets)} us")
     measure.print_figure("hits", len(hits))
@@ -257,8 +268,68 @@ def ota(folder):
     loop_margins(folder, [("ota", ("pm_deg", "crossings", "fc_mhz"))])
 
 
+# the rate bench: its photon train (scripts/rate_events.py) and the full-scale step on TEST
+RATE_EVENTS = Path(__file__).resolve().parent.parent / "tests" / "cases" / "rate_events.csv"
+RATE_FULL_SCALE_STEP_V = -17.8e-3
+
+
+def read_events(path):
+    """(times in s, electrons) of a photon-train CSV: '#' comment lines, a time_s,electrons header."""
+    path = Path(path)
+    if not path.is_file():
+        raise measure.MeasureError(f"{path}: no such file")
+    lines = [line.strip() for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")]
+    if not lines or lines[0].replace(" ", "") != "time_s,electrons":
+        raise measure.MeasureError(f"{path}: the header is not time_s,electrons")
+    rows = []
+    for line in lines[1:]:
+        try:
+            rows.append([float(field) for field in line.split(",")])
+        except ValueError:
+            raise measure.MeasureError(f"{path}: not a number: {line[:60]}") from None
+        if len(rows[-1]) != 2:
+            raise measure.MeasureError(f"{path}: {line[:60]}: expected two fields")
+    data = np.array(rows).reshape(-1, 2)
+    if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) < 0) or np.any(data[:, 1] <= 0):
+        raise measure.MeasureError(f"{path}: times that go backwards or charges that are not positive")
+    return data[:, 0], data[:, 1]
+
+
+def rate_counts(folder, events=None):
+    """Hits and resets of the rate bench, with its photon train, as a dict.
+
+    The hits and resets are found as in function(). first_release_us is the end of the power-up
+    reset pulse, from which OUT integrates the leakage: the model's clock starts there. The step
+    of TEST over the run must be the train's total charge, or the deck ran another train.
+    """
+    time, shaped, hit, reset, out, test = measure.read_table(Path(folder) / "rate.txt", 5)
+    us = time * 1e6
+    check_baseline(us, out, "rate.txt")
+    times_s, electrons = read_events(events or RATE_EVENTS)
+    expected = RATE_FULL_SCALE_STEP_V * float(np.sum(electrons)) / FULL_SCALE_ELECTRONS
+    seen = float(test[-1] - test[0])
+    if abs(seen - expected) > 0.01 * abs(expected) + 1e-4:
+        raise measure.MeasureError(f"TEST stepped by {seen * 1e3:.2f} mV, the train by {expected * 1e3:.2f} mV: "
+                                   "the deck ran another photon train")
+    hits, resets = hits_and_resets(us, hit, reset)
+    logic_high = 0.5 * max(np.max(hit), np.max(reset))
+    return {"times_s": times_s, "electrons": electrons, "hit_us": hits, "reset_us": resets,
+            "first_release_us": measure.crossing(us, reset, logic_high, 0.0, -1), "end_us": float(us[-1])}
+
+
+def rate(folder, events=None):
+    counts = rate_counts(folder, events)
+    print(f"hits at {', '.join(f'{t:.3f}' for t in counts['hit_us'])} us; "
+          f"resets at {', '.join(f'{t:.3f}' for t in counts['reset_us'])} us")
+    measure.print_figure("photons", counts["times_s"].size)
+    measure.print_figure("hits", len(counts["hit_us"]))
+    measure.print_figure("resets", len(counts["reset_us"]))
+    measure.print_figure("first_release_us", counts["first_release_us"])
+    measure.print_figure("end_us", counts["end_us"])
+
+
 BENCHES = {"pm": pm, "ota": ota, "psr": psr, "startup": startup, "rise": rise, "lin": lin, "function": function, "window": window,
-           "recovery": recovery, "local": local.report}
+           "recovery": recovery, "local": local.report, "rate": rate}
 
 
 def main(argv):
