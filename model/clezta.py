@@ -299,7 +299,9 @@ def count(times_s, electrons, chain, window=None, sequencer=None, leakage_a=0.0,
 
     OUT integrates every charge and the leakage; leaving baseline +/- half_width starts the
     sequencer's delay, the reset pulse returns OUT to baseline, and blanking runs from the
-    pulse's start to blank_s after its end. Returns (hits, resets, blanked seconds).
+    pulse's start to blank_s after its end. A request that comes during the blanking starts the
+    next pulse at its next clock, with no delay, as rtl/seq.sv does. Returns (hits, resets,
+    blanked seconds).
     """
     window = window or Window()
     sequencer = sequencer or Sequencer()
@@ -318,12 +320,17 @@ def count(times_s, electrons, chain, window=None, sequencer=None, leakage_a=0.0,
     blanked = np.zeros(samples, bool)
     resets = 0
     index = 0
+    blank_end = 0
     while True:
         outside = np.nonzero(np.abs(out[index:]) > window.half_width_v)[0]
         if outside.size == 0:
             break
         request = index + outside[0]
-        start = request + int(round((sequencer.synchroniser_s + sequencer.defer_s) / step_s))
+        if request < blank_end:
+            # blanking: the sequencer goes from BLANK to PULSE on the clock that sees the request
+            start = request + int(round((sequencer.synchroniser_s + CLOCK_S) / step_s))
+        else:
+            start = request + int(round((sequencer.synchroniser_s + sequencer.defer_s) / step_s))
         if start >= samples:
             break
         end = min(samples, start + int(round(sequencer.reset_s / step_s)))

@@ -235,6 +235,18 @@ def test_window_fill_resets_and_blanks():
     assert hits == 4
 
 
+def test_request_during_blanking_resets_at_once():
+    # three photons of 32 mV on OUT trip the 64.5 mV window at 4 us: pulse 4.42 to 5.02 us, blanking
+    # to 6.52 us; three more trip it again at 5.7 us, inside the blanking, and the sequencer pulses
+    # at its next clock, so the blanking ends at 7.8 us and the photon at 8 us counts
+    chain = ideal_chain()
+    times = np.array([2e-6, 3e-6, 4e-6, 5.3e-6, 5.5e-6, 5.7e-6, 8e-6])
+    hits, resets, blanked = clezta.count(times, np.full(7, 8000.0), chain)
+    assert resets == 2
+    assert hits == 4
+    assert blanked == pytest.approx(5.73e-6 + 0.6e-6 + 1.5e-6 - 4.42e-6, rel=0.01)
+
+
 def test_photons_in_wrong_order_fail():
     with pytest.raises(clezta.ModelError):
         clezta.count([2e-6, 1e-6], [8000.0, 8000.0], ideal_chain())
