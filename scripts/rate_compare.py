@@ -43,7 +43,7 @@ def one(folder, name):
 
 def train_settings(path):
     first = Path(path).read_text().splitlines()[0]
-    found = {key: float(value) for key, value in re.findall(r"--(rate|duration|seed) (\S+)", first)}
+    found = {key: float(value) for key, value in re.findall(r"--(rate|duration|seed) ([-+.\deE]+)", first)}
     if set(found) != {"rate", "duration", "seed"}:
         raise SystemExit(f"error: {path}: its first line does not give the rate, duration and seed")
     return found

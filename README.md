@@ -168,3 +168,5 @@ The channel is not signed off yet. The drawn core (signoff/core.toml) passes its
 and the channel's benches simulate its extracted netlist. The sign-off of the channel ends SIGNOFF
 OPEN at best: the model, its agreement row and its planted fault, the datasheet and the CI time
 budget stand in signoff/pending. `make crossings` runs the crossing corners (doc/crossings.md).
+`make rate-transistors` runs one whole-channel count-rate transient of a Poisson photon train at tt
+outside CI and compares its counts with the model's (doc/rate.md).
