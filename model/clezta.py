@@ -302,9 +302,10 @@ def count(times_s, electrons, chain, window=None, sequencer=None, leakage_a=0.0,
 
     OUT integrates every charge and the leakage; leaving baseline +/- half_width starts the
     sequencer's delay, the reset pulse returns OUT to baseline, and blanking runs from the
-    pulse's start to blank_s after its end. A request during blanking resets at once. Events
-    more than gap_s apart are simulated as separate stretches, OUT's level carried between
-    them. Returns (hits, resets, blanked seconds).
+    pulse's start to blank_s after its end. A request that comes during the blanking starts the
+    next pulse at its next clock, with no delay, as rtl/seq.sv does. Events more than gap_s apart
+    are simulated as separate stretches, OUT's level carried between them. Returns (hits, resets,
+    blanked seconds).
     """
     window = window or Window()
     sequencer = sequencer or Sequencer()
@@ -345,15 +346,16 @@ def _stretch(times_s, electrons, level, gain, drift, response, counting, window,
     # OUT as a staircase, with resets found in time order
     out = level + np.cumsum(current) * gain + drift * step_s * np.arange(samples)
     blanked = np.zeros(samples, bool)
-    resets, index, blank_end = 0, 0, -1
+    resets, index, blank_end = 0, 0, 0
     synchroniser = int(round(sequencer.synchroniser_s / step_s))
     while True:
         outside = np.nonzero(np.abs(out[index:]) > window.half_width_v)[0]
         if outside.size == 0:
             break
         request = index + outside[0]
-        delay = 0 if request < blank_end else int(round(sequencer.defer_s / step_s))
-        start = request + synchroniser + delay
+        # during blanking the sequencer goes from BLANK to PULSE on the clock that sees the request
+        delay = CLOCK_S if request < blank_end else sequencer.defer_s
+        start = request + synchroniser + int(round(delay / step_s))
         if start >= samples:
             break
         end = min(samples, start + int(round(sequencer.reset_s / step_s)))
