@@ -5,7 +5,7 @@
 .include controls.spice
 .include ../spice/shaper.spice
 .include ../spice/window.spice
-.include ../build/seq.spice
+.include ../spice/seq_cosim.spice
 .include ../spice/channel.spice
 
 * supplies and pins

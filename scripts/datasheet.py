@@ -193,11 +193,11 @@ def plot_rate():
                       label=f"model, {corner}, leakage into IN")
         axes.semilogx(rate, 100 * (1 - numbers(rows, "hits_leak_out") / above), style, color="tab:orange",
                       label=f"model, {corner}, leakage out of IN")
-    transistors = RECORDS / "rate_transistors.csv"
-    if transistors.is_file():
-        rows = read_csv(transistors)
-        axes.semilogx(numbers(rows, "rate_cps"), 100 * (1 - numbers(rows, "hits") / numbers(rows, "above_threshold")),
-                      "ks", label="transistors, tt")
+    rows = [row for row in read_csv(DOC / "rate.csv") if row["source"].startswith("transistors")]
+    if not rows:
+        sys.exit("error: doc/rate.csv holds no transistor run; run `make rate-transistors`")
+    axes.semilogx(numbers(rows, "rate_hz"), 100 * (1 - numbers(rows, "hits") / numbers(rows, "above_threshold")),
+                  "ks", label=f"transistors, tt, {int(numbers(rows, 'photons')[0])} photons (doc/rate.md)")
     axes.set_xlabel("photon rate (counts per second)")
     axes.set_ylabel("count loss (% of photons above threshold)")
     axes.set_title("Count loss, 20 to 50 keV photons", fontsize=10)

@@ -41,8 +41,11 @@ The sequencer is synthesised by Yosys to the kit's sky130_fd_sc_hd cells (build/
 transistor netlists on VDDD). The whole-channel benches (function, window, recovery) run its logic,
 rtl/seq.sv, as a Verilator model in ngspice's d_cosim (spice/seq_cosim.spice), with real hd cells
 at the boundary: a buf_1 input on each of RST_N, POL, WHI, WLO and DISC, and the transistor drivers
-of RST (and2_0), HIT and BUSY (buf_4). The 100 MHz clock is made inside the logic. The 66 cells'
-own supply current (about 23 uA of VDDD at idle) and their clock kick are not in those benches.
+of RST (and2_0), HIT and BUSY (buf_4). The 100 MHz clock is made inside the logic. The co-simulated
+logic draws no current, so the function deck runs the 66 cells beside the channel on the same VDDD,
+with the same RST_N and POL and idle requests, clocked through the power-up reset and blanking:
+idd_ma, taken in that time, holds their current. The cells' clock kick on the analog parts is
+therefore in the function bench before its first event, and in none of the other benches.
 
 ## Pins
 
