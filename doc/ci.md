@@ -21,6 +21,7 @@ time and the CPU time of everything it waited for.
 | fresh-clone CI of b85f4e2 (damped trapezoid, 2 ns steps, Cf redrawn), empty HOME | whole CI | 42 min 23 s wall, 281.7 core-minutes; SIGNOFF PASS core, SIGNOFF OPEN clezta |
 | fresh-clone CI of dd5e906 (the same decks, the integration setting in one included file), empty HOME | whole CI | 50 min 12 s wall, 343.6 core-minutes; the same table of results |
 | function at tt, transistor sequencer (8b11bb9) against the logic in d_cosim, `signoff sim --samples 0`, at most two runs of ours at once | wall / CPU, time points | 934 s / 936 s, 48 166 points, against 20 s / 20 s, 5 336 points |
+| function at tt, logic in d_cosim with the 66 cells clocked beside it from 0 to 2.3 us for their supply current (a9c8669) | wall time | about 10 min; idd_ma 0.75784 against 0.75794 with the transistor sequencer |
 | window at tt, the same pair | wall / CPU, time points | 910 s / 904 s, 45 851 points, against 20 s / 20 s, 4 704 points |
 | recovery at tt (two transients), the same pair | wall / CPU, time points | 1120 s / 1122 s, 30 874 + 30 784 points, against 20 s / 20 s, 3 260 + 3 050 points |
 
@@ -128,3 +129,15 @@ model is built anew for each transient. Verilator on the gate netlist with the k
 models compiled but counted no hits and reset 10 ns early (not pursued), so the RTL is what runs;
 the logic bench checks the RTL, and `bash tests/logic/run.sh --gates` runs the same bench on the
 gate netlist (it passes).
+
+## The sequencer cells in the function deck
+
+The co-simulated logic draws no current, so function.idd_ma read 23.4 uA low with it alone. The
+function deck now also holds the sequencer's 66 cells (build/seq.spice, subcircuit seq_cells) on
+the same VDDD, with the bench's RST_N and POL and the requests held low, clocked at 100 MHz
+through 100 Ohm from 0 to 2.3 us, which covers the power-up reset, the blanking after it and the
+idle window (1.2 to 2.2 us) that idd_ma is taken from. The cells follow the same sequence as the
+co-simulated logic in that time, so they draw the current that the channel's own cells draw. At
+tt idd_ma reads 0.75784 mA against 0.75794 mA with the transistor sequencer in the channel. The
+cost is the clocked stretch: the deck takes about 10 minutes at tt instead of 20 s, while window
+and recovery stay at about 20 s.
