@@ -221,3 +221,25 @@ The loop gain comes from the fall of the charge gain between 2, 4 and 8 pF. At f
 smaller than the fit's error and the slope came out negative. The slope is now bounded at zero,
 so the model takes the loop gain as infinite there, which changes the charge gain by less than
 0.01 %.
+
+## Co-simulated sequencer: time reversal with a short output delay
+With the sequencer's logic in d_cosim and an output delay of 0.3 ns, runs at tt and ss_cold
+stopped with "time reversal" errors from the co-simulator. d_cosim cut ngspice's step back to an
+output inside the step, ngspice then rejected the step, and the logic was left ahead of ngspice.
+The logic's outputs now leave 2 ns after the clock edge, the decks' step limit, so no step is cut.
+The 100 MHz clock is made inside the logic for the same reason.
+
+## Co-simulated sequencer: one Icarus run a process
+Icarus through ngspice's ivlng runs one simulation in an ngspice process. The recovery deck's
+second transient then ran with a logic that had no ports. The logic runs as a Verilator model,
+which is built anew for each transient.
+
+## Co-simulated sequencer: the switch open at the operating point
+d_cosim holds every output at 0 until its first step, so RST read low at the operating point and
+the reset switch was open, where the transistor sequencer held it closed. RST and BUSY now leave
+the logic inverted and are inverted back at the instance.
+
+## Co-simulated sequencer: no logic current
+The co-simulated logic draws no supply current, and function.idd_ma read 23.4 uA low. The function
+deck now clocks the sequencer's cells beside the channel through the window that idd_ma is taken
+from (doc/ci.md).
