@@ -126,11 +126,8 @@ def plot_pulses(signoff):
         base = measure.level(us, shaped, start - 0.1, start)
         window = (us >= start - 0.1) & (us <= start + 1.2)
         axes.plot((us[window] - start) * 1e3, (shaped[window] - base) * 1e3, label=f"{charge:+.1f} full scale")
-    axes.set_xlabel("time after the event starts (ns)")
-    axes.set_ylabel("SH - baseline (mV)")
-    axes.set_title("Shaper pulses, transistors (extracted core), tt", fontsize=10)
-    axes.grid(alpha=0.3)
-    axes.legend(fontsize=8)
+    finish(axes, "time after the event starts (ns)", "SH - baseline (mV)",
+           "Shaper pulses, transistors (extracted core), tt", legend=8)
     save(figure, "datasheet_pulses.png")
 
 
@@ -138,10 +135,7 @@ def plot_noise(values):
     figure, (left, right) = plt.subplots(1, 2, figsize=(8, 3.4), dpi=100)
     spectrum = read_csv(RECORDS / "noise_spectrum_tt.csv")
     left.loglog(numbers(spectrum, "frequency_hz"), numbers(spectrum, "electrons_per_root_hz"))
-    left.set_xlabel("frequency (Hz)")
-    left.set_ylabel("output noise (e- per rtHz of peak)")
-    left.set_title("Output noise density at 4 pF, tt", fontsize=10)
-    left.grid(alpha=0.3, which="both")
+    finish(left, "frequency (Hz)", "output noise (e- per rtHz of peak)", "Output noise density at 4 pF, tt")
     for corner in CORNERS:
         rows = read_csv(RECORDS / f"enc_strip_{corner}.csv")
         right.plot(numbers(rows, "strip_pf"), numbers(rows, "enc_e"), label=f"model, {corner}")
@@ -150,11 +144,7 @@ def plot_noise(values):
         if where.split()[0] in CORNERS and "sample" not in where:
             right.plot(3.9, value, "k.", markersize=5)
     right.plot([], [], "k.", label="transistors (.noise), 0 and 70 C")
-    right.set_xlabel("strip capacitance (pF)")
-    right.set_ylabel("ENC (e- rms)")
-    right.set_title("ENC against strip capacitance", fontsize=10)
-    right.grid(alpha=0.3)
-    right.legend(fontsize=7)
+    finish(right, "strip capacitance (pF)", "ENC (e- rms)", "ENC against strip capacitance", legend=7)
     save(figure, "datasheet_noise.png")
 
 
@@ -176,11 +166,8 @@ def plot_linearity(values):
         pick = starts == start
         residual = 100 * (moves[pick] - slope * charges[pick] - offset) / abs(slope)
         right.plot(charges[pick], residual, label=f"start {start:+.2f} FS")
-    right.set_xlabel("charge (full scale)")
-    right.set_ylabel("deviation (% of full scale)")
-    right.set_title("Nonlinearity across the window, model, tt", fontsize=10)
-    right.grid(alpha=0.3)
-    right.legend(fontsize=6)
+    finish(right, "charge (full scale)", "deviation (% of full scale)",
+           "Nonlinearity across the window, model, tt", legend=6)
     save(figure, "datasheet_linearity.png")
 
 
@@ -198,12 +185,19 @@ def plot_rate():
         sys.exit("error: doc/rate.csv holds no transistor run; run `make rate-transistors`")
     axes.semilogx(numbers(rows, "rate_hz"), 100 * (1 - numbers(rows, "hits") / numbers(rows, "above_threshold")),
                   "ks", label=f"transistors, tt, {int(numbers(rows, 'photons')[0])} photons (doc/rate.md)")
-    axes.set_xlabel("photon rate (counts per second)")
-    axes.set_ylabel("count loss (% of photons above threshold)")
-    axes.set_title("Count loss, 20 to 50 keV photons", fontsize=10)
-    axes.grid(alpha=0.3, which="both")
-    axes.legend(fontsize=6)
+    finish(axes, "photon rate (counts per second)", "count loss (% of photons above threshold)",
+           "Count loss, 20 to 50 keV photons", legend=6)
     save(figure, "datasheet_rate.png")
+
+
+def finish(axes, xlabel, ylabel, title, legend=None):
+    """Label a plot, grid it, and give it a legend of that font size."""
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.set_title(title, fontsize=10)
+    axes.grid(alpha=0.3, which="both")
+    if legend:
+        axes.legend(fontsize=legend)
 
 
 def save(figure, name):
