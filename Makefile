@@ -76,7 +76,7 @@ layout-plots: $(LAYOUT)
 	$(PYTHON) layout/plot.py build/layout doc csa bias
 
 # one transistor-level count-rate run outside CI, and the model's count of the same photon train
-# (doc/rate.md); about 40 core-minutes. records/rate.toml is kept out of signoff/, which CI runs.
+# (doc/rate.md); a few core-minutes. records/rate.toml is kept out of signoff/, which CI runs.
 .PHONY: rate-transistors rate-events rate-run rate-model
 
 rate-transistors: rate-run rate-model

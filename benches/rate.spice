@@ -31,7 +31,7 @@ XCTL clk rst_n pol hit busy controls
 .control
 set num_threads=1
 save v(xchan.sh) v(hit) v(xchan.rst) v(xchan.out) v(tst)
-tran 0.2n 21.3u 0 2n
+tran 0.2n $&tstop 0 2n
 rusage all
 wrdata rate.txt v(xchan.sh) v(hit) v(xchan.rst) v(xchan.out) v(tst)
 .endc

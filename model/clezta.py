@@ -323,13 +323,18 @@ def count(times_s, electrons, chain, window=None, sequencer=None, leakage_a=0.0,
         if cluster.size == 0:
             continue
 
-        # leakage between stretches; a window it fills resets with no event near
+        # leakage between stretches: each time it fills the window, a reset with no event near
         begin = max(clock, times_s[cluster[0]] - 1e-6)
-        level += drift * (begin - clock)
-        if abs(level) > window.half_width_v:
+        cycle = sequencer.synchroniser_s + sequencer.defer_s + sequencer.reset_s
+        while drift != 0.0:
+            reach = (np.sign(drift) * window.half_width_v - level) / drift
+            if clock + max(reach, 0.0) + cycle > begin:
+                break
+            clock += max(reach, 0.0) + cycle
             level = 0.0
             resets += 1
-            blanked += sequencer.reset_s + sequencer.blank_s
+            blanked += sequencer.reset_s + min(sequencer.blank_s, begin - clock)
+        level += drift * (begin - clock)
         found = _stretch(times_s[cluster] - begin, electrons[cluster], level, gain, drift, response, counting,
                          window, sequencer, step_s)
         hits, resets, blanked = hits + found[0], resets + found[1], blanked + found[2]

@@ -23,7 +23,7 @@ from model import clezta  # noqa: E402
 
 START_S = 2.3e-6
 FULL_SCALE_STEP_V = -17.8e-3
-RATE_HZ, DURATION_S, SEED = 1e6, 18e-6, 5
+RATE_HZ, DURATION_S, SEED = 1e6, 180e-6, 5
 CSV = ROOT / "tests/cases/rate_events.csv"
 PWL = ROOT / "build/rate/rate_events.spice"
 
@@ -67,6 +67,8 @@ def write_pwl(path, times_s, electrons, command):
              "VTST tsts 0 pwl("]
     lines += [f"+ {t:.6e} {v:.6e}" for t, v in zip(knots, volts)]
     lines[-1] += ")"
+    lines.append("* run 1 us past the last photon's collection")
+    lines.append(f".csparam tstop={knots[-1] + 1e-6:.6e}")
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text("\n".join(lines) + "\n")
 

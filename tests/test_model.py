@@ -258,3 +258,13 @@ def test_photon_train_is_seeded():
     assert np.array_equal(first[0], second[0]) and np.array_equal(first[1], second[1])
     assert 60 < first[0].size < 140
     assert np.all((first[1] > 20e3 / 4.64) & (first[1] < 50e3 / 4.64))
+
+
+def test_leakage_alone_fills_the_window_at_its_period():
+    chain = ideal_chain()
+    drift = chain.amplifier.charge_gain(chain.capacitance_f) * 100e-12
+    cycle = 64.5e-3 / drift + 20e-9 + 400e-9 + 600e-9
+    for leakage in (100e-12, -100e-12):
+        _, resets, blanked = clezta.count([1e-3], [100.0], chain, leakage_a=leakage)
+        assert abs(resets - 1e-3 / cycle) < 1.5
+        assert blanked == pytest.approx(resets * 2.1e-6, rel=0.05)

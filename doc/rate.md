@@ -34,10 +34,10 @@ rate-transistors` does that:
 
 | source | rate | duration | photons | above threshold | hits | resets | hits - transistors | resets - transistors | run |
 |---|---|---|---|---|---|---|---|---|---|
-| transistors, extracted core | 1 Mcps | 18 us | 18 | 16 | 9 | 4 | +0 | +0 | signoff sim records/rate.toml rate --corner tt --samples 0 at af9d28a; 40.0 min wall, 39.8 core-minutes |
-| model | 1 Mcps | 18 us | 18 | 16 | 9 | 4 | +0 | +0 | model.clezta.count on the model bench's chain at tt (build/records/model_tt/spec/model/tt/model_parameters.json) at af9d28a |
+| transistors, extracted core | 1 Mcps | 18 us | 18 | 16 | 9 | 4 | +0 | +0 | signoff sim records/rate.toml rate --corner tt --samples 0 at 7a3ed43 with uncommitted changes; 0.5 min wall, 0.5 core-minutes |
+| model | 1 Mcps | 18 us | 18 | 16 | 9 | 4 | +0 | +0 | model.clezta.count on the model bench's chain at tt (build/records/model_tt/spec/model/tt/model_parameters.json) at 7a3ed43 with uncommitted changes |
 
-Transistor hits at 3.292, 6.782, 7.362, 9.382, 12.522, 14.312, 17.682, 18.702, 20.132 us; resets at 3.761, 9.701, 14.551, 20.351 us; power-up reset released at 0.701 us, photons from 2.3 us, the last at 20.285 us, run to 21.30 us. Model blanked for 8.40 us; its clock starts 1.599 us before the first arrival of the train.
+Transistor hits at 3.294, 6.784, 7.364, 9.384, 12.524, 14.314, 17.684, 18.704, 20.134 us; resets at 3.773, 9.703, 14.563, 20.353 us; power-up reset released at 0.702 us, photons from 2.3 us, the last at 20.285 us, run to 21.30 us. Model blanked for 8.40 us; its clock starts 1.598 us before the first arrival of the train.
 
 <!-- rate: end -->
 

@@ -1,9 +1,9 @@
 # Review table
 
 Each finding of the plan's design review (doc/design_review.rst) with the bench, row or test that
-answers it and its result now. Figures are the worst over the corners from the fresh-clone CI run of
-b85f4e2 and of dd5e906, which gave the same table (doc/ci.md, README results), on the extracted charge amplifier and bias wherever a bench
-holds them, unless a row says otherwise.
+answers it and its result now. Figures are the worst over the corners from the fresh-clone CI runs of
+b85f4e2 and dd5e906 (doc/ci.md), on the extracted charge amplifier and bias wherever a bench
+holds them, unless a row says otherwise; the rows on CI time and the model name their own runs.
 
 | finding | answered by | result now |
 |---|---|---|
@@ -12,7 +12,7 @@ holds them, unless a row says otherwise.
 | R3 loop gain over the excursion | lin bench, nonlinearity row, both window edges and the centre | 0.15 to 0.30 % of full scale over the corners (at most 1), with the damped trapezoid (plain trapezoid's ringing had read 0.66 to 0.83 %); open-loop gain above 19000 over +/-115 mV after the node-Y cascode (a DC sweep on the first landing's schematic, run outside CI) |
 | R4 one supply | two supplies through 0.5 Ohm and 2 nH in every bench; enc bench prints vdda_to_sh_db | VDDA to shaper output +31.5 dB at its peak at typical; the comparators still draw a VDDA current that depends on their output (doc/failures.md) |
 | R5 sequencer timing | sequencer bench cases (logic_bench row); function bench with leakage opposite to POL and a photon 1 us after a reset | sequencer bench 0 failures; function bench 0 errors at every corner and in 5 mismatch samples |
-| R6 CI time | CI prints its wall time; doc/ci.md gives the timed runs | CI 42 min 23 s and 281.7 core-minutes on 8 cores (b85f4e2), 50 min 12 s and 343.6 core-minutes on the next run of the same benches (dd5e906), with the drawn core extracted (first landing: about 30 minutes, 190 core-minutes); over the aims, pending as ci_budget |
+| R6 CI time | CI prints its wall time; doc/ci.md gives the timed runs | met since the whole-channel decks run the sequencer's logic co-simulated: the fresh-clone CI of a9c8669 took 15 min 51 s and 106.2 core-minutes on 8 cores (aims 30 minutes and 150 core-minutes); the runs before, with the transistor sequencer, took 42 to 50 minutes and 282 to 344 core-minutes |
 | L1 no DC point with the switch open | transients start with a reset; enc and pm use a 1 GOhm noiseless path | met: every transient starts in reset; the enc and pm decks hold the 1 GOhm path with noisy=0 |
 | L2 VBN kicks | startup row; recovery row | start-up at most 110 us (at most 200); recovery met |
 | L3 recovery baseline | recovery bench takes the shaper level before the event, leakage on | recovery at most 0.13 % (at most 1), the residual taken over whole clock periods (doc/failures.md) |
@@ -26,7 +26,7 @@ holds them, unless a row says otherwise.
 | second review, case 5 | sequencer bench cases "one-clock rst_n pulse" and "rst_n pulse between clock edges" | fixed: RST_N parks the sequencer at the start of a reset pulse; both cases pass |
 | S1 input device on the shared supply | VDDP pin for the input stage; psr bench, rows psr_vdda and psr_vddd | VDDA 0.0017 and VDDD 0.00006 full-scale peaks per mV at tt (at most 0.1); VDDP 2.5 full-scale peaks per mV, stated in the README for the board's bypass |
 | S2 wrapped phase margin | margins computed in clezta/local.py and folded into (-180, 180]; tests on a loop read two turns later and an inverted loop | met: every margin is folded; pm 76.4 to 79.0 deg, reset 57.6 to 62.9 deg over the corners |
-| S3 CI cost | .ci/run prints wall and CPU time; doc/ci.md | not met: 42 to 50 min and 282 to 344 core-minutes over two runs; the clock gate measured 12.5 % slower and was withdrawn, the window bench runs one transient, the damped trapezoid with 2 ns steps saves about 15 % (doc/ci.md); pending as ci_budget |
+| S3 CI cost | .ci/run prints wall and CPU time; doc/ci.md | met: 15 min 51 s and 106.2 core-minutes (a9c8669). The sequencer's logic runs in ngspice's d_cosim with transistor cells at its boundary, window and recovery take about 20 s a run, and function about 10 minutes, because it clocks the sequencer's cells beside the channel for their supply current; earlier attempts (the clock gate, one window transient, clock edges, gear, damped trapezoid) are in doc/ci.md |
 | S4 reset dead time | the model's count loss against rate (`make records`, doc/records/rate_*.csv, doc/datasheet.md); one transistor count-rate run against the model (doc/rate.md) | the model's throughput curve is built: at tt 12 to 14 % of the photons above threshold are lost at 110 kcps, 39 to 43 % at 470 kcps and 73 to 76 % at 1.24 Mcps (the two leakage signs), from resets and pile-up; the blanking set from the measured recovery and the shaper input clamp are not built, so t_blank stays 1.5 us |
 | S5 two document folders | one doc/ folder | met |
 | S6 noise from the sinks and the reset string | enc bench and ngspice's per-device summary | the input sinks copy a unit of their own with 0.7 V of degeneration and the reset string sits in an n-well tied to IN: ENC at tt 182.5 to 165.9 e- rms on the extracted core, M1 about half of the output noise power |
