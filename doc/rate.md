@@ -1,18 +1,18 @@
 # Count rate: one transistor-level run against the model
 
-The specification asks that records too long for CI use the model, and that one transistor-level
-count-rate transient be run outside CI with its counts compared with the model's. `make
-rate-transistors` does that:
+Records too long for CI use the model, and one transistor-level count-rate transient, run outside
+CI, checks the model's count. `make rate-transistors` runs it:
 
-1. `scripts/rate_events.py` draws the photon train with `model.clezta.photon_train(1e6, 18e-6, 5)`
-   (Poisson arrivals at 1 Mcps over 18 us, energies uniform in 20..50 keV, as electrons), writes it
-   to tests/cases/rate_events.csv (committed) and writes the test capacitor's PWL to
+1. `scripts/rate_events.py` draws the photon train with `model.clezta.photon_train(1e6, 180e-6, 5)`
+   (Poisson arrivals at 1 Mcps over 180 us, energies uniform in 20 to 50 keV, as electrons), writes
+   it to tests/cases/rate_events.csv (committed) and writes the test capacitor's PWL to
    build/rate/rate_events.spice: -17.8 mV per 11.11e3 electrons on the 0.1 pF test capacitor, each
    event ramped over the 80 ns CZT collection time, the train shifted to start at 2.3 us, after the
-   power-up reset and its blanking, as in benches/function.spice.
+   power-up reset and its blanking, as in benches/function.spice. It also sets the run's length,
+   1 us past the last photon.
 2. benches/rate.spice is the whole channel as in function.spice (supplies, pins, controls, the
    detector with 100 pA of leakage of the sign opposite to the count, the transistor channel with
-   the sequencer's standard cells on VDDD), run to 21.3 us, 1 us past the last photon.
+   the sequencer's logic co-simulated and its boundary cells on VDDD).
 3. records/rate.toml carries the sign-off's cells, extracted core and corners (it includes
    signoff/clezta.limits.toml) and the one bench `rate`; it stays out of signoff/, which CI runs.
    `signoff sim records/rate.toml rate --corner tt --samples 0 --out build/records/rate` runs it, and
@@ -34,44 +34,34 @@ rate-transistors` does that:
 
 | source | rate | duration | photons | above threshold | hits | resets | hits - transistors | resets - transistors | run |
 |---|---|---|---|---|---|---|---|---|---|
-| transistors, extracted core | 1 Mcps | 18 us | 18 | 16 | 9 | 4 | +0 | +0 | signoff sim records/rate.toml rate --corner tt --samples 0 at 7a3ed43 with uncommitted changes; 0.5 min wall, 0.5 core-minutes |
-| model | 1 Mcps | 18 us | 18 | 16 | 9 | 4 | +0 | +0 | model.clezta.count on the model bench's chain at tt (build/records/model_tt/spec/model/tt/model_parameters.json) at 7a3ed43 with uncommitted changes |
+| transistors, extracted core | 1 Mcps | 180 us | 193 | 181 | 55 | 48 | +0 | +0 | signoff sim records/rate.toml rate --corner tt --samples 0 at 5858077; 3.9 min wall, 3.9 core-minutes |
+| model | 1 Mcps | 180 us | 193 | 181 | 57 | 46 | +2 | -2 | model.clezta.count on the model bench's chain at tt (build/records/model_tt/spec/model/tt/model_parameters.json) at 5858077 |
 
-Transistor hits at 3.294, 6.784, 7.364, 9.384, 12.524, 14.314, 17.684, 18.704, 20.134 us; resets at 3.773, 9.703, 14.563, 20.353 us; power-up reset released at 0.702 us, photons from 2.3 us, the last at 20.285 us, run to 21.30 us. Model blanked for 8.40 us; its clock starts 1.598 us before the first arrival of the train.
+Transistor hits at 2.654, 5.494, 9.614, 10.714, 15.714, 21.624, 27.664, 29.294, 31.984, 36.314, 36.874, 44.024, 47.024, 49.574, 51.354, 53.924, 55.414, 59.394, 63.224, 68.454, 77.524, 80.784, 82.374, 88.414, 88.754, 95.264, 97.024, 101.414, 101.984, 109.414, 110.124, 112.734, 113.224, 116.214, 119.904, 122.594, 126.624, 129.744, 132.844, 135.254, 136.004, 143.834, 145.344, 148.064, 150.694, 151.674, 154.484, 157.514, 161.984, 162.624, 168.664, 174.444, 174.994, 177.974, 180.564 us; resets at 3.303, 6.153, 11.233, 13.323, 16.043, 22.083, 29.673, 32.323, 37.433, 41.303, 44.353, 47.433, 51.683, 55.713, 59.943, 63.513, 68.993, 70.893, 73.493, 74.643, 77.813, 82.633, 84.323, 89.093, 90.913, 92.993, 97.253, 102.363, 110.453, 116.473, 122.863, 124.403, 127.133, 130.023, 133.093, 136.273, 145.713, 148.403, 151.973, 155.353, 157.883, 159.453, 162.943, 169.043, 170.933, 171.823, 175.313, 181.123 us; power-up reset released at 0.702 us, photons from 2.3 us, the last at 182.152 us, run to 183.23 us. Model blanked for 90.79 us; its clock starts 1.598 us before the first arrival of the train.
 
 <!-- rate: end -->
 
 Run on 2026-12-23 at tt on the extracted core (the other blocks from their schematics, as in the
-sign-off's whole-channel benches). The transistor run took 40 min 1 s of wall time and 2389 s of
-CPU (39.8 core-minutes; ngspice: 127 812 accepted and 29 267 rejected time points, 2388 s of
-transient analysis) for 21.3 us, about 112 core-seconds per microsecond, against the function
-deck's 8 us in about 15 core-minutes. The model bench at tt took a few minutes and the model's
-count under a second. The transistor run was started by hand with the make target's command on
-the tree committed as cc69dee (the deck, train and configuration have not changed since); the
-table was then written by `scripts/rate_compare.py`.
+sign-off's whole-channel benches), 3.9 minutes of one core for 183 us.
 
-The transistors and the model agree on both counts: 9 hits and 4 resets of 18 photons, 16 of
-which peak above the threshold on their own. The gap between 16 and 9 is what the run was
-chosen to show: the first four photons come within 280 ns (about 3 full-scale steps in all) and
-give one hit and the first window reset; each of the four resets blanks the discriminator for
-2.1 us, 8.4 us of the 18 us train. They also agree event by event. Every transistor HIT has a model
-hit 41 to 67 ns before it, and every transistor RST a model reset pulse 72 to 97 ns before it:
-the HIT register's clock, the comparator and window comparator delays and the clock phase, which
-the model leaves out. Neither side counts an event that the other misses.
+Of the 193 photons, 181 peak above the threshold on their own, and the transistors count 55 of
+them with 48 resets: at 1 Mcps the window fills after every two to four photons, and each reset
+blanks the discriminator for 2.1 us. The model counts 57 with 46 resets, 2 more hits and 2 fewer
+resets, a 4 % difference in the count. The model leaves out the comparators' and the HIT
+register's delays, and its pulses add linearly, so photons that arrive within a few tens of
+nanoseconds of a window crossing or of each other can fall on either side of a reset in the two.
 
-How firm the agreement is: the model's count is the same for a window half-width from 60 to
-70 mV (64.5 mV is its default) and for a threshold from 3.0 to 5.25 mV, but it falls to 8 hits at
-5.5 mV and 6 at 6.0 mV, because three photons of the train peak at 5.6 to 6.1 mV. The transistor
-count of 9 is consistent with an effective threshold within about 0.25 mV above the nominal 5 mV
-(the shaper's offset and the comparator's add to it), not a measurement of it. The sign of the
-leakage matters: with 100 pA of the counting sign the model gives 7 hits and 6 resets. With no
-leakage it gives 9 and 4.
+A first run of the same seed over 18 us (18 photons), with the sequencer's 66 cells at transistor
+level in the channel (commit cc69dee, 40 minutes of one core), gave 9 hits and 4 resets on both
+sides, event by event: every transistor HIT came 41 to 67 ns after a model hit and every RST 72 to
+97 ns after a model reset. The same 18 us train with the logic co-simulated gave the same 9 hits
+and 4 resets.
 
-Model change: `model.clezta.count` always waited the 400 ns delay before a reset. The sequencer
-(rtl/seq.sv) waits only from IDLE; a request during the blanking starts the next pulse on the
-next clock. The count now does the same (tests/test_model.py,
-test_request_during_blanking_resets_at_once, which fails on the old count). This train never asks
-for a reset during the blanking, so its model counts are the same before and after the change.
+How firm the agreement is, from the model on the 18 us train: the count is the same for a window
+half-width from 60 to 70 mV (64.5 mV is its default) and for a threshold from 3.0 to 5.25 mV, but
+falls to 8 hits at 5.5 mV and 6 at 6.0 mV, because three of its photons peak at 5.6 to 6.1 mV.
+The sign of the leakage matters: with 100 pA of the counting sign the model gives 7 hits and 6
+resets.
 
-What this run does not cover: one corner, one seed, no mismatch and no noise (ngspice's
-transients are silent), and the end of the last reset's blanking lies past the end of the run.
+What these runs do not cover: one corner, one seed, no mismatch and no noise (ngspice's
+transients are silent).
