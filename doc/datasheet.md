@@ -149,11 +149,14 @@ photons. Each reset costs 2.5 us (delay, pulse and blanking). The model counts a
 against the threshold with this timing and with pile-up of the shaped pulses (`make records`,
 model/records.py). The plot gives the count loss for 2000 photons of 20 to 50 keV at each rate,
 spread evenly in energy, with 100 pA of leakage of either sign, against the photons whose isolated
-pulse crosses the threshold. Above about 100 kcps the reset dead time and pile-up dominate, and at
-1 Mcps about two thirds of the photons are lost. Below that the loss is -2 to +6 %, set by the
-leakage: the amplifier output ramps with it, and the shaper's CR stage turns the ramp into a
-baseline shift of about 0.2 mV, which moves the effective threshold by about 2 % of full scale in
-the leakage's direction. doc/rate.md compares one transistor-level run with the model's count for
+pulse crosses the threshold. The leakage alone fills the window: 100 pA ramps the amplifier
+output by about 2.5 mV/us at tt, from the baseline to a window edge in about 26 us, so even at low
+rates the channel resets every 25 to 30 us and is blanked 7 to 8 % of the time. The CR stage also
+turns the ramp into a baseline shift of about 0.2 mV, which moves the effective threshold by about
+2 % of full scale in the leakage's direction. Together these lose 4 to 11 % of the photons below
+100 kcps at tt, depending on the leakage's sign. Above about 100 kcps the photons' own resets and
+pile-up take over: about 40 % are lost at 470 kcps and three quarters at 1.2 Mcps.
+doc/rate.md compares one transistor-level run with the model's count for
 the same photons.
 
 ![count loss against rate](datasheet_rate.png)

@@ -27,7 +27,7 @@ holds them, unless a row says otherwise; the rows on CI time and the model name 
 | S1 input device on the shared supply | VDDP pin for the input stage; psr bench, rows psr_vdda and psr_vddd | VDDA 0.0017 and VDDD 0.00006 full-scale peaks per mV at tt (at most 0.1); VDDP 2.5 full-scale peaks per mV, stated in the README for the board's bypass |
 | S2 wrapped phase margin | margins computed in clezta/local.py and folded into (-180, 180]; tests on a loop read two turns later and an inverted loop | met: every margin is folded; pm 76.4 to 79.0 deg, reset 57.6 to 62.9 deg over the corners |
 | S3 CI cost | .ci/run prints wall and CPU time; doc/ci.md | met: 15 min 51 s and 106.2 core-minutes (a9c8669). The sequencer's logic runs in ngspice's d_cosim with transistor cells at its boundary, window and recovery take about 20 s a run, and function about 10 minutes, because it clocks the sequencer's cells beside the channel for their supply current; earlier attempts (the clock gate, one window transient, clock edges, gear, damped trapezoid) are in doc/ci.md |
-| S4 reset dead time | the model's count loss against rate (`make records`, doc/records/rate_*.csv, doc/datasheet.md); one transistor count-rate run against the model (doc/rate.md) | the model's throughput curve is built: at tt 12 to 14 % of the photons above threshold are lost at 110 kcps, 39 to 43 % at 470 kcps and 73 to 76 % at 1.24 Mcps (the two leakage signs), from resets and pile-up; the blanking set from the measured recovery and the shaper input clamp are not built, so t_blank stays 1.5 us |
+| S4 reset dead time | the model's count loss against rate (`make records`, doc/records/rate_*.csv, doc/datasheet.md); one transistor count-rate run against the model (doc/rate.md) | the model's throughput curve is built: at tt 8 to 12 % of the photons above threshold are lost at 70 to 110 kcps, 39 to 43 % at 470 kcps and 73 to 76 % at 1.24 Mcps (the two leakage signs); below 100 kcps the 100 pA leakage alone fills the window every 25 to 30 us and blanks 7 to 8 % of the time. The transistor run at 1 Mcps counts 55 hits and 48 resets of 193 photons, the model 57 and 46. The blanking set from the measured recovery and the shaper input clamp are not built, so t_blank stays 1.5 us |
 | S5 two document folders | one doc/ folder | met |
 | S6 noise from the sinks and the reset string | enc bench and ngspice's per-device summary | the input sinks copy a unit of their own with 0.7 V of degeneration and the reset string sits in an n-well tied to IN: ENC at tt 182.5 to 165.9 e- rms on the extracted core, M1 about half of the output noise power |
 | T1 room above the baseline with split supplies | M7 family and M8 on VDDP; lin and window crossing runs with VDDP and VDDA at opposite ends | nonlinearity 0.29 and 0.38 % (before the damped trapezoid); window reset with the offset budget 4.04 full-scale steps at VDDP 1.71 V, VDDA 1.89 V, then 3.98 after Cf was redrawn (met; doc/crossings.md) |
