@@ -145,7 +145,7 @@ OpenROAD flow (rows logic_slack_slow and logic_slack_fast).
 
 Each photon moves the amplifier output by about 0.4 to 1 full-scale step, and the window holds
 about 1.45 steps either side of the baseline, so the channel resets after every two or three
-photons. Each reset costs 2.5 us (delay, pulse and blanking). The model counts a photon train
+photons. Each reset blanks the count for 2.1 us (the pulse and the blanking after it). The model counts a photon train
 against the threshold with this timing and with pile-up of the shaped pulses (`make records`,
 model/records.py). The plot gives the count loss for 2000 photons of 20 to 50 keV at each rate,
 spread evenly in energy, with 100 pA of leakage of either sign, against the photons whose isolated
@@ -156,8 +156,7 @@ turns the ramp into a baseline shift of about 0.2 mV, which moves the effective 
 2 % of full scale in the leakage's direction. Together these lose 4 to 11 % of the photons below
 100 kcps at tt, depending on the leakage's sign. Above about 100 kcps the photons' own resets and
 pile-up take over: about 40 % are lost at 470 kcps and three quarters at 1.2 Mcps.
-doc/rate.md compares one transistor-level run with the model's count for
-the same photons.
+doc/rate.md compares one transistor-level run with the model's count for the same photons.
 
 ![count loss against rate](datasheet_rate.png)
 
