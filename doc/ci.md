@@ -22,6 +22,7 @@ time and the CPU time of everything it waited for.
 | fresh-clone CI of dd5e906 (the same decks, the integration setting in one included file), empty HOME | whole CI | 50 min 12 s wall, 343.6 core-minutes; the same table of results |
 | function at tt, transistor sequencer (8b11bb9) against the logic in d_cosim, `signoff sim --samples 0`, at most two runs of ours at once | wall / CPU, time points | 934 s / 936 s, 48 166 points, against 20 s / 20 s, 5 336 points |
 | function at tt, logic in d_cosim with the 66 cells clocked beside it from 0 to 2.3 us for their supply current (a9c8669) | wall time | about 10 min; idd_ma 0.75784 against 0.75794 with the transistor sequencer |
+| fresh-clone CI of a9c8669 (logic co-simulated, the cells in the function deck, the model and gate-level benches added), empty HOME | whole CI | 15 min 51 s wall, 106.2 core-minutes; SIGNOFF PASS core, SIGNOFF PASS clezta (38 of 38 rows, 3 of 3 faults) |
 | window at tt, the same pair | wall / CPU, time points | 910 s / 904 s, 45 851 points, against 20 s / 20 s, 4 704 points |
 | recovery at tt (two transients), the same pair | wall / CPU, time points | 1120 s / 1122 s, 30 874 + 30 784 points, against 20 s / 20 s, 3 260 + 3 050 points |
 
@@ -56,7 +57,8 @@ and the clock's edge rate moves it by 0.45 %, so neither was taken.
 
 With these settings the function and window decks at tt (8 and 7.6 us) took 880 s each, eight
 runs sharing the 8 cores, against 1590 and 1566 s before. Nineteen whole-channel runs still put
-CI near 250 core-minutes, over the 150 core-minute aim (signoff/pending, ci_budget).
+CI near 250 core-minutes, over the 150 core-minute aim, until the sequencer's logic was
+co-simulated (below).
 
 The clock gate did not pay: the free clock still reaches the synchronisers, the DISC edge register,
 HIT and the gate itself, so ngspice resolves every clock edge as before, and the gated flip-flops
@@ -68,9 +70,9 @@ keeps its two transients, because the second side needs a settled baseline that 
 cannot give without adding more time than it saves. Faster clock edges and gear integration were
 not taken: the first saves little and was not checked against the figures, the second is slower.
 
-The whole-channel transients cost more per simulated microsecond than at the first landing, and
-with nineteen of them the CI exceeds both the 30 minute and the 150 core-minute aims. This stands
-in signoff/pending (ci_budget); the step-control runs above are the third set of attempts.
+With the transistor sequencer the whole-channel transients cost more per simulated microsecond
+than at the first landing, and with nineteen of them the CI exceeded both the 30 minute and the
+150 core-minute aims. The co-simulated logic below brought it within both.
 
 ## Sequencer logic co-simulated (2026-12-23)
 
