@@ -14,8 +14,8 @@ END = "<!-- results: end -->"
 
 # what each bench simulates: the drawn csa and bias are extracted wherever a bench holds them
 EXTRACTED = "extracted core"
-NETLISTS = {bench: EXTRACTED for bench in ("enc", "rise", "pm", "local", "psr", "startup", "lin",
-                                           "function", "window", "recovery")}
+NETLISTS = {bench: EXTRACTED for bench in ("enc", "rise", "pm", "local", "psr", "startup", "lin")}
+NETLISTS.update({bench: EXTRACTED + ", logic co-simulated" for bench in ("function", "window", "recovery")})
 NETLISTS.update({"ota": "schematic", "shaper": "schematic", "comp": "schematic",
                  "logic": "RTL", "gates": "synthesised gates", "flow": "routed gates",
                  "model": "model, from block runs on the extracted core"})
@@ -60,8 +60,9 @@ def main():
     block = "\n".join([BEGIN, "", f"From the run {args.run}. The Netlist column says what each row "
                        "simulated: 'extracted core' is the charge amplifier and bias extracted from "
                        "their drawn layout (capacitance only) with the other blocks from their "
-                       "schematics and estimated wire loads between them; 'schematic' has no drawn "
-                       "block in it. The status column is signoff's own words, which say 'on the schematic' "
+                       "schematics and estimated wire loads between them; 'logic co-simulated' runs "
+                       "the sequencer's RTL in ngspice's d_cosim with transistor cells at its boundary; "
+                       "'schematic' has no drawn block in it. The status column is signoff's own words, which say 'on the schematic' "
                        "wherever any block of a deck is undrawn. The model rows "
                        "compare or use the Python model, whose parameters come from block runs at the same "
                        "corner.", ""] + lines + ["", END])

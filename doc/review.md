@@ -1,26 +1,26 @@
 # Review table
 
 Each finding of the plan's design review (doc/design_review.rst) with the bench, row or test that
-answers it and its result now. Figures are the worst over the corners from the fresh-clone CI runs of
-b85f4e2 and dd5e906 (doc/ci.md), on the extracted charge amplifier and bias wherever a bench
-holds them, unless a row says otherwise; the rows on CI time and the model name their own runs.
+answers it and its result now. Figures are the worst over the corners from the fresh-clone CI run of
+9544cdf (README results), on the extracted charge amplifier and bias wherever a bench holds them,
+with the sequencer's logic co-simulated in the whole-channel benches, unless a row says otherwise.
 
 | finding | answered by | result now |
 |---|---|---|
-| R1 reset loop under-damped | pm bench, reset_phase_margin row; recovery bench, 3.5 full scale of each sign, recovery_single_reset row | reset margin at least 57.6 deg (ff_hot, 70 C), one crossing; a 3.5 full-scale reset of either sign leaves at most 0.13 % of the full-scale peak after 2 us (ss_cold) and never reaches the opposite threshold |
-| R2 window spread over the corners | window bench, window_hold and window_reset rows and their mismatch rows | hold 1.23 to 1.48 full-scale steps over the corners (at least 1), reset at most 3.83 (at most 4); mismatch samples hold at least 1.40, reset at most 3.51 |
+| R1 reset loop under-damped | pm bench, reset_phase_margin row; recovery bench, 3.5 full scale of each sign, recovery_single_reset row | reset margin at least 57.6 deg (ff_hot, 70 C), one crossing; a 3.5 full-scale reset of either sign leaves at most 0.14 % of the full-scale peak after 2 us (ss_cold) and never reaches the opposite threshold |
+| R2 window spread over the corners | window bench, window_hold and window_reset rows and their mismatch rows | hold 1.25 to 1.49 full-scale steps over the corners (at least 1), reset at most 3.83 (at most 4); mismatch samples hold at least 1.39, reset at most 3.52 |
 | R3 loop gain over the excursion | lin bench, nonlinearity row, both window edges and the centre | 0.15 to 0.30 % of full scale over the corners (at most 1), with the damped trapezoid (plain trapezoid's ringing had read 0.66 to 0.83 %); open-loop gain above 19000 over +/-115 mV after the node-Y cascode (a DC sweep on the first landing's schematic, run outside CI) |
 | R4 one supply | two supplies through 0.5 Ohm and 2 nH in every bench; enc bench prints vdda_to_sh_db | VDDA to shaper output +31.5 dB at its peak at typical; the comparators still draw a VDDA current that depends on their output (doc/failures.md) |
-| R5 sequencer timing | sequencer bench cases (logic_bench row); function bench with leakage opposite to POL and a photon 1 us after a reset | sequencer bench 0 failures; function bench 0 errors at every corner and in 5 mismatch samples |
+| R5 sequencer timing | sequencer bench cases (logic_bench row); function bench with leakage opposite to POL and a photon 1 us after a reset | sequencer bench 0 failures on the RTL (logic_bench) and on the synthesised netlist (logic_gates, in CI); function bench 0 errors at every corner and in 5 mismatch samples |
 | R6 CI time | CI prints its wall time; doc/ci.md gives the timed runs | met since the whole-channel decks run the sequencer's logic co-simulated: the fresh-clone CI of a9c8669 took 15 min 51 s and 106.2 core-minutes on 8 cores (aims 30 minutes and 150 core-minutes); the runs before, with the transistor sequencer, took 42 to 50 minutes and 282 to 344 core-minutes |
 | L1 no DC point with the switch open | transients start with a reset; enc and pm use a 1 GOhm noiseless path | met: every transient starts in reset; the enc and pm decks hold the 1 GOhm path with noisy=0 |
 | L2 VBN kicks | startup row; recovery row | start-up at most 110 us (at most 200); recovery met |
-| L3 recovery baseline | recovery bench takes the shaper level before the event, leakage on | recovery at most 0.13 % (at most 1), the residual taken over whole clock periods (doc/failures.md) |
+| L3 recovery baseline | recovery bench takes the shaper level before the event, leakage on | recovery at most 0.14 % (at most 1), the residual taken over whole clock periods (doc/failures.md) |
 | L4 discriminator hysteresis | comp bench (hysteresis_mv) | discriminator hysteresis 0.26 to 0.27 mV (row at most 0.5 mV), offset within 0.005 mV |
 | L5 charge-gain spread | charge_gain_top and charge_gain_bottom stretch rows | 21.5 to 29.1 mV/fC, a spread of 35 % against the 5 % aim: unmet as expected, stretch row |
 | L6 DC path in the enc bench | 1 GOhm across 40 fF, a 4 kHz pole | met by construction; ENC 146 to 204 e- rms over the corners (an estimate from .noise) |
 | second review, case 1 | sequencer bench case "request stays set" | fixed: the reset repeats for as long as a request stays set, with no retry counter and no stuck flag; the case passes |
-| second review, case 2 | window_hold_offset and window_reset_offset rows | fixed as rows: with 6 mV in the worst direction hold is at least 1.11 (ff_hot) and reset at most 3.98 (ss_cold), both met with little room |
+| second review, case 2 | window_hold_offset and window_reset_offset rows | fixed as rows: with 6 mV in the worst direction hold is at least 1.13 (ff_hot) and reset at most 3.98 (ss_cold), both met with little room |
 | second review, case 3 | rise and pm benches with the shaper, discriminator and window on OUT | fixed: phase margin at least 76.4 deg, rise time at most 32.6 ns with the loads |
 | second review, case 4 | loop_single_crossing, reset_loop_single_crossing, ota_single_crossing, local_loop1/2 margin and speed rows | the M3 loop was at 11 deg and is now compensated: on the extracted core the local-loop margins are at least 53.2 deg and the crossovers at least 7.2 times the main loop's (estimates); one unity crossing everywhere |
 | second review, case 5 | sequencer bench cases "one-clock rst_n pulse" and "rst_n pulse between clock edges" | fixed: RST_N parks the sequencer at the start of a reset pulse; both cases pass |
@@ -32,6 +32,6 @@ holds them, unless a row says otherwise; the rows on CI time and the model name 
 | S6 noise from the sinks and the reset string | enc bench and ngspice's per-device summary | the input sinks copy a unit of their own with 0.7 V of degeneration and the reset string sits in an n-well tied to IN: ENC at tt 182.5 to 165.9 e- rms on the extracted core, M1 about half of the output noise power |
 | T1 room above the baseline with split supplies | M7 family and M8 on VDDP; lin and window crossing runs with VDDP and VDDA at opposite ends | nonlinearity 0.29 and 0.38 % (before the damped trapezoid); window reset with the offset budget 4.04 full-scale steps at VDDP 1.71 V, VDDA 1.89 V, then 3.98 after Cf was redrawn (met; doc/crossings.md) |
 | T2 clock gating alone | measured first (doc/ci.md) | the gate made the run slower and was withdrawn |
-| T3 supply current without VDDP | idd_ma sums VDDP, VDDA, VDDD and IREF in clezta/measure.py, with a test for each pin left out | 0.758 mA at tt on the extracted core (at most 1.1), a time-weighted mean (the sample mean had read 0.876) |
-| T4 gated clock losing counts | sequencer bench cases for crossings while idle and requests around the end of blanking | the cases pass on the RTL and the gate netlist; the gate itself was withdrawn |
+| T3 supply current without VDDP | idd_ma sums VDDP, VDDA, VDDD and IREF in clezta/measure.py, with a test for each pin left out | 0.758 mA at tt on the extracted core (at most 1.1), a time-weighted mean (the sample mean had read 0.876); with the logic co-simulated, the function deck clocks the sequencer's cells beside the channel so that their current stays in the figure |
+| T4 gated clock losing counts | sequencer bench cases for crossings while idle and requests around the end of blanking | the cases pass on the RTL and on the gate netlist (logic_gates row, in CI); the gate itself was withdrawn |
 
