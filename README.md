@@ -190,7 +190,10 @@ everything up and run it:
 The drawn core (signoff/core.toml) passes its DRC, LVS and rows, and the channel's benches
 simulate its extracted netlist. In the CI run of the results below both sign-offs end SIGNOFF PASS.
 signoff/pending holds one row, flow_rc_corners, a limit of the stock flow (the slow and fast timing
-corners use nominal extracted parasitics); it is printed at the end of every `make test`.
+corners use nominal extracted parasitics); it is printed at the end of every `make test`. `signoff run
+signoff/clezta.toml --release`, run in the project tree at 9544cdf's circuits and benches
+(2026-12-23), printed PASS for lock (both locked files unchanged), spec (38 of 38 rows) and faults
+(3 of 3), and ended "SIGNOFF PASS clezta: 3 passed".
 
 Records too long for CI, and the datasheet:
 
