@@ -6,8 +6,10 @@
 .include ../spice/shaper.spice
 .include ../spice/window.spice
 
-* strip capacitance without the test capacitor; the model bench sets it for each run
+* strip capacitance without the test capacitor; the model bench sets it for each run, and
+* nominal = 0 leaves out the runs that it needs at 4 pF only
 .param cstrip=3.9p
+.csparam nominal=1
 
 XSUP vddp vdda vssa vddd vssd supply
 XPINS iref vref vthr pins
@@ -26,8 +28,6 @@ RTST tsts tst 50
 
 .control
 set num_threads=1
-set wr_singlescale
-set wr_vecnames
 
 * charge and shaper transfers from the test capacitor's source
 ac dec 20 1k 200meg
@@ -41,37 +41,39 @@ wrdata model_ac.txt out_re out_im sh_re sh_im
 noise v(sh) vtst dec 20 1k 1g 1
 setplot noise1
 wrdata model_noise.txt onoise_spectrum
-setplot noise2
-echo "begin noise totals"
-print all
-echo "end noise totals"
+if nominal > 0
+  setplot noise2
+  echo "begin noise totals"
+  print all
+  echo "end noise totals"
 
 * VDDP to the shaper output, for the supply noise that the ENC assumes
-alter @vtst[acmag] = 0
-alter @v.xsup.vp[acmag] = 1
-ac dec 20 1k 200meg
-let vddp_re = real(v(sh))
-let vddp_im = imag(v(sh))
-wrdata model_vddp.txt vddp_re vddp_im
-alter @v.xsup.vp[acmag] = 0
-alter @vtst[acmag] = 1
+  alter @vtst[acmag] = 0
+  alter @v.xsup.vp[acmag] = 1
+  ac dec 20 1k 200meg
+  let vddp_re = real(v(sh))
+  let vddp_im = imag(v(sh))
+  wrdata model_vddp.txt vddp_re vddp_im
+  alter @v.xsup.vp[acmag] = 0
+  alter @vtst[acmag] = 1
 
 * charge gain at OUT positions across the window, at 1 MHz
-foreach shift -100p -50p 50p 100p
-  alter ipos dc = $shift
+  foreach shift -100p -50p 50p 100p
+    alter ipos dc = $shift
+    op
+    let outdc = v(out)
+    echo "position $shift $&outdc"
+    ac lin 1 1meg 1meg
+    let gain = mag(v(out))
+    echo "gain $shift $&gain"
+  end
+  alter ipos dc = 0
   op
   let outdc = v(out)
-  echo "position $shift $&outdc"
+  echo "position 0 $&outdc"
   ac lin 1 1meg 1meg
   let gain = mag(v(out))
-  echo "gain $shift $&gain"
+  echo "gain 0 $&gain"
 end
-alter ipos dc = 0
-op
-let outdc = v(out)
-echo "position 0 $&outdc"
-ac lin 1 1meg 1meg
-let gain = mag(v(out))
-echo "gain 0 $&gain"
 .endc
 .end

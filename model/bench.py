@@ -15,6 +15,7 @@ from model import clezta
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 STRIPS_F = (1.9e-12, 3.9e-12, 7.9e-12)
+NOMINAL_STRIP_F = 3.9e-12
 FULL_SCALE_STEP_V = -17.8e-3
 EVENT_S = 3e-6
 
@@ -28,8 +29,9 @@ def deck(source, folder, header, netlist, params=None):
         if match:
             line = f".include {(BENCHES / match.group(1)).resolve()}"
         for name, value in (params or {}).items():
-            if line.startswith(f".param {name}="):
-                line = f".param {name}={value}"
+            for card in (".param", ".csparam"):
+                if line.startswith(f"{card} {name}="):
+                    line = f"{card} {name}={value}"
         body.append(line)
     text = [lines[0], f".include {header}", f".include {netlist}"] + body
     folder.mkdir(parents=True, exist_ok=True)
@@ -49,21 +51,12 @@ def simulate(path):
     return result.stdout
 
 
-def read_named_table(path, names):
-    """Read a wrdata file written with wr_vecnames and wr_singlescale."""
-    path = Path(path)
-    if not path.is_file():
-        raise clezta.ModelError(f"{path}: no such file")
-    lines = path.read_text().splitlines()
-    if not lines or lines[0].split() != names:
-        raise clezta.ModelError(f"{path}: columns {lines[0].split() if lines else []}, expected {names}")
+def table(path, columns):
+    """An ngspice wrdata table; a missing, short or garbled one ends the bench."""
     try:
-        data = np.array([[float(field) for field in line.split()] for line in lines[1:] if line.strip()])
-    except ValueError:
-        raise clezta.ModelError(f"{path}: a value that is not a number") from None
-    if data.ndim != 2 or data.shape[0] < 3 or data.shape[1] != len(names) or not np.all(np.isfinite(data)):
-        raise clezta.ModelError(f"{path}: short or garbled")
-    return data.T
+        return read_table(path, columns)
+    except MeasureError as error:
+        raise clezta.ModelError(str(error)) from None
 
 
 def noise_totals(log):
@@ -91,19 +84,22 @@ def positions(log):
 
 
 def block_runs(folder, header, netlist):
-    """AC, noise and gain-across-window runs at each strip capacitance."""
+    """AC and noise runs at each strip capacitance; at 4 pF also the device noise, VDDP and window runs."""
     runs = []
     for index, strip in enumerate(STRIPS_F):
-        path = deck("model_blocks.spice", folder / f"blocks_{index}", header, netlist, {"cstrip": f"{strip:.4g}"})
+        nominal = strip == NOMINAL_STRIP_F
+        path = deck("model_blocks.spice", folder / f"blocks_{index}", header, netlist,
+                    {"cstrip": f"{strip:.4g}", "nominal": int(nominal)})
         log = simulate(path)
-        frequency, out_re, out_im, sh_re, sh_im = read_named_table(
-            path.parent / "model_ac.txt", ["frequency", "out_re", "out_im", "sh_re", "sh_im"])
-        noise_frequency, density = read_named_table(path.parent / "model_noise.txt", ["frequency", "onoise_spectrum"])
-        _, vddp_re, vddp_im = read_named_table(path.parent / "model_vddp.txt", ["frequency", "vddp_re", "vddp_im"])
-        runs.append({"capacitance": strip + clezta.TEST_CAPACITANCE_F, "frequency": frequency,
-                     "out": out_re + 1j * out_im, "sh": sh_re + 1j * sh_im,
-                     "noise_frequency": noise_frequency, "density": density, "vddp": vddp_re + 1j * vddp_im,
-                     "totals": noise_totals(log), "positions": positions(log)})
+        frequency, out_re, out_im, sh_re, sh_im = table(path.parent / "model_ac.txt", 4)
+        noise_frequency, density = table(path.parent / "model_noise.txt", 1)
+        run = {"capacitance": strip + clezta.TEST_CAPACITANCE_F, "frequency": frequency,
+               "out": out_re + 1j * out_im, "sh": sh_re + 1j * sh_im,
+               "noise_frequency": noise_frequency, "density": density}
+        if nominal:
+            _, vddp_re, vddp_im = table(path.parent / "model_vddp.txt", 2)
+            run.update({"vddp": vddp_re + 1j * vddp_im, "totals": noise_totals(log), "positions": positions(log)})
+        runs.append(run)
     return runs
 
 
@@ -111,11 +107,8 @@ def chain_run(folder, header, netlist):
     """Transistor chain's full-scale peak: the event run less the quiet run."""
     path = deck("model_chain.spice", folder / "chain", header, netlist)
     simulate(path)
-    try:
-        event_time, event_sh, _ = read_table(path.parent / "model_chain_event.txt", 2)
-        quiet_time, quiet_sh, _ = read_table(path.parent / "model_chain_quiet.txt", 2)
-    except MeasureError as error:
-        raise clezta.ModelError(str(error)) from None
+    event_time, event_sh, _ = table(path.parent / "model_chain_event.txt", 2)
+    quiet_time, quiet_sh, _ = table(path.parent / "model_chain_quiet.txt", 2)
     return chain_peak(event_time, event_sh, quiet_time, quiet_sh)
 
 
@@ -143,7 +136,7 @@ def build(runs):
     frequency = runs[0]["frequency"]
     amplifier = clezta.fit_amplifier([run["capacitance"] for run in runs], [run["out"] for run in runs],
                                      frequency)
-    nominal = runs[STRIPS_F.index(3.9e-12)]
+    nominal = runs[STRIPS_F.index(NOMINAL_STRIP_F)]
     shaper = clezta.fit_shaper(frequency, nominal["sh"] / nominal["out"])
     return clezta.Chain(amplifier, shaper, nominal["capacitance"]), nominal
 

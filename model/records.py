@@ -49,9 +49,7 @@ def linearity(chain, values):
     baseline that the bench read at 1 MHz; the shaper is linear over its 12 mV, so the peak
     follows the move of OUT.
     """
-    gain = values["window_gain"]
-    shape = np.polyfit(gain["out_v"], np.asarray(gain["transfer"]) / np.interp(0.0, *zip(*sorted(zip(
-        gain["out_v"], gain["transfer"])))), 2)
+    shape = clezta.gain_positions(values["window_gain"]["out_v"], values["window_gain"]["transfer"])
     full_scale_c = clezta.ELECTRON_C * clezta.FULL_SCALE_ELECTRONS
     charge_gain = chain.amplifier.charge_gain(chain.capacitance_f)
     full_scale_v = charge_gain * full_scale_c

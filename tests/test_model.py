@@ -177,17 +177,17 @@ def test_noise_shares_group_devices_by_block():
 
 def test_missing_table_fails(tmp_path):
     with pytest.raises(clezta.ModelError):
-        bench.read_named_table(tmp_path / "model_ac.txt", ["frequency", "out_re"])
+        bench.table(tmp_path / "model_ac.txt", 4)
 
 
 def test_garbled_table_fails(tmp_path):
-    path = tmp_path / "model_ac.txt"
-    path.write_text(" frequency out_re\n 1e3 0.5\n 2e3 0.6\n 3e3 nan-ish\n")
+    path = tmp_path / "model_noise.txt"
+    path.write_text(" 1e3 0.5\n 2e3 0.6\n 3e3 nan-ish\n")
     with pytest.raises(clezta.ModelError):
-        bench.read_named_table(path, ["frequency", "out_re"])
-    path.write_text(" frequency sh_re\n 1e3 0.5\n 2e3 0.6\n 3e3 0.7\n")
+        bench.table(path, 1)
+    path.write_text(" 1e3 0.5 1e3 0.1\n 2e3 0.6 2e3 0.1\n 3e3 0.7 3e3 0.1\n")
     with pytest.raises(clezta.ModelError):
-        bench.read_named_table(path, ["frequency", "out_re"])
+        bench.table(path, 1)
 
 
 def test_missing_noise_totals_fail():
@@ -268,3 +268,11 @@ def test_leakage_alone_fills_the_window_at_its_period():
         _, resets, blanked = clezta.count([1e-3], [100.0], chain, leakage_a=leakage)
         assert abs(resets - 1e-3 / cycle) < 1.5
         assert blanked == pytest.approx(resets * 2.1e-6, rel=0.05)
+
+
+def test_gain_across_the_window_is_normalised_at_the_baseline():
+    positions = [0.1, -0.1, 0.0, 0.05, -0.05]
+    gains = [2.5 * (1 + 0.02 * v + 0.3 * v * v) for v in positions]
+    assert clezta.gain_positions(positions, gains) == pytest.approx([0.3, 0.02, 1.0], rel=1e-6)
+    with pytest.raises(clezta.ModelError):
+        clezta.gain_positions([0.0, 0.1], [2.5, 2.6])
