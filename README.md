@@ -90,7 +90,7 @@ have a Python post-processing step in clezta/post.py (tested in tests/).
 | function | whole channel with the sequencer, 8 us | errors, hits, resets, idd_ma (VDDP, VDDA, VDDD and IREF), peak_mv |
 | window | whole channel, both thresholds in one 7.6 us run | hold_fs, reset_fs, hold_worst_fs, reset_worst_fs |
 | recovery | whole channel, 3.5 full-scale resets of both signs | residual_pct, extra_resets |
-| model | command bench (model/bench.py): csa, bias, shaper and loads in AC, .noise and a VDDP AC run at 2, 4 and 8 pF, then the chain's full-scale transient | peak_err_pct against the chain, peaking_ns, gain, enc_e, each block's noise share |
+| model | command bench (model/bench.py): csa, bias, shaper and loads in AC and .noise at 2, 4 and 8 pF, with the device noise, a VDDP AC run and the charge gain across the window at 4 pF, then the chain's full-scale transient | peak_err_pct against the chain, peaking_ns, gain, enc_e, each block's noise share |
 | logic | Icarus bench of rtl/seq.sv | failures |
 | gates | the same bench on the synthesised netlist (build/seq_gates.v) with the kit's cell models | failures |
 | flow | OpenROAD flow of the sequencer, sky130hd | slack_slow_ns, slack_fast_ns, violations |
