@@ -25,6 +25,7 @@ time and the CPU time of everything it waited for.
 | fresh-clone CI of a9c8669 (logic co-simulated, the cells in the function deck, the model and gate-level benches added), empty HOME | whole CI | 15 min 51 s wall, 106.2 core-minutes; SIGNOFF PASS core, SIGNOFF PASS clezta (38 of 38 rows, 3 of 3 faults) |
 | fresh-clone CI of 9544cdf (the same benches; the model's count and the records changed), empty HOME | whole CI | 12 min 47 s wall, 83.7 core-minutes; SIGNOFF PASS core, SIGNOFF PASS clezta (38 of 38 rows, 3 of 3 faults) |
 | fresh-clone CI of b7b738a (the commit that records the release; docs and scripts outside CI changed since 9544cdf), empty HOME | whole CI | 13 min 38 s wall, 89.1 core-minutes; SIGNOFF PASS core, SIGNOFF PASS clezta; the same table of results as 9544cdf |
+| fresh-clone CI of 2520b08 (the model bench runs its device-noise, VDDP and window-gain runs at 4 pF only, about 30 s a corner instead of 70 s), empty HOME | whole CI | 13 min 48 s wall, 94.5 core-minutes; SIGNOFF PASS core, SIGNOFF PASS clezta; the same table of results |
 | `signoff run signoff/clezta.toml --release` in the project tree, the same circuits and benches | release bars | lock, spec (38 of 38, 736 s) and faults (3 of 3, 91 s) passed; SIGNOFF PASS clezta |
 | window at tt, the same pair | wall / CPU, time points | 910 s / 904 s, 45 851 points, against 20 s / 20 s, 4 704 points |
 | recovery at tt (two transients), the same pair | wall / CPU, time points | 1120 s / 1122 s, 30 874 + 30 784 points, against 20 s / 20 s, 3 260 + 3 050 points |
