@@ -19,10 +19,8 @@ XL out sh vref vthr vbnu vddp vdda vssa vddd vssd loads
 VRST rst 0 0
 
 * leakage DC part at zero, its shot noise kept; noiseless DC path across Cf, pole at 4 kHz
-* IPOS moves OUT by IPOS x 1 GOhm, to read the charge gain across the window
 XD in tst 0 detector ileak=0 cdet={cstrip}
 RDC in out 1g noisy=0
-IPOS 0 in dc 0
 VTST tsts 0 dc 0 ac 1
 RTST tsts tst 50
 
@@ -56,24 +54,6 @@ if nominal > 0
   wrdata model_vddp.txt vddp_re vddp_im
   alter @v.xsup.vp[acmag] = 0
   alter @vtst[acmag] = 1
-
-* charge gain at OUT positions across the window, at 1 MHz
-  foreach shift -100p -50p 50p 100p
-    alter ipos dc = $shift
-    op
-    let outdc = v(out)
-    echo "position $shift $&outdc"
-    ac lin 1 1meg 1meg
-    let gain = mag(v(out))
-    echo "gain $shift $&gain"
-  end
-  alter ipos dc = 0
-  op
-  let outdc = v(out)
-  echo "position 0 $&outdc"
-  ac lin 1 1meg 1meg
-  let gain = mag(v(out))
-  echo "gain 0 $&gain"
 end
 .endc
 .end

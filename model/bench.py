@@ -5,11 +5,13 @@ import os
 import re
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
 
-from clezta.measure import MeasureError, read_table
+from clezta import post
+from clezta.measure import MeasureError, crossing, level, nonlinearity_percent, pulse_peak, read_table
 from model import clezta
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -20,21 +22,34 @@ FULL_SCALE_STEP_V = -17.8e-3
 EVENT_S = 3e-6
 
 
-def deck(source, folder, header, netlist, params=None):
-    """Write a bench deck into its run folder behind the corner's header and netlist."""
+def deck(source, folder, header, netlist, params=None, includes=None):
+    """Write a bench deck into its run folder behind the corner's header and netlist.
+
+    includes maps an included file's name to a file of the run folder that stands in its place.
+    An included file that names $ROOT (the co-simulated logic's library) is copied into the run
+    folder with the project's root put in, as signoff does for its own decks.
+    """
     lines = (BENCHES / source).read_text().splitlines()
+    folder.mkdir(parents=True, exist_ok=True)
     body = []
     for line in lines[1:]:
         match = re.match(r"\.include\s+(\S+)", line, re.IGNORECASE)
         if match:
-            line = f".include {(BENCHES / match.group(1)).resolve()}"
+            name = match.group(1)
+            included = Path((includes or {}).get(Path(name).name, BENCHES / name)).resolve()
+            if not included.is_file():
+                raise clezta.ModelError(f"{source} includes {name}, which does not exist")
+            text = included.read_text()
+            if "$ROOT" in text:
+                included = folder / included.name
+                included.write_text(text.replace("$ROOT", str(ROOT)))
+            line = f".include {included}"
         for name, value in (params or {}).items():
             for card in (".param", ".csparam"):
                 if line.startswith(f"{card} {name}="):
                     line = f"{card} {name}={value}"
         body.append(line)
     text = [lines[0], f".include {header}", f".include {netlist}"] + body
-    folder.mkdir(parents=True, exist_ok=True)
     path = folder / source
     path.write_text("\n".join(text) + "\n")
     return path
@@ -43,11 +58,13 @@ def deck(source, folder, header, netlist, params=None):
 def simulate(path):
     """Run ngspice in the deck's folder; a failed run ends the bench."""
     print(f"running {path.parent.name}/{path.name}", flush=True)
+    started = time.monotonic()
     result = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, capture_output=True, text=True)
     log = path.with_suffix(".log")
     log.write_text(result.stdout + result.stderr)
     if result.returncode != 0 or re.search(r"^\s*Error", result.stdout + result.stderr, re.MULTILINE):
         raise clezta.ModelError(f"ngspice failed on {path}; see {log}")
+    print(f"  {path.name} took {time.monotonic() - started:.0f} s", flush=True)
     return result.stdout
 
 
@@ -84,7 +101,7 @@ def positions(log):
 
 
 def block_runs(folder, header, netlist):
-    """AC and noise runs at each strip capacitance; at 4 pF also the device noise, VDDP and window runs."""
+    """AC and noise runs at each strip capacitance; at 4 pF also the device noise and VDDP runs."""
     runs = []
     for index, strip in enumerate(STRIPS_F):
         nominal = strip == NOMINAL_STRIP_F
@@ -98,9 +115,192 @@ def block_runs(folder, header, netlist):
                "noise_frequency": noise_frequency, "density": density}
         if nominal:
             _, vddp_re, vddp_im = table(path.parent / "model_vddp.txt", 2)
-            run.update({"vddp": vddp_re + 1j * vddp_im, "totals": noise_totals(log), "positions": positions(log)})
+            run.update({"vddp": vddp_re + 1j * vddp_im, "totals": noise_totals(log)})
         runs.append(run)
     return runs
+
+
+# ---- offsets and the window, from the offsets and comparator runs ----
+
+# the offsets deck releases the reset at 1 us; times in us
+IN_RESET_US = (0.5, 0.95)
+RELEASED_US = (1.5, 2.0)
+RAMPED_US = (4.0, 5.0)
+LEAKAGE_A = 100e-12
+
+
+def offsets(quiet, leak, leakage_a=LEAKAGE_A):
+    """Shaper baseline, its shift with leakage, and the window thresholds about OUT's baseline.
+
+    quiet and leak are the offsets deck's tables (time, SH, VREF, OUT, VTHH, VTHL) without and
+    with leakage_a into IN. The static baseline is SH - VREF while the switch is closed; OUT's
+    baseline is its level after the release, pedestal included, where the thresholds are also
+    read; the shift is the leakage run's SH less the quiet run's once the shaper has settled on
+    OUT's ramp.
+    """
+    try:
+        q_us, l_us = quiet[0] * 1e6, leak[0] * 1e6
+        if q_us[-1] < RAMPED_US[1] or l_us[-1] < RAMPED_US[1]:
+            raise clezta.ModelError("an offsets run ends before the shaper has settled on the ramp")
+        baseline = level(q_us, quiet[1] - quiet[2], *IN_RESET_US)
+        out = level(q_us, quiet[3], *RELEASED_US)
+        high = level(q_us, quiet[4], *RELEASED_US) - out
+        low = out - level(q_us, quiet[5], *RELEASED_US)
+        quiet_sh = np.interp(l_us, q_us, quiet[1] - quiet[2])
+        shift = level(l_us, leak[1] - leak[2] - quiet_sh, *RAMPED_US)
+    except MeasureError as error:
+        raise clezta.ModelError(f"offsets run: {error}") from None
+    if not (high > 0 and low > 0):
+        raise clezta.ModelError(f"the window thresholds sit {high * 1e3:.2f} and {-low * 1e3:.2f} mV from OUT, "
+                                "not on either side of it")
+    return {"baseline_v": baseline, "leakage_shift_v_a": shift / leakage_a, "out_v": out,
+            "high_threshold_v": high, "low_threshold_v": low}
+
+
+def trips(time, signal, reference, output):
+    """Signal less reference where a comparator's output rises and then falls again."""
+    logic_high = 0.5 * np.max(output)
+    if logic_high < 0.5:
+        raise clezta.ModelError("a comparator output never reached 1 V")
+    try:
+        up = crossing(time, output, logic_high, time[0], 1)
+        down = crossing(time, output, logic_high, up, -1)
+    except MeasureError as error:
+        raise clezta.ModelError(f"comparator run: {error}") from None
+    difference = signal - reference
+    return float(np.interp(up, time, difference)), float(np.interp(down, time, difference))
+
+
+def comparators(table):
+    """Discriminator offset and hysteresis, and how far past VTHH and VTHL OUT goes for a request.
+
+    table is the comparator deck's (time, INP, VTHR, DISC, OUT high, VTHH, WHI, OUT low, VTHL, WLO).
+    """
+    time, inp, vthr, disc, outh, thh, whi, outl, thl, wlo = table
+    rise, fall = trips(time, inp, vthr, disc)
+    high, _ = trips(time, outh, thh, whi)
+    low, _ = trips(time, thl, outl, wlo)
+    if rise < fall:
+        raise clezta.ModelError(f"the discriminator trips at {rise * 1e3:.3f} mV rising and {fall * 1e3:.3f} mV "
+                                "falling: negative hysteresis")
+    return {"offset_v": (rise + fall) / 2, "hysteresis_v": rise - fall, "high_trip_v": high, "low_trip_v": low}
+
+
+def window_of(found, compared, threshold_v):
+    """The model's window and discriminator from the offsets and comparator runs."""
+    return clezta.Window(high_v=found["high_threshold_v"] + compared["high_trip_v"],
+                         low_v=found["low_threshold_v"] + compared["low_trip_v"], threshold_v=threshold_v,
+                         offset_v=compared["offset_v"], hysteresis_v=compared["hysteresis_v"],
+                         baseline_v=found["baseline_v"], leakage_shift_v_a=found["leakage_shift_v_a"])
+
+
+def pins_threshold():
+    """VTHR - VREF of the benches' pins (benches/pins.spice), the threshold every bench sets."""
+    text = (BENCHES / "pins.spice").read_text()
+    vthr = re.search(r"^\.subckt pins .*\bvthr=(\S+)", text, re.MULTILINE | re.IGNORECASE)
+    vref = re.search(r"^VREFS VREFS 0 (\S+)", text, re.MULTILINE)
+    if not vthr or not vref:
+        raise clezta.ModelError("benches/pins.spice gives no VTHR or VREF")
+    return float(vthr.group(1)) - float(vref.group(1))
+
+
+def window_runs(folder, header, netlist):
+    """Offsets and comparator runs; the corner's window and discriminator."""
+    path = deck("model_offsets.spice", folder / "offsets", header, netlist)
+    simulate(path)
+    found = offsets(table(path.parent / "model_offsets_quiet.txt", 5), table(path.parent / "model_offsets_leak.txt", 5))
+    levels = {"vthh": f"{found['out_v'] + found['high_threshold_v']:.5f}",
+              "vthl": f"{found['out_v'] - found['low_threshold_v']:.5f}"}
+    path = deck("model_comparators.spice", folder / "comparators", header, netlist, levels)
+    simulate(path)
+    compared = comparators(table(path.parent / "model_comparators.txt", 9))
+    return window_of(found, compared, pins_threshold()), found
+
+
+# ---- gain across the window and the lin bench's events ----
+
+DC_PATH_OHM = 1e9
+
+
+def position_run(folder, header, netlist, chain, window, events):
+    """The 1 MHz charge gain at OUT positions out to the farther window edge plus one full-scale
+    step, and as far as the lin deck's events take OUT."""
+    step = chain.amplifier.charge_gain(chain.capacitance_f) * clezta.ELECTRON_C * clezta.FULL_SCALE_ELECTRONS
+    reach = max([max(window.high_v, window.low_v) + step] + [abs(start + charge) * step for start, charge in events])
+    span = 1.05 * reach / DC_PATH_OHM
+    path = deck("model_positions.spice", folder / "positions", header, netlist, {"span": f"{span:.4g}"})
+    levels, gains = positions(simulate(path))
+    return {"out_v": [levels[key] - levels["0"] for key in gains], "transfer": list(gains.values())}
+
+
+def lin_events(deck_text, events, full_scale_step_v=FULL_SCALE_STEP_V):
+    """Start position and charge (full-scale steps on OUT) of each event of the lin deck.
+
+    Positions come from the deck's TEST source: its level just before each event, in full-scale
+    steps. Each event's own step of TEST must be its charge, or the deck and the events disagree.
+    """
+    match = re.search(r"^VTST\s+\S+\s+\S+\s+pwl\((.*?)\)", deck_text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not match:
+        raise clezta.ModelError("the lin deck has no VTST pwl")
+    words = match.group(1).replace("+", " ").split()
+
+    def value(word):
+        number = re.fullmatch(r"(-?[\d.]+(?:e-?\d+)?)(u|m)?", word, re.IGNORECASE)
+        if not number:
+            raise clezta.ModelError(f"the lin deck's VTST holds {word!r}, not a number")
+        return float(number.group(1)) * {"u": 1e-6, "m": 1e-3, None: 1.0}[number.group(2) and number.group(2).lower()]
+
+    numbers = [value(word) for word in words]
+    if len(numbers) % 2:
+        raise clezta.ModelError("the lin deck's VTST has an odd number of values")
+    times, volts = np.array(numbers[0::2]), np.array(numbers[1::2])
+    found = []
+    for start_us, charge in events:
+        before = float(np.interp(start_us * 1e-6 - 1e-12, times, volts))
+        after = float(np.interp(start_us * 1e-6 + 0.2e-6, times, volts))
+        if abs((after - before) / full_scale_step_v - charge) > 1e-3:
+            raise clezta.ModelError(f"the lin deck's step at {start_us} us is {(after - before) / full_scale_step_v:+.3f} "
+                                    f"full scale, its event {charge:+.3f}")
+        found.append((before / full_scale_step_v, charge))
+    return found
+
+
+def lin_run(folder, header, netlist):
+    """The lin bench's transistor peaks at its events, measured as clezta.post.lin does."""
+    path = deck("lin.spice", folder / "lin", header, netlist)
+    simulate(path)
+    time, shaped, _ = table(path.parent / "lin.txt", 2)
+    us = time * 1e6
+    peaks = []
+    try:
+        for start, charge in post.LIN_EVENTS:
+            base = level(us, shaped, start - 0.1, start)
+            peaks.append(pulse_peak(us, shaped, start, start + 0.6, base, 1 if charge > 0 else -1))
+    except MeasureError as error:
+        raise clezta.ModelError(f"lin run: {error}") from None
+    return np.array(peaks)
+
+
+def model_lin_peaks(chain, window_gain, events):
+    """The model's peaks at the lin deck's start positions and charges.
+
+    OUT moves by the charge through A_q g(V); the shaper is linear over its 12 mV, so each peak is
+    the full-scale peak times OUT's move over one full-scale step.
+    """
+    step = chain.amplifier.charge_gain(chain.capacitance_f) * clezta.ELECTRON_C * clezta.FULL_SCALE_ELECTRONS
+    full_scale_peak = chain.peak(-clezta.ELECTRON_C * clezta.FULL_SCALE_ELECTRONS)
+    return np.array([full_scale_peak * clezta.out_move(window_gain, start * step, charge * step) / step
+                     for start, charge in events])
+
+
+def lin_nonlinearity(transistor_peaks, model_peaks):
+    """The lin bench's figure, inl_pct, for the transistors' peaks and for the model's."""
+    charges = [charge * clezta.FULL_SCALE_ELECTRONS for _, charge in post.LIN_EVENTS]
+    try:
+        return tuple(nonlinearity_percent(charges, peaks, clezta.FULL_SCALE_ELECTRONS)[0]
+                     for peaks in (transistor_peaks, model_peaks))
+    except MeasureError as error:
+        raise clezta.ModelError(f"lin events: {error}") from None
 
 
 def chain_run(folder, header, netlist):
@@ -141,6 +341,27 @@ def build(runs):
     return clezta.Chain(amplifier, shaper, nominal["capacitance"]), nominal
 
 
+def model_from_blocks(folder, header, netlist):
+    """Chain, window and discriminator at the corner, from the block runs; also the runs themselves."""
+    runs = block_runs(folder, header, netlist)
+    chain, nominal = build(runs)
+    window, found = window_runs(folder, header, netlist)
+    return chain, window, runs, nominal, found
+
+
+def print_window(chain, window, found, leakage_a=LEAKAGE_A):
+    """The offsets and window that the model uses, as figures."""
+    own = chain.shaper.numerator[0] * clezta.ramp_slope(chain, leakage_a)
+    print(f"baseline_offset_mv = {window.baseline_v * 1e3:.4f}")
+    print(f"leakage_shift_mv = {window.leakage_shift_v_a * leakage_a * 1e3:.4f}")
+    print(f"model_leakage_shift_mv = {own * 1e3:.4f}")
+    print(f"disc_offset_mv = {window.offset_v * 1e3:.4f}")
+    print(f"disc_hysteresis_mv = {window.hysteresis_v * 1e3:.4f}")
+    print(f"window_high_mv = {window.high_v * 1e3:.3f}")
+    print(f"window_low_mv = {window.low_v * 1e3:.3f}")
+    print(f"out_baseline_v = {found['out_v']:.5f}")
+
+
 def main():
     try:
         header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
@@ -149,9 +370,12 @@ def main():
         print(f"error: {missing.args[0]} is not set", file=sys.stderr)
         return 1
     try:
-        runs = block_runs(folder, header, netlist)
-        chain, nominal = build(runs)
+        chain, window, runs, nominal, found = model_from_blocks(folder, header, netlist)
         transistors = chain_run(folder, header, netlist)
+        events = lin_events((BENCHES / "lin.spice").read_text(), post.LIN_EVENTS)
+        window_gain = position_run(folder, header, netlist, chain, window, events)
+        lin_peaks = lin_run(folder, header, netlist)
+        model_peaks = model_lin_peaks(chain, window_gain, events)
 
         # peak against the transistors
         charge = clezta.TEST_CAPACITANCE_F * FULL_SCALE_STEP_V
@@ -176,9 +400,18 @@ def main():
         for block, share in noise_shares.items():
             print(f"noise_share_{block}_pct = {100 * share:.2f}")
 
+        # offsets and window; the lin bench's events in the model
+        print_window(chain, window, found)
+        lin_inl, model_inl = lin_nonlinearity(lin_peaks, model_peaks)
+        for (start, charge), theirs, ours in zip(events, lin_peaks, model_peaks):
+            print(f"lin event {charge:+.2f} FS from {start:+.2f} FS: transistors {theirs * 1e3:+.3f} mV, "
+                  f"model {ours * 1e3:+.3f} mV")
+        print(f"lin_inl_pct = {lin_inl:.4f}")
+        print(f"model_lin_inl_pct = {model_inl:.4f}")
+        print(f"lin_inl_difference_pct = {model_inl - lin_inl:.4f}")
+
         # parameters for the records
-        levels, gains = nominal["positions"]
-        record = clezta.parameters(chain)
+        record = clezta.parameters(chain, window)
         record["noise"] = {"capacitances_f": [run["capacitance"] for run in runs],
                            "frequency_hz": nominal["noise_frequency"].tolist(),
                            "density_v": [run["density"].tolist() for run in runs]}
@@ -188,8 +421,10 @@ def main():
         record["vddp_transfer"] = {"frequency_hz": nominal["frequency"].tolist(),
                                    "magnitude": np.abs(nominal["vddp"]).tolist()}
         record["chain_peak_v"] = transistors
-        record["window_gain"] = {"out_v": [levels[key] - levels["0"] for key in gains],
-                                 "transfer": list(gains.values())}
+        record["window_gain"] = window_gain
+        record["lin"] = {"events_fs": events, "transistor_peaks_v": lin_peaks.tolist(),
+                         "model_peaks_v": model_peaks.tolist(), "transistor_inl_pct": lin_inl,
+                         "model_inl_pct": model_inl}
         (folder / "model_parameters.json").write_text(json.dumps(record, indent=1))
     except clezta.ModelError as error:
         print(f"error: {error}", file=sys.stderr)

@@ -4,7 +4,7 @@ import re
 from dataclasses import dataclass, asdict
 
 import numpy as np
-from scipy import optimize, signal
+from scipy import integrate, optimize, signal
 
 ELECTRON_C = 1.602176634e-19
 PAIR_ENERGY_EV = 4.64
@@ -216,6 +216,25 @@ def gain_positions(positions_v, gains):
     return np.polyfit(positions_v, gains / np.interp(0.0, np.sort(positions_v), gains[np.argsort(positions_v)]), 2)
 
 
+def out_move(window_gain, start_v, linear_v):
+    """OUT's move from start_v for a charge that would move it by linear_v at the baseline's gain.
+
+    dV/dx = g(V) from x = 0 to linear_v, with g the charge gain against OUT's distance from its
+    baseline, normalised there; a move that leaves the measured positions fails.
+    """
+    measured = np.asarray(window_gain["out_v"])
+    shape = gain_positions(measured, window_gain["transfer"])
+    solution = integrate.solve_ivp(lambda _, v: np.polyval(shape, v), (0.0, linear_v), [start_v],
+                                   rtol=1e-10, atol=1e-12)
+    end = solution.y[0, -1]
+    low, high = np.min(measured), np.max(measured)
+    margin = 1e-6 * (high - low)
+    if not (low - margin <= min(start_v, end) and max(start_v, end) <= high + margin):
+        raise ModelError(f"OUT goes from {start_v * 1e3:.2f} to {end * 1e3:.2f} mV, outside the gain measured "
+                         f"from {low * 1e3:.2f} to {high * 1e3:.2f} mV")
+    return end - start_v
+
+
 # ---- noise ----
 
 def enc_electrons(output_rms_v, chain):
@@ -284,8 +303,49 @@ class Sequencer:
 
 @dataclass
 class Window:
-    half_width_v: float = 64.5e-3
+    """Where the window comparators and the discriminator trip.
+
+    high_v, low_v      OUT's rise and fall from its baseline after a reset to a window request
+    threshold_v        VTHR - VREF in the counting sense, set on the board
+    offset_v           discriminator's trip midpoint less VTHR
+    hysteresis_v       discriminator's rising trip less its falling one
+    baseline_v         shaper baseline less VREF, no leakage
+    leakage_shift_v_a  the shaper baseline's move per ampere of leakage into IN, from the transistors;
+                       None leaves it to the model's own ramp response
+
+    The defaults are the design's nominal values with no offsets; the benches give each corner's.
+    """
+
+    high_v: float = 64.5e-3
+    low_v: float = 64.5e-3
     threshold_v: float = 5e-3
+    offset_v: float = 0.0
+    hysteresis_v: float = 0.0
+    baseline_v: float = 0.0
+    leakage_shift_v_a: float | None = None
+
+    def static_shift(self, chain, leakage_a):
+        """Shaper baseline less VREF that the event simulation does not make itself.
+
+        The simulation passes OUT's leakage ramp through the shaper, which settles at the ramp's
+        slope times n0 (H(s) / s at s = 0); the rest of the measured shift is added here.
+        """
+        shift = self.baseline_v
+        if self.leakage_shift_v_a is not None and leakage_a != 0.0:
+            own = chain.shaper.numerator[0] * ramp_slope(chain, 1.0)
+            shift += (self.leakage_shift_v_a - own) * leakage_a
+        return shift
+
+    def trip_levels(self, chain, leakage_a, counting):
+        """Discriminator's firing and re-arming levels for the simulated pulse, in the counting sense."""
+        fire = (self.threshold_v + counting * (self.offset_v - self.static_shift(chain, leakage_a))
+                + self.hysteresis_v / 2)
+        return fire, fire - self.hysteresis_v
+
+
+def ramp_slope(chain, leakage_a):
+    """OUT's slope (V/s) for a leakage current into IN."""
+    return chain.amplifier.sign * chain.amplifier.charge_gain(chain.capacitance_f) * leakage_a
 
 
 def photon_train(rate_hz, duration_s, seed, low_kev=20.0, high_kev=50.0):
@@ -300,8 +360,8 @@ def photon_train(rate_hz, duration_s, seed, low_kev=20.0, high_kev=50.0):
 def count(times_s, electrons, chain, window=None, sequencer=None, leakage_a=0.0, step_s=1e-9, gap_s=10e-6):
     """Counts of a photon train: the shaped sum against the threshold, outside blanking.
 
-    OUT integrates every charge and the leakage; leaving baseline +/- half_width starts the
-    sequencer's delay, the reset pulse returns OUT to baseline, and blanking runs from the
+    OUT integrates every charge and the leakage; rising high_v over its baseline or falling low_v
+    under it starts the sequencer's delay, the reset pulse returns OUT to baseline, and blanking runs from the
     pulse's start to blank_s after its end. A request that comes during the blanking starts the
     next pulse at its next clock, with no delay, as rtl/seq.sv does. Events more than gap_s apart
     are simulated as separate stretches, OUT's level carried between them. Returns (hits, resets,
@@ -316,7 +376,8 @@ def count(times_s, electrons, chain, window=None, sequencer=None, leakage_a=0.0,
     step = Chain(Amplifier(**{**asdict(chain.amplifier), "sign": 1.0}), chain.shaper, chain.capacitance_f)
     response = step.impulse(step_s, 3e-6) / step.amplifier.charge_gain(chain.capacitance_f)
     counting = np.sign(chain.peak(-ELECTRON_C))
-    drift = gain * leakage_a
+    drift = ramp_slope(chain, leakage_a)
+    levels = window.trip_levels(chain, leakage_a, counting)
 
     hits, resets, blanked, level, clock = 0, 0, 0.0, 0.0, 0.0
     for cluster in np.split(np.arange(times_s.size), np.nonzero(np.diff(times_s) > gap_s)[0] + 1):
@@ -327,7 +388,8 @@ def count(times_s, electrons, chain, window=None, sequencer=None, leakage_a=0.0,
         begin = max(clock, times_s[cluster[0]] - 1e-6)
         cycle = sequencer.synchroniser_s + sequencer.defer_s + sequencer.reset_s
         while drift != 0.0:
-            reach = (np.sign(drift) * window.half_width_v - level) / drift
+            edge = window.high_v if drift > 0 else -window.low_v
+            reach = (edge - level) / drift
             if clock + max(reach, 0.0) + cycle > begin:
                 break
             clock += max(reach, 0.0) + cycle
@@ -336,13 +398,13 @@ def count(times_s, electrons, chain, window=None, sequencer=None, leakage_a=0.0,
             blanked += sequencer.reset_s + min(sequencer.blank_s, begin - clock)
         level += drift * (begin - clock)
         found = _stretch(times_s[cluster] - begin, electrons[cluster], level, gain, drift, response, counting,
-                         window, sequencer, step_s)
+                         levels, window, sequencer, step_s)
         hits, resets, blanked = hits + found[0], resets + found[1], blanked + found[2]
         level, clock = found[3], begin + found[4]
     return hits, resets, blanked
 
 
-def _stretch(times_s, electrons, level, gain, drift, response, counting, window, sequencer, step_s):
+def _stretch(times_s, electrons, level, gain, drift, response, counting, levels, window, sequencer, step_s):
     """One stretch of events from OUT's starting level; returns its counts, end level and length."""
     samples = int(np.ceil((times_s[-1] + 5e-6) / step_s))
     current = np.zeros(samples)
@@ -354,7 +416,7 @@ def _stretch(times_s, electrons, level, gain, drift, response, counting, window,
     resets, index, blank_end = 0, 0, 0
     synchroniser = int(round(sequencer.synchroniser_s / step_s))
     while True:
-        outside = np.nonzero(np.abs(out[index:]) > window.half_width_v)[0]
+        outside = np.nonzero((out[index:] > window.high_v) | (out[index:] < -window.low_v))[0]
         if outside.size == 0:
             break
         request = index + outside[0]
@@ -374,12 +436,30 @@ def _stretch(times_s, electrons, level, gain, drift, response, counting, window,
     # shaper output: OUT's steps through the shaper's response
     shaped = signal.fftconvolve(np.diff(out, prepend=level), response)[:samples]
 
-    # discriminator: one hit a crossing in the counting sense, re-armed below threshold
-    above = counting * shaped > window.threshold_v
-    rising = np.nonzero(above[1:] & ~above[:-1])[0] + 1
+    # discriminator: one hit a crossing in the counting sense, re-armed below its falling trip
+    rising = firings(counting * shaped, *levels)
     sensed = np.minimum(rising + synchroniser, samples - 1)
     hits = int(np.count_nonzero(~blanked[sensed]))
     return hits, resets, float(np.count_nonzero(blanked) * step_s), float(out[-1]), samples * step_s
+
+
+def firings(level, fire, rearm):
+    """Indices where a comparator with hysteresis fires: level rises above fire, having been
+    below rearm since its last firing (or since the start)."""
+    if rearm > fire:
+        raise ModelError("a re-arming level above the firing level is negative hysteresis")
+    level = np.asarray(level)
+    above, below = level > fire, level < rearm
+    ups = np.nonzero(above[1:] & ~above[:-1])[0] + 1
+    downs = np.nonzero(below[1:] & ~below[:-1])[0] + 1
+    fired, armed, next_down = [], not above[0], 0
+    for up in ups:
+        while next_down < downs.size and downs[next_down] < up:
+            armed, next_down = True, next_down + 1
+        if armed:
+            fired.append(up)
+            armed = False
+    return np.array(fired, dtype=int)
 
 
 def parameters(chain, window=None, sequencer=None):
@@ -391,3 +471,11 @@ def parameters(chain, window=None, sequencer=None):
 
 def from_parameters(values):
     return Chain(Amplifier(**values["amplifier"]), Shaper(**values["shaper"]), values["capacitance_f"])
+
+
+def window_from_parameters(values):
+    """The corner's window and discriminator from the record; a record without them fails."""
+    try:
+        return Window(**values["window"])
+    except (KeyError, TypeError) as error:
+        raise ModelError(f"the record's window is missing or garbled: {error}") from None
