@@ -12,7 +12,8 @@ export TMPDIR := /tmp
 all: channel
 
 channel: build
-	signoff sim $(CONFIG) function --corner tt
+	signoff sim $(CONFIG) function --corner tt --samples 0 --out build/channel
+	@grep -v ' = ' build/channel/spec/function/tt/post.log
 
 build: venv build/seq.spice build/seq_cosim.so
 

@@ -6,7 +6,6 @@
 .include ../spice/shaper.spice
 .include ../spice/window.spice
 .include ../spice/seq_cosim.spice
-.include ../build/seq.spice
 .include ../spice/channel.spice
 
 * supplies and pins
@@ -32,33 +31,15 @@ VTST tsts 0 pwl(
 XCHAN in iref vref vthr clk rst_n pol hit busy vddp vdda vssa vddd vssd channel
 XCTL clk rst_n pol hit busy controls
 
-* sequencer cells for their own supply current
-* The co-simulated logic in the channel draws no current, so the synthesised cells run beside it
-* on VDDD with the same RST_N and POL and idle requests, clocked at 100 MHz through the power-up
-* reset and blanking up to the first event. idd_ma, taken from 1.2 to 2.2 us, holds their current.
-XCELLS cclk rst_n vssd vssd vssd pol crst chit cbusy vddd vssd seq_cells
-VCCLK cclks 0 pulse(0 {vddd} 0 0.2n 0.2n 4.8n 10n 230)
-RCCLK cclks cclk 100
-CCRST crst vssd 10f
-CCHIT chit vssd 10f
-CCBUSY cbusy vssd 10f
-
 * direct solver, about 1.5 times faster here than the default one
 .option klu
 .include integration.spice
 
 .control
 set num_threads=1
-save v(xchan.sh) v(hit) v(xchan.rst) v(xchan.out) i(v.xsup.vp) i(v.xsup.va) i(v.xsup.vd) i(v.xpins.virefs)
+save v(xchan.sh) v(hit) v(xchan.rst) v(xchan.out)
 tran 0.2n 8u 0 2n
 wrdata function.txt v(xchan.sh) v(hit) v(xchan.rst) v(xchan.out)
-
-* current that each pin's source delivers: VDDP, VDDA, VDDD and IREF
-let vddp_a = -i(v.xsup.vp)
-let vdda_a = -i(v.xsup.va)
-let vddd_a = -i(v.xsup.vd)
-let iref_a = -i(v.xpins.virefs)
-wrdata function_supply.txt vddp_a vdda_a vddd_a iref_a
 
 * first full-scale peak
 meas tran base find v(xchan.sh) at=2.29u

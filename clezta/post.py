@@ -69,10 +69,6 @@ FUNCTION_HITS = [
 FUNCTION_RESETS = [(1.0, 4.5, 0), (4.5, 5.2, 1), (5.2, 7.2, 0), (7.2, 8.0, 1)]
 
 
-# idle window of the function bench, after the power-up blanking and before the first photon (us)
-IDLE_WINDOW = (1.2, 2.2)
-
-
 # the power-up reset pulse ends before this time (us); a reset that starts later is a window's
 RESET_COUNT_FROM_US = 1.0
 
@@ -90,20 +86,52 @@ def hits_and_resets(us, hit, reset):
 
 
 def function(folder):
-    time, *currents = measure.read_table(folder / "function_supply.txt", len(measure.SUPPLY_PINS))
-    idle = measure.supply_current(time, dict(zip(measure.SUPPLY_PINS, currents)),
-                                  IDLE_WINDOW[0] * 1e-6, IDLE_WINDOW[1] * 1e-6)
-    measure.print_figure("idd_ma", idle * 1e3)
-
     time, shaped, hit, reset, out = measure.read_table(folder / "function.txt", 4)
     us = time * 1e6
     check_baseline(us, out, "function.txt")
     hits, resets = hits_and_resets(us, hit, reset)
     errors = measure.count_errors(hits, FUNCTION_HITS) + measure.count_errors(resets, FUNCTION_RESETS)
     print(f"hits at {', '.join(f'{t:.3f}' for t in hits)} us; resets at {', '.join(f'{t:.3f}' for t in resets)} us")
+    base = measure.level(us, shaped, 2.2, 2.29)
+    peak = measure.pulse_peak(us, shaped, 2.3, 2.8, base, 1)
+    expected_hits = sum(count for _, _, count in FUNCTION_HITS)
+    expected_resets = sum(count for _, _, count in FUNCTION_RESETS)
+    print(f"The first full-scale photon peaked {peak * 1e3:.2f} mV above the shaper's baseline. "
+          f"The channel counted {len(hits)} photons ({expected_hits} expected) and made {len(resets)} "
+          f"window resets ({expected_resets} expected): {errors} errors.")
     measure.print_figure("hits", len(hits))
     measure.print_figure("resets", len(resets))
     measure.print_figure("errors", errors)
+
+
+# idle window of the idle bench, after the power-up reset and blanking (us)
+IDLE_WINDOW = (2.5, 3.0)
+
+# BUSY is high from the release of RST_N at 0.1 us through the power-up reset and blanking
+IDLE_BUSY_FROM_US = 0.5
+
+
+def idle(folder):
+    """Idle current of the whole channel, once BUSY has fallen after the power-up reset."""
+    time, out, busy, reset = measure.read_table(folder / "idle.txt", 3)
+    us = time * 1e6
+    check_baseline(us, out, "idle.txt")
+    logic_high = 0.5 * np.max(busy)
+    if logic_high < 0.5:
+        raise measure.MeasureError("BUSY never reached 1 V: the sequencer did not run its power-up reset")
+    busy_end = measure.crossing(us, busy, logic_high, IDLE_BUSY_FROM_US, -1)
+    window = (us >= IDLE_WINDOW[0]) & (us <= IDLE_WINDOW[1])
+    if busy_end > IDLE_WINDOW[0] or np.max(busy[window]) > logic_high or np.max(reset[window]) > logic_high:
+        raise measure.MeasureError(f"BUSY fell at {busy_end:.3f} us: the sequencer is not idle from "
+                                   f"{IDLE_WINDOW[0]} to {IDLE_WINDOW[1]} us")
+    time, *currents = measure.read_table(folder / "idle_supply.txt", len(measure.SUPPLY_PINS))
+    pins = dict(zip(measure.SUPPLY_PINS, currents))
+    for name, current in pins.items():
+        milliamps = measure.level(time, current, IDLE_WINDOW[0] * 1e-6, IDLE_WINDOW[1] * 1e-6) * 1e3
+        print(f"{name}: {milliamps:.5f} mA")
+    total = measure.supply_current(time, pins, IDLE_WINDOW[0] * 1e-6, IDLE_WINDOW[1] * 1e-6)
+    print(f"BUSY fell at {busy_end:.3f} us; mean over {IDLE_WINDOW[0]} to {IDLE_WINDOW[1]} us")
+    measure.print_figure("idd_ma", total * 1e3)
 
 
 FULL_SCALE_ELECTRONS = 11.11e3
@@ -136,32 +164,48 @@ def lin(folder):
 WINDOW_OFFSET_V = 6e-3
 
 
-# the window bench's two events: (side, start of the event, start of the ramp, end of the part), in us
-WINDOW_SIDES = [(1, 0.8, 1.1, 3.9), (-1, 3.9, 4.2, 7.6)]
+# the window bench's two sides: (side, full-scale event, start and end of the approach), in us
+WINDOW_SIDES = [(1, 2.4, 2.6, 4.4), (-1, 6.2, 6.6, 8.4)]
+
+# OUT settles this long after an event starts (80 ns collection and the amplifier's rise)
+WINDOW_SETTLE_US = 0.15
 
 
-def window_side(us, out, high, low, reset, side, event, ramp, end):
-    """Distance from the post-reset baseline to the threshold on one side, and the full-scale step."""
+def line_at(us, value, start, stop, at):
+    """Value at `at` of a straight line fitted to the waveform between two times."""
+    mask = (us >= start) & (us <= stop)
+    if np.count_nonzero(mask) < 3:
+        raise measure.MeasureError(f"too few points from {start:.3f} to {stop:.3f} us")
+    slope, offset = np.polyfit(us[mask] - at, value[mask], 1)
+    return float(offset)
+
+
+def window_side(us, out, high, low, reset, side, event, approach, end):
+    """Distance from the post-reset baseline to the threshold on one side, and the full-scale step.
+
+    The leakage keeps OUT moving, so the step is the difference of the lines fitted before and
+    after the event, taken at the middle of its collection time, and the baseline is the line
+    fitted after the release, taken at the release.
+    """
     logic_high = 0.5 * max(np.max(high), np.max(low), np.max(reset))
     if logic_high < 0.5:
         raise measure.MeasureError("no logic level reached 1 V")
-    step = measure.level(us, out, ramp - 0.1, ramp) - measure.level(us, out, event - 0.08, event)
+    middle = event + 0.04
+    step = (line_at(us, out, event + WINDOW_SETTLE_US, approach - 0.01, middle)
+            - line_at(us, out, event - 0.3, event - 0.02, middle))
     if side * step <= 0:
         raise measure.MeasureError(f"the full-scale event at {event} us moved OUT by {step * 1e3:.2f} mV, the wrong way")
     request = high if side > 0 else low
-    trip = measure.crossing(us, request, logic_high, event + 0.1, 1)
+    trip = measure.crossing(us, request, logic_high, event, 1)
+    if trip > end:
+        raise measure.MeasureError(f"the {'high' if side > 0 else 'low'} threshold tripped at {trip:.3f} us, "
+                                   f"after the approach ended at {end} us")
     trip_level = float(np.interp(trip, us, out))
     pulse_start = measure.crossing(us, reset, logic_high, trip, 1)
     pulse_end = measure.crossing(us, reset, logic_high, pulse_start, -1)
-    if pulse_end + 0.4 > min(end, us[-1]):
+    if pulse_end + 0.4 > us[-1]:
         raise measure.MeasureError(f"the reset after the trip at {trip:.3f} us ended at {pulse_end:.3f} us, too late to judge")
-    # baseline at the release, from a line through the next 0.3 us: the ramp and the leakage
-    # keep moving OUT once the switch is open
-    after = (us >= pulse_end + 0.1) & (us <= pulse_end + 0.4)
-    if np.count_nonzero(after) < 3:
-        raise measure.MeasureError("too few points after the reset")
-    slope, offset = np.polyfit(us[after] - pulse_end, out[after], 1)
-    base = float(offset)
+    base = line_at(us, out, pulse_end + 0.1, pulse_end + 0.4, pulse_end)
     removed = side * (float(np.interp(pulse_start, us, out)) - base)
     distance = side * (trip_level - base)
     print(f"{'high' if side > 0 else 'low'} side: step {step * 1e3:+.2f} mV, trip at {trip:.3f} us and {trip_level:.4f} V, "
@@ -328,7 +372,7 @@ def rate(folder, events=None):
     measure.print_figure("end_us", counts["end_us"])
 
 
-BENCHES = {"pm": pm, "ota": ota, "psr": psr, "startup": startup, "rise": rise, "lin": lin, "function": function, "window": window,
+BENCHES = {"pm": pm, "ota": ota, "psr": psr, "startup": startup, "rise": rise, "lin": lin, "function": function, "idle": idle, "window": window,
            "recovery": recovery, "local": local.report, "rate": rate}
 
 

@@ -14,7 +14,7 @@ XRS3 SS3 VSSA VSSA sky130_fd_pr__res_high_po w=0.35 l=20
 XMS4 VTHH VBNU SS4 VSSA sky130_fd_pr__nfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XRS4 SS4 VSSA VSSA sky130_fd_pr__res_high_po w=0.35 l=20
 
-* window resistors, 2 + 2 of the 31 segments of R_x: d = (2/31) VREF
+* window resistors, 2 + 2 of the 33 segments of R_x: d = (2/33) VREF
 XRW1 VTHH WH VSSA sky130_fd_pr__res_high_po w=0.7 l=33.5
 XRW2 WH B VSSA sky130_fd_pr__res_high_po w=0.7 l=33.5
 XRW3 B WL VSSA sky130_fd_pr__res_high_po w=0.7 l=33.5
@@ -35,7 +35,9 @@ XRD4 SD3 SD4 VSSA sky130_fd_pr__res_high_po w=0.35 l=20
 XRD5 SD4 VSSA VSSA sky130_fd_pr__res_high_po w=0.35 l=20
 XMPN ND GX VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* I_x = VREF / R_x, 500 kOhm as 31 segments
+* I_x = VREF / R_x, 532 kOhm as 33 segments
+* 33 rather than 31 segments: the reset with the offset budget stays under 4 full-scale steps at
+* ss_cold, where the post-reset baseline sits 7 mV above the window's centre
 XMPX X GX VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XRX1 X RX1 VSSA sky130_fd_pr__res_high_po w=0.7 l=33.5
 XRX2 RX1 RX2 VSSA sky130_fd_pr__res_high_po w=0.7 l=33.5
@@ -67,7 +69,9 @@ XRX27 RX26 RX27 VSSA sky130_fd_pr__res_high_po w=0.7 l=33.5
 XRX28 RX27 RX28 VSSA sky130_fd_pr__res_high_po w=0.7 l=33.5
 XRX29 RX28 RX29 VSSA sky130_fd_pr__res_high_po w=0.7 l=33.5
 XRX30 RX29 RX30 VSSA sky130_fd_pr__res_high_po w=0.7 l=33.5
-XRX31 RX30 VSSA VSSA sky130_fd_pr__res_high_po w=0.7 l=33.5
+XRX31 RX30 RX31 VSSA sky130_fd_pr__res_high_po w=0.7 l=33.5
+XRX32 RX31 RX32 VSSA sky130_fd_pr__res_high_po w=0.7 l=33.5
+XRX33 RX32 VSSA VSSA sky130_fd_pr__res_high_po w=0.7 l=33.5
 
 * loop amplifier, 1 uA tail
 XMA OA X SA VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

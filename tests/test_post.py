@@ -50,24 +50,27 @@ def test_lin_missing_file_fails(tmp_path):
         post.lin(tmp_path)
 
 
-def window_waveforms(high_threshold, low_threshold, pedestal, step=0.0445, drift=0.0, first_step=None):
-    """OUT of the window bench: each side's event and ramp to its threshold, then a reset.
+def window_waveforms(high_threshold, low_threshold, pedestal, step=0.0445, drift=0.0, first_step=None,
+                     leakage=0.0):
+    """OUT of the window bench: each side's event and approach to its threshold, then a reset.
 
     Each threshold is the distance from the baseline that the reset before it left; the reset
-    leaves the baseline `pedestal` past its start in the direction of the trip, and OUT drifts by
-    `drift` V/us after each release.
+    leaves the baseline `pedestal` past its start in the direction of the trip, OUT drifts by
+    `drift` V/us after each release, and by `leakage` V/us all the time.
     """
-    us = np.arange(0, 7.6, 0.002)
+    us = np.arange(0, 9.9, 0.002)
     out = np.full(us.shape, 1.3)
     high = np.zeros(us.shape)
     low = np.zeros(us.shape)
     reset = np.zeros(us.shape)
     base = 1.3
-    for (side, event, ramp, end), threshold in zip(post.WINDOW_SIDES, (high_threshold, low_threshold)):
+    starts = [side[1] - 0.5 for side in post.WINDOW_SIDES] + [us[-1] + 1]
+    for index, ((side, event, approach, end), threshold) in enumerate(zip(post.WINDOW_SIDES, (high_threshold, low_threshold))):
         size = step if first_step is None or side < 0 else first_step
-        part = (us >= event) & (us < end)
-        level = base + side * size * np.clip((us - event) / 0.08, 0, 1) + side * 0.020 * np.clip(us - ramp, 0, None)
-        trip = ramp + (threshold - size) / 0.020
+        part = (us >= starts[index]) & (us < starts[index + 1])
+        trip = approach + (threshold - size) / 0.025
+        ramp = np.clip(np.minimum(us, trip + 0.03) - approach, 0, None)
+        level = base + side * size * np.clip((us - event) / 0.08, 0, 1) + side * 0.025 * ramp
         pulse_start, pulse_end = trip + 0.42, trip + 1.02
         after = base + side * pedestal
         level = np.where(us >= pulse_start, after + drift * np.clip(us - pulse_end, 0, None), level)
@@ -75,7 +78,8 @@ def window_waveforms(high_threshold, low_threshold, pedestal, step=0.0445, drift
         request = high if side > 0 else low
         request[(us >= trip) & (us < pulse_start + 0.05)] = 1.8
         reset[(us >= pulse_start) & (us < pulse_end)] = 1.8
-        base = after + drift * (end - pulse_end)
+        base = after + drift * (starts[index + 1] - pulse_end)
+    out = out + leakage * us
     return us * 1e-6, out, high, low, reset
 
 
@@ -98,6 +102,22 @@ def test_window_baseline_taken_at_the_release(tmp_path, capsys):
     post.window(tmp_path)
     hold = float(capsys.readouterr().out.split("hold_fs = ")[1].split()[0])
     assert hold == pytest.approx((0.0645 - 0.002) / 0.0445, rel=0.02)
+
+
+def test_window_leakage_slope_is_removed(tmp_path, capsys):
+    # the leakage moves OUT by -2.5 mV/us throughout: the step keeps its size, and the high side's
+    # distance grows by the leakage's fall from the trip to the release, 1.02 us later
+    write_table(tmp_path / "window.txt", *window_waveforms(0.0645, 0.0700, 0.002, leakage=-0.0025))
+    post.window(tmp_path)
+    printed = capsys.readouterr().out
+    figure = {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in printed.splitlines() if " = " in line}
+    assert figure["hold_fs"] == pytest.approx((0.0645 - 0.002 + 0.0025 * 1.02) / 0.0445, rel=0.003)
+
+
+def test_window_trip_after_the_approach_fails(tmp_path):
+    write_table(tmp_path / "window.txt", *window_waveforms(0.0645 + 0.05, 0.0645, 0.002))
+    with pytest.raises(measure.MeasureError):
+        post.window(tmp_path)
 
 
 def test_window_step_of_the_wrong_sign_fails(tmp_path):
@@ -179,14 +199,7 @@ def function_waveforms(hits, resets, start_level=1.3):
     return us * 1e-6, shaped, hit, reset, out
 
 
-def write_supply(folder):
-    time = np.linspace(0, 8e-6, 801)
-    write_table(folder / "function_supply.txt", time,
-                *[np.full(time.shape, SUPPLY_MA[name] * 1e-3) for name in measure.SUPPLY_PINS])
-
-
 def function_errors(tmp_path, capsys, *args, **kwargs):
-    write_supply(tmp_path)
     write_table(tmp_path / "function.txt", *function_waveforms(*args, **kwargs))
     post.function(tmp_path)
     return float(capsys.readouterr().out.split("errors = ")[1].split()[0])
@@ -202,7 +215,6 @@ def test_function_counts_a_missed_and_an_extra_event(tmp_path, capsys):
 
 
 def test_function_false_operating_point_fails(tmp_path):
-    write_supply(tmp_path)
     write_table(tmp_path / "function.txt", *function_waveforms([2.45, 7.35], [4.95, 7.7], start_level=0.5))
     with pytest.raises(measure.MeasureError):
         post.function(tmp_path)
@@ -269,11 +281,65 @@ def test_supply_current_fails_without_a_pin(left_out):
         measure.supply_current(time, currents, 1.2e-6, 2.2e-6)
 
 
-def test_function_supply_table_short_of_a_column_fails(tmp_path):
+def idle_waveforms(busy_end_us, start_level=1.3):
+    us = np.arange(0, 3.0, 0.002)
+    busy = np.where((us > 0.1) & (us < busy_end_us), 1.8, 0.0)
+    reset = np.where((us > 0.1) & (us < 0.7), 1.8, 0.0)
+    return us * 1e-6, np.full(us.shape, start_level), busy, reset
+
+
+def write_idle(folder, busy_end_us=2.2, scale=None, columns=None):
+    write_table(folder / "idle.txt", *idle_waveforms(busy_end_us))
     time = np.linspace(0, 3e-6, 301)
-    write_table(tmp_path / "function_supply.txt", time, *[np.full(time.shape, 1e-4)] * 3)
+    scale = scale or {}
+    pins = columns or measure.SUPPLY_PINS
+    write_table(folder / "idle_supply.txt", time,
+                *[np.full(time.shape, SUPPLY_MA[name] * scale.get(name, 1.0) * 1e-3) for name in pins])
+
+
+def idle_figure(capsys):
+    return float(capsys.readouterr().out.split("idd_ma = ")[1].split()[0])
+
+
+def test_idle_sums_every_pin(tmp_path, capsys):
+    write_idle(tmp_path)
+    post.idle(tmp_path)
+    assert idle_figure(capsys) == pytest.approx(0.77, rel=1e-6)
+
+
+def test_idle_doubled_pin_moves_the_figure(tmp_path, capsys):
+    write_idle(tmp_path, scale={"VDDA": 2.0})
+    post.idle(tmp_path)
+    assert idle_figure(capsys) == pytest.approx(1.02, rel=1e-6)
+
+
+def test_idle_current_is_taken_after_the_power_up_reset(tmp_path, capsys):
+    # current is 1 mA higher on every pin through the power-up reset and blanking
+    write_table(tmp_path / "idle.txt", *idle_waveforms(2.2))
+    time = np.linspace(0, 3e-6, 3001)
+    high = np.where(time < 2.2e-6, 1e-3, 0.0)
+    write_table(tmp_path / "idle_supply.txt", time, *[high + SUPPLY_MA[name] * 1e-3 for name in measure.SUPPLY_PINS])
+    post.idle(tmp_path)
+    assert idle_figure(capsys) == pytest.approx(0.77, rel=1e-6)
+
+
+def test_idle_fails_while_busy(tmp_path):
+    write_idle(tmp_path, busy_end_us=2.8)
     with pytest.raises(measure.MeasureError):
-        post.function(tmp_path)
+        post.idle(tmp_path)
+
+
+def test_idle_supply_table_short_of_a_column_fails(tmp_path):
+    write_idle(tmp_path, columns=measure.SUPPLY_PINS[:3])
+    with pytest.raises(measure.MeasureError):
+        post.idle(tmp_path)
+
+
+def test_idle_missing_table_fails(tmp_path):
+    write_idle(tmp_path)
+    (tmp_path / "idle_supply.txt").unlink()
+    with pytest.raises(measure.MeasureError):
+        post.idle(tmp_path)
 
 
 def psr_waveforms(responses_mv, fs_peak_mv=12.0):
