@@ -40,12 +40,10 @@ feedback resistor. doc/porting.md gives each change and its reason.
 The sequencer is synthesised by Yosys to the kit's sky130_fd_sc_hd cells (build/seq.spice, their
 transistor netlists on VDDD). The whole-channel benches (function, window, recovery) run its logic,
 rtl/seq.sv, as a Verilator model in ngspice's d_cosim (spice/seq_cosim.spice), with real hd cells
-at the boundary: a buf_1 input on each of RST_N, POL, WHI, WLO and DISC, and the transistor drivers
-of RST (and2_0), HIT and BUSY (buf_4). The 100 MHz clock is made inside the logic. The co-simulated
-logic draws no current, so the function deck runs the 66 cells beside the channel on the same VDDD,
-with the same RST_N and POL and idle requests, clocked through the power-up reset and blanking:
-idd_ma, taken in that time, holds their current. The cells' clock kick on the analog parts is
-therefore in the function bench before its first event, and in none of the other benches.
+at the boundary (spice/seq_cosim.spice names them). The 100 MHz clock is made inside the logic. The
+co-simulated logic draws no current, so the supply current comes from the idle bench: the whole
+channel with the synthesised sequencer on transistors (build/seq.spice), its clock running and no
+event, so that the cells' current and their clock kick on the analog parts are both in it.
 
 ## Pins
 
@@ -64,8 +62,8 @@ therefore in the function bench before its first event, and in none of the other
 | VDDA, VSSA | analog supply, 1.71 to 1.89 V |
 | VDDD, VSSD | logic supply for the sequencer and the comparator outputs |
 
-A window comparator watches the preamplifier output. When the output leaves the window (about 1.45
-full-scale steps either side of the baseline), the sequencer waits 400 ns so that the photon that
+A window comparator watches the preamplifier output. When the output leaves the window ((2/33) VREF
+= 60.6 mV, about 1.35 full-scale steps either side of the baseline at typical), the sequencer waits 400 ns so that the photon that
 crossed the edge is still counted, closes the reset switch for 600 ns and blanks the discriminator
 from the first clock of the pulse to 1.5 us after it. A request that is still present then starts
 the next reset at once, for as long as it stays.
@@ -87,8 +85,9 @@ have a Python post-processing step in clezta/post.py (tested in tests/).
 | comp | discriminator | offset_mv, hysteresis_mv, delay_ns |
 | startup | bias, csa and loads, supply ramp, switch closed | settle_us |
 | lin | csa, bias, loads, switch opened after a reset | inl_pct |
-| function | whole channel with the sequencer, 8 us | errors, hits, resets, idd_ma (VDDP, VDDA, VDDD and IREF), peak_mv |
-| window | whole channel, both thresholds in one 7.6 us run | hold_fs, reset_fs, hold_worst_fs, reset_worst_fs |
+| function | whole channel with the sequencer, 8 us | errors, hits, resets, peak_mv, and a summary in words |
+| idle | whole channel with the synthesised sequencer on transistors, clock running, no event, 3 us | idd_ma (VDDP, VDDA, VDDD and IREF over 2.5 to 3.0 us), each pin's current |
+| window | whole channel, both thresholds in one 9.9 us run; a full-scale event, then a small current walks OUT to the threshold (switched off by BUSY, so OUT stays flat through the reset) | hold_fs, reset_fs, hold_worst_fs, reset_worst_fs |
 | recovery | whole channel, 3.5 full-scale resets of both signs | residual_pct, extra_resets |
 | model | command bench (model/bench.py): csa, bias, shaper and loads in AC and .noise at 2, 4 and 8 pF, with the device noise, a VDDP AC run and the charge gain across the window at 4 pF, then the chain's full-scale transient | peak_err_pct against the chain, peaking_ns, gain, enc_e, each block's noise share |
 | logic | Icarus bench of rtl/seq.sv | failures |
@@ -183,8 +182,9 @@ the OpenROAD flow scripts in $FLOW_HOME, the SKY130 kit in $PDK_ROOT, and `signo
 sign-off command. Only a run whose last line is SIGNOFF PASS is signed off. Two commands set
 everything up and run it:
 
-- `make` builds the sequencer netlist and runs the whole channel at typical, printing its peaks
-  and counts.
+- `make` builds the sequencer netlist and runs the whole channel (function bench) at the typical
+  corner alone, with no mismatch samples, and prints its first peak and its counts in plain words:
+  about 14 s after a build of about 30 s (8-core machine, 2026-12-24).
 - `make test` runs the unit tests, the drawn core's sign-off and the channel's, then prints
   signoff/pending, the list of what is not met yet.
 

@@ -243,3 +243,25 @@ the logic inverted and are inverted back at the instance.
 The co-simulated logic draws no supply current, and function.idd_ma read 23.4 uA low. The function
 deck now clocks the sequencer's cells beside the channel through the window that idd_ma is taken
 from (doc/ci.md).
+
+## Window bench: the reset depth read low, and read correctly the offset row failed
+The window bench walked OUT to each threshold with 1 nA into IN that kept flowing through both
+window resets, so OUT was released a few mV toward the threshold that tripped and the bench took
+that level as the baseline; the full-scale step was also taken across 0.3 us of drift. Both made
+the reset depth look smaller. The approach current is now gated off by BUSY (OUT is flat from the
+trip to the end of the reset), the step is the difference of straight lines fitted before and after
+the event, and the baseline is a line fitted after the reset. Read this way with the window of
+(2/31) VREF = 64.5 mV, the schematic gave window_reset_offset 4.046 full-scale steps at ss_cold
+(limit 4; 3.659 at tt), and the released baseline sat 7 mV above the window's centre there
+(distances 58.5 and 72.7 mV to the two thresholds). Fix: R_x from 31 to 33 segments, d = (2/33)
+VREF = 60.6 mV. The schematic then gives window_reset_offset 3.935 at ss_cold, 3.563 at tt and
+3.314 at ff_hot, and window_hold_offset 1.075 at ff_hot (at least 1), runs
+`signoff sim signoff/clezta.toml window --corner C --samples 0`.
+
+## Supply current: the co-simulated sequencer drew none
+The function deck clocked a copy of the sequencer's 66 cells beside the channel so that idd_ma held
+the logic's current; that copy cost about 10 core-minutes a run. The supply current now comes from
+benches/idle.spice: the whole channel with the synthesised sequencer on transistors, the clock
+running and no event, averaged over 2.5 to 3.0 us after power-up and blanking. It reads 0.749 mA at
+tt (schematic window and comparators, extracted core), against 0.758 mA from the function deck's
+copy.
