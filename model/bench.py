@@ -349,7 +349,7 @@ def model_from_blocks(folder, header, netlist):
     return chain, window, runs, nominal, found
 
 
-def print_window(chain, window, found, leakage_a=LEAKAGE_A):
+def print_window(chain, window, found=None, leakage_a=LEAKAGE_A):
     """The offsets and window that the model uses, as figures."""
     own = chain.shaper.numerator[0] * clezta.ramp_slope(chain, leakage_a)
     print(f"baseline_offset_mv = {window.baseline_v * 1e3:.4f}")
@@ -359,7 +359,8 @@ def print_window(chain, window, found, leakage_a=LEAKAGE_A):
     print(f"disc_hysteresis_mv = {window.hysteresis_v * 1e3:.4f}")
     print(f"window_high_mv = {window.high_v * 1e3:.3f}")
     print(f"window_low_mv = {window.low_v * 1e3:.3f}")
-    print(f"out_baseline_v = {found['out_v']:.5f}")
+    if found is not None:
+        print(f"out_baseline_v = {found['out_v']:.5f}")
 
 
 def main():

@@ -313,12 +313,13 @@ class Window:
     leakage_shift_v_a  the shaper baseline's move per ampere of leakage into IN, from the transistors;
                        None leaves it to the model's own ramp response
 
-    The defaults are the design's nominal values with no offsets; the benches give each corner's.
+    The window and the threshold have no default: the model bench reads them from each corner's
+    runs (model/bench.py). The offsets default to none.
     """
 
-    high_v: float = 64.5e-3
-    low_v: float = 64.5e-3
-    threshold_v: float = 5e-3
+    high_v: float
+    low_v: float
+    threshold_v: float
     offset_v: float = 0.0
     hysteresis_v: float = 0.0
     baseline_v: float = 0.0
@@ -367,7 +368,8 @@ def count(times_s, electrons, chain, window=None, sequencer=None, leakage_a=0.0,
     are simulated as separate stretches, OUT's level carried between them. Returns (hits, resets,
     blanked seconds).
     """
-    window = window or Window()
+    if window is None:
+        raise ModelError("the count needs the corner's window (model/bench.py measures it)")
     sequencer = sequencer or Sequencer()
     times_s, electrons = np.asarray(times_s, float), np.asarray(electrons, float)
     if times_s.size != electrons.size or np.any(np.diff(times_s) < 0) or np.any(times_s < 0):
@@ -462,10 +464,10 @@ def firings(level, fire, rearm):
     return np.array(fired, dtype=int)
 
 
-def parameters(chain, window=None, sequencer=None):
+def parameters(chain, window, sequencer=None):
     """All model parameters as plain numbers, for the record files."""
     return {"amplifier": asdict(chain.amplifier), "shaper": asdict(chain.shaper),
-            "capacitance_f": chain.capacitance_f, "window": asdict(window or Window()),
+            "capacitance_f": chain.capacitance_f, "window": asdict(window),
             "sequencer": asdict(sequencer or Sequencer())}
 
 

@@ -16,6 +16,10 @@ def ideal_shaper(frequencies, tau=TAU, gain=1.0):
     return gain * s * tau / (1 + s * tau) ** 3
 
 
+# a synthetic window for the count tests: 65 mV up, 66 mV down, 5 mV threshold, no offsets
+WINDOW = clezta.Window(high_v=65e-3, low_v=66e-3, threshold_v=5e-3)
+
+
 def ideal_chain(tau=TAU, gain=1.0):
     amplifier = clezta.Amplifier(CF, 1e6, 0.1e-9, 0.0, 0.0, 0.0, -1.0)
     return clezta.Chain(amplifier, clezta.fit_shaper(FREQUENCIES, ideal_shaper(FREQUENCIES, tau, gain)), 4e-12)
@@ -214,14 +218,14 @@ def test_isolated_photons_above_threshold_all_count():
     chain = ideal_chain()
     times = np.arange(1, 11) * 10e-6
     electrons = np.full(10, 8000.0)
-    hits, resets, _ = clezta.count(times, electrons, chain, clezta.Window(half_width_v=10.0))
+    hits, resets, _ = clezta.count(times, electrons, chain, clezta.Window(high_v=10.0, low_v=10.0, threshold_v=5e-3))
     assert (hits, resets) == (10, 0)
 
 
 def test_photons_below_threshold_never_count():
     chain = ideal_chain()
     times = np.arange(1, 11) * 10e-6
-    hits, _, _ = clezta.count(times, np.full(10, 2000.0), chain, clezta.Window(half_width_v=10.0))
+    hits, _, _ = clezta.count(times, np.full(10, 2000.0), chain, clezta.Window(high_v=10.0, low_v=10.0, threshold_v=5e-3))
     assert hits == 0
 
 
@@ -229,19 +233,19 @@ def test_window_fill_resets_and_blanks():
     chain = ideal_chain()
     times = np.array([2e-6, 4e-6, 6e-6, 6.5e-6, 7e-6, 12e-6])
     electrons = np.full(6, 8000.0)
-    hits, resets, blanked = clezta.count(times, electrons, chain)
+    hits, resets, blanked = clezta.count(times, electrons, chain, WINDOW)
     assert resets == 1
     assert blanked == pytest.approx(600e-9 + 1.5e-6, rel=0.01)
     assert hits == 4
 
 
 def test_request_during_blanking_resets_at_once():
-    # three photons of 32 mV on OUT trip the 64.5 mV window at 4 us: pulse 4.42 to 5.02 us, blanking
+    # three photons of 32 mV on OUT trip the 65 mV window at 4 us: pulse 4.42 to 5.02 us, blanking
     # to 6.52 us; three more trip it again at 5.7 us, inside the blanking, and the sequencer pulses
     # at its next clock, so the blanking ends at 7.8 us and the photon at 8 us counts
     chain = ideal_chain()
     times = np.array([2e-6, 3e-6, 4e-6, 5.3e-6, 5.5e-6, 5.7e-6, 8e-6])
-    hits, resets, blanked = clezta.count(times, np.full(7, 8000.0), chain)
+    hits, resets, blanked = clezta.count(times, np.full(7, 8000.0), chain, WINDOW)
     assert resets == 2
     assert hits == 4
     assert blanked == pytest.approx(5.73e-6 + 0.6e-6 + 1.5e-6 - 4.42e-6, rel=0.01)
@@ -249,7 +253,7 @@ def test_request_during_blanking_resets_at_once():
 
 def test_photons_in_wrong_order_fail():
     with pytest.raises(clezta.ModelError):
-        clezta.count([2e-6, 1e-6], [8000.0, 8000.0], ideal_chain())
+        clezta.count([2e-6, 1e-6], [8000.0, 8000.0], ideal_chain(), WINDOW)
 
 
 def test_photon_train_is_seeded():
@@ -263,9 +267,10 @@ def test_photon_train_is_seeded():
 def test_leakage_alone_fills_the_window_at_its_period():
     chain = ideal_chain()
     drift = chain.amplifier.charge_gain(chain.capacitance_f) * 100e-12
-    cycle = 64.5e-3 / drift + 20e-9 + 400e-9 + 600e-9
-    for leakage in (100e-12, -100e-12):
-        _, resets, blanked = clezta.count([1e-3], [100.0], chain, leakage_a=leakage)
+    # the ideal chain's amplifier inverts: positive leakage drives OUT down, to the 66 mV edge
+    for leakage, edge in ((100e-12, 66e-3), (-100e-12, 65e-3)):
+        cycle = edge / drift + 20e-9 + 400e-9 + 600e-9
+        _, resets, blanked = clezta.count([1e-3], [100.0], chain, WINDOW, leakage_a=leakage)
         assert abs(resets - 1e-3 / cycle) < 1.5
         assert blanked == pytest.approx(resets * 2.1e-6, rel=0.05)
 
@@ -276,3 +281,161 @@ def test_gain_across_the_window_is_normalised_at_the_baseline():
     assert clezta.gain_positions(positions, gains) == pytest.approx([0.3, 0.02, 1.0], rel=1e-6)
     with pytest.raises(clezta.ModelError):
         clezta.gain_positions([0.0, 0.1], [2.5, 2.6])
+
+
+# ---- offsets, window and discriminator from the block runs ----
+
+def offsets_tables(baseline=-0.3e-3, shift=-0.28e-3, out=1.30, high=60e-3, low=61e-3):
+    """Synthetic offsets-deck tables: SH - VREF at baseline, the leakage run's SH shifted once OUT ramps."""
+    time = np.linspace(0, 5e-6, 5001)
+    vref = np.full_like(time, 1.0)
+    sh = 1.0 + baseline + np.zeros_like(time)
+    out_v = np.where(time < 1e-6, 1.25, out)
+    quiet = np.array([time, sh, vref, out_v, out_v + high, out_v - low])
+    leak_sh = sh + shift * np.clip((time - 1e-6) / 2e-6, 0, 1)
+    leak = np.array([time, leak_sh, vref, out_v, out_v + high, out_v - low])
+    return quiet, leak
+
+
+def test_offsets_read_baseline_shift_and_thresholds():
+    found = bench.offsets(*offsets_tables())
+    assert found["baseline_v"] == pytest.approx(-0.3e-3, abs=1e-9)
+    assert found["leakage_shift_v_a"] * 100e-12 == pytest.approx(-0.28e-3, abs=1e-9)
+    assert (found["high_threshold_v"], found["low_threshold_v"]) == pytest.approx((60e-3, 61e-3))
+    # the two sides in the other order stay apart
+    found = bench.offsets(*offsets_tables(high=61e-3, low=60e-3))
+    assert (found["high_threshold_v"], found["low_threshold_v"]) == pytest.approx((61e-3, 60e-3))
+
+
+def test_offsets_with_swapped_thresholds_or_a_short_run_fail():
+    quiet, leak = offsets_tables()
+    swapped = quiet[[0, 1, 2, 3, 5, 4]]
+    with pytest.raises(clezta.ModelError):
+        bench.offsets(swapped, leak)
+    with pytest.raises(clezta.ModelError):
+        bench.offsets(quiet[:, :3000], leak[:, :3000])
+
+
+def comparator_table(offset=1e-3, hysteresis=2e-3, over_high=0.4e-3, over_low=0.6e-3):
+    """Synthetic comparator-deck table: triangles on INP, OUT high and OUT low, ideal comparators."""
+    time = np.linspace(0, 25e-6, 25001)
+    ramp = np.interp(time, [0, 5e-6, 15e-6, 25e-6], [-5e-3, -5e-3, 5e-3, -5e-3])
+    rising = np.gradient(ramp) > 0
+
+    def comparator(difference, trip_up, trip_down):
+        state, output = False, np.zeros_like(time)
+        for index, (value, up) in enumerate(zip(difference, rising)):
+            if not state and value > trip_up:
+                state = True
+            elif state and value < trip_down:
+                state = False
+            output[index] = 1.8 * state
+        return output
+
+    vthr = np.full_like(time, 1.005)
+    inp = vthr + 2 * ramp
+    disc = comparator(inp - vthr, offset + hysteresis / 2, offset - hysteresis / 2)
+    thh, thl = np.full_like(time, 1.36), np.full_like(time, 1.24)
+    outh, outl = thh + ramp, thl - ramp
+    whi = comparator(outh - thh, over_high, over_high - 1e-3)
+    wlo = comparator(thl - outl, over_low, over_low - 1e-3)
+    return np.array([time, inp, vthr, disc, outh, thh, whi, outl, thl, wlo])
+
+
+def test_comparators_read_offset_hysteresis_and_trips():
+    found = bench.comparators(comparator_table())
+    assert found["offset_v"] == pytest.approx(1e-3, abs=2e-5)
+    assert found["hysteresis_v"] == pytest.approx(2e-3, abs=4e-5)
+    assert (found["high_trip_v"], found["low_trip_v"]) == pytest.approx((0.4e-3, 0.6e-3), abs=2e-5)
+    found = bench.comparators(comparator_table(offset=-1e-3, over_high=0.6e-3, over_low=0.4e-3))
+    assert found["offset_v"] == pytest.approx(-1e-3, abs=2e-5)
+    assert (found["high_trip_v"], found["low_trip_v"]) == pytest.approx((0.6e-3, 0.4e-3), abs=2e-5)
+
+
+def test_comparator_that_never_switches_fails():
+    table = comparator_table()
+    table[3] = 0.0
+    with pytest.raises(clezta.ModelError):
+        bench.comparators(table)
+
+
+def test_window_of_adds_the_comparator_trips():
+    window = bench.window_of({"high_threshold_v": 60e-3, "low_threshold_v": 61e-3, "baseline_v": -0.3e-3,
+                              "leakage_shift_v_a": -2.8e6},
+                             {"high_trip_v": 0.4e-3, "low_trip_v": 0.6e-3, "offset_v": 1e-3, "hysteresis_v": 2e-3},
+                             5e-3)
+    assert (window.high_v, window.low_v) == pytest.approx((60.4e-3, 61.6e-3))
+    assert window.threshold_v == 5e-3 and window.offset_v == 1e-3 and window.hysteresis_v == 2e-3
+
+
+def test_pins_threshold_is_read_from_the_benches():
+    assert 0 < bench.pins_threshold() < 0.05
+
+
+def test_firings_need_rearming_below_the_falling_trip():
+    level = np.array([0, 6, 4, 6, 2, 6, 0], float)
+    assert list(clezta.firings(level, 5, 3)) == [1, 5]
+    assert list(clezta.firings(level, 5, 5)) == [1, 3, 5]
+    with pytest.raises(clezta.ModelError):
+        clezta.firings(level, 3, 5)
+
+
+def test_static_shift_and_trip_levels_follow_their_signs():
+    chain = ideal_chain()
+    window = clezta.Window(high_v=60e-3, low_v=60e-3, threshold_v=5e-3, offset_v=1e-3, hysteresis_v=2e-3,
+                           baseline_v=-0.3e-3)
+    assert window.static_shift(chain, 0.0) == pytest.approx(-0.3e-3)
+    fire, rearm = window.trip_levels(chain, 0.0, 1.0)
+    assert (fire, rearm) == pytest.approx((5e-3 + 1.3e-3 + 1e-3, 5e-3 + 1.3e-3 - 1e-3))
+    fire, _ = window.trip_levels(chain, 0.0, -1.0)
+    assert fire == pytest.approx(5e-3 - 1.3e-3 + 1e-3)
+    # a measured leakage shift replaces the model's own: with the model's own, nothing is added
+    own = chain.shaper.numerator[0] * clezta.ramp_slope(chain, 1.0)
+    same = clezta.Window(high_v=60e-3, low_v=60e-3, threshold_v=5e-3, leakage_shift_v_a=own)
+    assert same.static_shift(chain, 100e-12) == pytest.approx(0.0, abs=1e-12)
+    double = clezta.Window(high_v=60e-3, low_v=60e-3, threshold_v=5e-3, leakage_shift_v_a=2 * own)
+    assert double.static_shift(chain, 100e-12) == pytest.approx(own * 100e-12)
+
+
+def test_a_lower_effective_threshold_counts_more_small_photons():
+    chain = ideal_chain()
+    times = np.arange(1, 11) * 10e-6
+    peak = abs(chain.peak(-clezta.ELECTRON_C * 2000.0))
+    low = clezta.Window(high_v=10.0, low_v=10.0, threshold_v=peak + 0.5e-3, offset_v=0.0, baseline_v=1e-3)
+    high = clezta.Window(high_v=10.0, low_v=10.0, threshold_v=peak + 0.5e-3, offset_v=0.0, baseline_v=-1e-3)
+    counting = np.sign(chain.peak(-clezta.ELECTRON_C))
+    moved_up, moved_down = (low, high) if counting > 0 else (high, low)
+    assert clezta.count(times, np.full(10, 2000.0), chain, moved_up)[0] == 10
+    assert clezta.count(times, np.full(10, 2000.0), chain, moved_down)[0] == 0
+
+
+def test_count_without_a_window_fails():
+    with pytest.raises(clezta.ModelError):
+        clezta.count([1e-6], [8000.0], ideal_chain())
+
+
+def test_out_move_follows_the_gain_and_its_range():
+    flat = {"out_v": [-0.1, 0.0, 0.1], "transfer": [2.0, 2.0, 2.0]}
+    assert clezta.out_move(flat, 0.05, 0.03) == pytest.approx(0.03, rel=1e-6)
+    # gain falling by 10 % per 100 mV above the baseline: a move up is shorter than one down
+    sloped = {"out_v": [-0.1, 0.0, 0.1], "transfer": [2.2, 2.0, 1.8]}
+    up, down = clezta.out_move(sloped, 0.0, 0.05), clezta.out_move(sloped, 0.0, -0.05)
+    assert up < 0.05 < -down
+    with pytest.raises(clezta.ModelError):
+        clezta.out_move(flat, 0.09, 0.03)
+
+
+LIN_DECK = """* test
+VTST tsts 0 pwl(0 0 3u 0 3.08u -17.8m 4.5u -17.8m
++ 4.58u 0 6u 0)
+"""
+
+
+def test_lin_events_are_read_from_the_deck():
+    assert bench.lin_events(LIN_DECK, [(3.0, 1), (4.5, -1)]) == pytest.approx([(0.0, 1.0), (1.0, -1.0)])
+    with pytest.raises(clezta.ModelError):
+        bench.lin_events(LIN_DECK, [(3.0, -1)])
+    with pytest.raises(clezta.ModelError):
+        bench.lin_events(LIN_DECK.replace("-17.8m 4.5u", "-17.8m 4.5q"), [(3.0, 1)])
+    with pytest.raises(clezta.ModelError):
+        bench.lin_events("* no source\n", [(3.0, 1)])
