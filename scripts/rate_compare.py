@@ -6,8 +6,9 @@
 
 The transistor run is benches/rate.spice through records/rate.toml; its hits and resets are found
 by clezta.post.rate_counts, as the function bench's are. The model is the chain of the model bench
-at the same corner (its model_parameters.json), counted by model.clezta.count with the window and
-sequencer defaults and 100 pA of leakage into IN, the sign opposite to the count, as in the deck.
+at the same corner (its model_parameters.json), counted by model.clezta.count with the window,
+offsets and hysteresis that the model bench measured at tt, the sequencer's phases and 100 pA of
+leakage into IN, the sign opposite to the count, as in the deck.
 The model's clock starts where the deck's OUT starts to integrate: at the end of the power-up reset
 pulse, which the transistor run gives.
 """
@@ -78,8 +79,13 @@ def main(argv=None):
         print(f"error: {error}", file=sys.stderr)
         return 1
     parameters = one(args.model_run, "model_parameters.json")
-    chain = clezta.from_parameters(json.loads(parameters.read_text()))
-    window, sequencer = clezta.Window(), clezta.Sequencer()
+    values = json.loads(parameters.read_text())
+    try:
+        chain, window = clezta.from_parameters(values), clezta.window_from_parameters(values)
+    except clezta.ModelError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    sequencer = clezta.Sequencer()
 
     times_s, electrons = transistors["times_s"], transistors["electrons"]
     offset_s = (DECK_START_US - transistors["first_release_us"]) * 1e-6

@@ -439,3 +439,57 @@ def test_lin_events_are_read_from_the_deck():
         bench.lin_events(LIN_DECK.replace("-17.8m 4.5u", "-17.8m 4.5q"), [(3.0, 1)])
     with pytest.raises(clezta.ModelError):
         bench.lin_events("* no source\n", [(3.0, 1)])
+
+
+# ---- records ----
+
+def record_values(chain, high=60e-3, low=66e-3, curvature=0.0):
+    """A synthetic model record: its window and a gain measured out to the window plus two steps."""
+    step = chain.amplifier.charge_gain(chain.capacitance_f) * clezta.ELECTRON_C * clezta.FULL_SCALE_ELECTRONS
+    out_v = np.linspace(-(low + 2 * step), high + 2 * step, 9)
+    window = clezta.Window(high_v=high, low_v=low, threshold_v=5e-3)
+    return {**clezta.parameters(chain, window),
+            "window_gain": {"out_v": out_v.tolist(), "transfer": (2.5 * (1 + curvature * out_v ** 2)).tolist()}}
+
+
+def test_linearity_record_starts_across_the_corner_window():
+    from model import records
+    chain = ideal_chain()
+    rows, inl = records.linearity(chain, record_values(chain))
+    starts = sorted({float(row[0]) for row in rows})
+    assert starts[0] == pytest.approx(-66.0) and starts[-1] == pytest.approx(60.0)
+    assert inl == pytest.approx(0.0, abs=1e-6)
+    # a gain that bends with position shows, and more for a stronger bend
+    _, bent = records.linearity(chain, record_values(chain, curvature=5.0))
+    _, more = records.linearity(chain, record_values(chain, curvature=10.0))
+    assert 0 < bent < more
+
+
+def test_linearity_record_beyond_the_measured_gain_fails():
+    from model import records
+    chain = ideal_chain()
+    values = record_values(chain)
+    values["window_gain"]["out_v"] = [v / 3 for v in values["window_gain"]["out_v"]]
+    with pytest.raises(clezta.ModelError):
+        records.linearity(chain, values)
+
+
+def test_record_without_window_or_lin_comparison_fails():
+    from model import records
+    chain = ideal_chain()
+    values = record_values(chain)
+    with pytest.raises(clezta.ModelError):
+        records.lin_events(values)
+    del values["window"]
+    with pytest.raises(clezta.ModelError):
+        clezta.window_from_parameters(values)
+
+
+def test_lin_comparison_rows_give_the_model_less_the_transistors():
+    from model import records
+    values = {"lin": {"events_fs": [[0.0, 1.0], [1.0, -1.0]], "transistor_peaks_v": [0.010, -0.010],
+                      "model_peaks_v": [0.0101, -0.0099], "transistor_inl_pct": 0.1, "model_inl_pct": 0.05}}
+    rows, theirs, ours = records.lin_events(values)
+    # the model above the first peak and below the second in size: +1 % and -1 %
+    assert [float(row[4]) for row in rows] == pytest.approx([1.0, -1.0])
+    assert (theirs, ours) == (0.1, 0.05)
