@@ -17,14 +17,17 @@ RIN ins inp 1k
 
 * high window comparator: OUT on INP behind the follower's 300 Ohm, VTHH on INN through 1 kOhm
 XH outh thh whi vbnu vdda vddd vssa vssd comp hyst=4.5 wpair=20
-VOUTH ouths 0 pwl(0 {vthh-5m} 5u {vthh-5m} 15u {vthh+5m} 25u {vthh-5m})
+* then a photon's crossing: 30 mV in 80 ns at 30 us (a 0.7 full-scale charge), for the delay
+VOUTH ouths 0 pwl(0 {vthh-5m} 5u {vthh-5m} 15u {vthh+5m} 25u {vthh-5m} 30u {vthh-5m} 30.08u {vthh+25m}
++ 33u {vthh+25m} 33.08u {vthh-5m})
 ROUTH ouths outh 300
 VTHH thhs 0 {vthh}
 RTHH thhs thh 1k
 
 * low window comparator: VTHL on INP, OUT on INN
 XW thl outl wlo vbnu vdda vddd vssa vssd comp hyst=4.5 wpair=20
-VOUTL outls 0 pwl(0 {vthl+5m} 5u {vthl+5m} 15u {vthl-5m} 25u {vthl+5m})
+VOUTL outls 0 pwl(0 {vthl+5m} 5u {vthl+5m} 15u {vthl-5m} 25u {vthl+5m} 30u {vthl+5m} 30.08u {vthl-25m}
++ 33u {vthl-25m} 33.08u {vthl+5m})
 ROUTL outls outl 300
 VTHL thls 0 {vthl}
 RTHL thls thl 1k
@@ -43,7 +46,7 @@ XGP3 g3 wlo vddd vddd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=
 .control
 set num_threads=1
 save v(inp) v(vthr) v(disc) v(outh) v(thh) v(whi) v(outl) v(thl) v(wlo)
-tran 2n 25u 0 10n
+tran 2n 36u 0 1n
 wrdata model_comparators.txt v(inp) v(vthr) v(disc) v(outh) v(thh) v(whi) v(outl) v(thl) v(wlo)
 .endc
 .end

@@ -171,19 +171,40 @@ def trips(time, signal, reference, output):
     return float(np.interp(up, time, difference)), float(np.interp(down, time, difference))
 
 
+# the comparator deck's photon-like crossing of the window thresholds starts here (s)
+FAST_CROSSING_S = 30e-6
+
+
+def delay(time, difference, output, trip, start=FAST_CROSSING_S):
+    """Time from the difference's rise through trip to the comparator output's rise, after start."""
+    logic_high = 0.5 * np.max(output)
+    try:
+        crossed = crossing(time, difference, trip, start, 1)
+        switched = crossing(time, output, logic_high, start, 1)
+    except MeasureError as error:
+        raise clezta.ModelError(f"comparator run: {error}") from None
+    if switched < crossed:
+        raise clezta.ModelError(f"a window comparator switched {(crossed - switched) * 1e9:.1f} ns before its "
+                                "input crossed its trip")
+    return switched - crossed
+
+
 def comparators(table):
-    """Discriminator offset and hysteresis, and how far past VTHH and VTHL OUT goes for a request.
+    """Discriminator offset and hysteresis, how far past VTHH and VTHL OUT goes for a request, and
+    how long after that crossing a photon's fast edge raises the request.
 
     table is the comparator deck's (time, INP, VTHR, DISC, OUT high, VTHH, WHI, OUT low, VTHL, WLO).
     """
     time, inp, vthr, disc, outh, thh, whi, outl, thl, wlo = table
-    rise, fall = trips(time, inp, vthr, disc)
-    high, _ = trips(time, outh, thh, whi)
-    low, _ = trips(time, thl, outl, wlo)
+    slow = time < FAST_CROSSING_S
+    rise, fall = trips(time[slow], inp[slow], vthr[slow], disc[slow])
+    high, _ = trips(time[slow], outh[slow], thh[slow], whi[slow])
+    low, _ = trips(time[slow], thl[slow], outl[slow], wlo[slow])
     if rise < fall:
         raise clezta.ModelError(f"the discriminator trips at {rise * 1e3:.3f} mV rising and {fall * 1e3:.3f} mV "
                                 "falling: negative hysteresis")
-    return {"offset_v": (rise + fall) / 2, "hysteresis_v": rise - fall, "high_trip_v": high, "low_trip_v": low}
+    return {"offset_v": (rise + fall) / 2, "hysteresis_v": rise - fall, "high_trip_v": high, "low_trip_v": low,
+            "high_delay_s": delay(time, outh - thh, whi, high), "low_delay_s": delay(time, thl - outl, wlo, low)}
 
 
 def window_of(found, compared, threshold_v):
@@ -191,7 +212,8 @@ def window_of(found, compared, threshold_v):
     return clezta.Window(high_v=found["high_threshold_v"] + compared["high_trip_v"],
                          low_v=found["low_threshold_v"] + compared["low_trip_v"], threshold_v=threshold_v,
                          offset_v=compared["offset_v"], hysteresis_v=compared["hysteresis_v"],
-                         baseline_v=found["baseline_v"], leakage_shift_v_a=found["leakage_shift_v_a"])
+                         baseline_v=found["baseline_v"], leakage_shift_v_a=found["leakage_shift_v_a"],
+                         high_delay_s=compared["high_delay_s"], low_delay_s=compared["low_delay_s"])
 
 
 def pins_threshold():
@@ -359,6 +381,8 @@ def print_window(chain, window, found=None, leakage_a=LEAKAGE_A):
     print(f"disc_hysteresis_mv = {window.hysteresis_v * 1e3:.4f}")
     print(f"window_high_mv = {window.high_v * 1e3:.3f}")
     print(f"window_low_mv = {window.low_v * 1e3:.3f}")
+    print(f"window_high_delay_ns = {window.high_delay_s * 1e9:.1f}")
+    print(f"window_low_delay_ns = {window.low_delay_s * 1e9:.1f}")
     if found is not None:
         print(f"out_baseline_v = {found['out_v']:.5f}")
 

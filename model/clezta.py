@@ -312,6 +312,8 @@ class Window:
     baseline_v         shaper baseline less VREF, no leakage
     leakage_shift_v_a  the shaper baseline's move per ampere of leakage into IN, from the transistors;
                        None leaves it to the model's own ramp response
+    high_delay_s, low_delay_s  each window comparator's delay from OUT's crossing to its request,
+                       for a photon's edge
 
     The window and the threshold have no default: the model bench reads them from each corner's
     runs (model/bench.py). The offsets default to none.
@@ -324,6 +326,8 @@ class Window:
     hysteresis_v: float = 0.0
     baseline_v: float = 0.0
     leakage_shift_v_a: float | None = None
+    high_delay_s: float = 0.0
+    low_delay_s: float = 0.0
 
     def static_shift(self, chain, leakage_a):
         """Shaper baseline less VREF that the event simulation does not make itself.
@@ -375,8 +379,7 @@ def count(times_s, electrons, chain, window=None, sequencer=None, leakage_a=0.0,
     if times_s.size != electrons.size or np.any(np.diff(times_s) < 0) or np.any(times_s < 0):
         raise ModelError("event times must be sorted, not negative, and match the charges")
     gain = chain.amplifier.sign * chain.amplifier.charge_gain(chain.capacitance_f)
-    step = Chain(Amplifier(**{**asdict(chain.amplifier), "sign": 1.0}), chain.shaper, chain.capacitance_f)
-    response = step.impulse(step_s, 3e-6) / step.amplifier.charge_gain(chain.capacitance_f)
+    response = out_response(chain, step_s), shaper_step(chain, step_s)
     counting = np.sign(chain.peak(-ELECTRON_C))
     drift = ramp_slope(chain, leakage_a)
     levels = window.trip_levels(chain, leakage_a, counting)
@@ -386,7 +389,8 @@ def count(times_s, electrons, chain, window=None, sequencer=None, leakage_a=0.0,
         if cluster.size == 0:
             continue
 
-        # leakage between stretches: each time it fills the window, a reset with no event near
+        # leakage between stretches: each time it fills the window, a reset with no event near; its
+        # slow crossing is in the trip distances, and the comparators' fast-edge delay is not added
         begin = max(clock, times_s[cluster[0]] - 1e-6)
         cycle = sequencer.synchroniser_s + sequencer.defer_s + sequencer.reset_s
         while drift != 0.0:
@@ -411,9 +415,12 @@ def _stretch(times_s, electrons, level, gain, drift, response, counting, levels,
     samples = int(np.ceil((times_s[-1] + 5e-6) / step_s))
     current = np.zeros(samples)
     np.add.at(current, np.minimum((times_s / step_s).astype(int), samples - 1), -ELECTRON_C * electrons)
+    out_steps, sh_steps = response
 
-    # OUT as a staircase, with resets found in time order
-    out = level + np.cumsum(current) * gain + drift * step_s * np.arange(samples)
+    # OUT: each charge collected over its collection time through the amplifier's poles, and the
+    # leakage ramp; resets found in time order
+    moves = signal.fftconvolve(current, np.diff(out_steps, prepend=0.0))[:samples]
+    out = level + np.cumsum(moves) * gain + drift * step_s * np.arange(samples)
     blanked = np.zeros(samples, bool)
     resets, index, blank_end = 0, 0, 0
     synchroniser = int(round(sequencer.synchroniser_s / step_s))
@@ -421,7 +428,8 @@ def _stretch(times_s, electrons, level, gain, drift, response, counting, levels,
         outside = np.nonzero((out[index:] > window.high_v) | (out[index:] < -window.low_v))[0]
         if outside.size == 0:
             break
-        request = index + outside[0]
+        crossed = index + outside[0]
+        request = crossed + int(round((window.high_delay_s if out[crossed] > 0 else window.low_delay_s) / step_s))
         # during blanking the sequencer goes from BLANK to PULSE on the clock that sees the request
         delay = CLOCK_S if request < blank_end else sequencer.defer_s
         start = request + synchroniser + int(round(delay / step_s))
@@ -435,14 +443,32 @@ def _stretch(times_s, electrons, level, gain, drift, response, counting, levels,
         resets += 1
         index = end
 
-    # shaper output: OUT's steps through the shaper's response
-    shaped = signal.fftconvolve(np.diff(out, prepend=level), response)[:samples]
+    # shaper output: OUT's moves through the shaper's step response
+    shaped = signal.fftconvolve(np.diff(out, prepend=level), sh_steps)[:samples]
 
     # discriminator: one hit a crossing in the counting sense, re-armed below its falling trip
     rising = firings(counting * shaped, *levels)
     sensed = np.minimum(rising + synchroniser, samples - 1)
     hits = int(np.count_nonzero(~blanked[sensed]))
     return hits, resets, float(np.count_nonzero(blanked) * step_s), float(out[-1]), samples * step_s
+
+
+def out_response(chain, step_s, collection_s=COLLECTION_S):
+    """OUT's move for a charge collected at a constant current over collection_s, through the
+    amplifier's closed-loop poles, per unit of its final move; sampled at step_s until it settles."""
+    amplifier = chain.amplifier
+    length = collection_s + 40 * (amplifier.a1_s + amplifier.a1_per_f * chain.capacitance_f) + 20 * step_s
+    time = np.arange(0.0, length, step_s)
+    collected = np.clip(time / max(collection_s, step_s), 0.0, 1.0)
+    _, output, _ = signal.lsim(signal.lti([1.0], amplifier.denominator(chain.capacitance_f)), collected, time)
+    return output
+
+
+def shaper_step(chain, step_s, length_s=3e-6):
+    """The shaper's output for a unit step of OUT, sampled at step_s."""
+    time = np.arange(0.0, length_s, step_s)
+    _, output = signal.step(signal.lti(*chain.shaper.polynomials()), T=time)
+    return output
 
 
 def firings(level, fire, rearm):

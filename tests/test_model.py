@@ -316,29 +316,30 @@ def test_offsets_with_swapped_thresholds_or_a_short_run_fail():
         bench.offsets(quiet[:, :3000], leak[:, :3000])
 
 
-def comparator_table(offset=1e-3, hysteresis=2e-3, over_high=0.4e-3, over_low=0.6e-3):
-    """Synthetic comparator-deck table: triangles on INP, OUT high and OUT low, ideal comparators."""
-    time = np.linspace(0, 25e-6, 25001)
-    ramp = np.interp(time, [0, 5e-6, 15e-6, 25e-6], [-5e-3, -5e-3, 5e-3, -5e-3])
-    rising = np.gradient(ramp) > 0
+def comparator_table(offset=1e-3, hysteresis=2e-3, over_high=0.4e-3, over_low=0.6e-3, high_lag=30e-9, low_lag=20e-9):
+    """Synthetic comparator-deck table: triangles on INP, OUT high and OUT low, then a 30 mV edge in
+    80 ns on the two window inputs at 30 us; ideal comparators, the window ones late by a lag."""
+    time = np.linspace(0, 36e-6, 36001)
+    ramp = np.interp(time, [0, 5e-6, 15e-6, 25e-6, 30e-6, 30.08e-6, 33e-6, 33.08e-6],
+                     [-5e-3, -5e-3, 5e-3, -5e-3, -5e-3, 25e-3, 25e-3, -5e-3])
 
-    def comparator(difference, trip_up, trip_down):
+    def comparator(difference, trip_up, trip_down, lag=0.0):
         state, output = False, np.zeros_like(time)
-        for index, (value, up) in enumerate(zip(difference, rising)):
+        for index, value in enumerate(difference):
             if not state and value > trip_up:
                 state = True
             elif state and value < trip_down:
                 state = False
             output[index] = 1.8 * state
-        return output
+        return np.interp(time - lag, time, output)
 
     vthr = np.full_like(time, 1.005)
-    inp = vthr + 2 * ramp
+    inp = vthr + 2 * np.where(time < 25e-6, ramp, -5e-3)
     disc = comparator(inp - vthr, offset + hysteresis / 2, offset - hysteresis / 2)
     thh, thl = np.full_like(time, 1.36), np.full_like(time, 1.24)
     outh, outl = thh + ramp, thl - ramp
-    whi = comparator(outh - thh, over_high, over_high - 1e-3)
-    wlo = comparator(thl - outl, over_low, over_low - 1e-3)
+    whi = comparator(outh - thh, over_high, over_high - 1e-3, high_lag)
+    wlo = comparator(thl - outl, over_low, over_low - 1e-3, low_lag)
     return np.array([time, inp, vthr, disc, outh, thh, whi, outl, thl, wlo])
 
 
@@ -346,10 +347,19 @@ def test_comparators_read_offset_hysteresis_and_trips():
     found = bench.comparators(comparator_table())
     assert found["offset_v"] == pytest.approx(1e-3, abs=2e-5)
     assert found["hysteresis_v"] == pytest.approx(2e-3, abs=4e-5)
-    assert (found["high_trip_v"], found["low_trip_v"]) == pytest.approx((0.4e-3, 0.6e-3), abs=2e-5)
-    found = bench.comparators(comparator_table(offset=-1e-3, over_high=0.6e-3, over_low=0.4e-3))
+    # the slow triangle moves 1 mV/us, so a lag of 30 ns reads 0.03 mV further
+    assert (found["high_trip_v"], found["low_trip_v"]) == pytest.approx((0.43e-3, 0.62e-3), abs=5e-6)
+    assert (found["high_delay_s"], found["low_delay_s"]) == pytest.approx((30e-9, 20e-9), abs=1.5e-9)
+    found = bench.comparators(comparator_table(offset=-1e-3, over_high=0.6e-3, over_low=0.4e-3, high_lag=20e-9,
+                                               low_lag=30e-9))
     assert found["offset_v"] == pytest.approx(-1e-3, abs=2e-5)
-    assert (found["high_trip_v"], found["low_trip_v"]) == pytest.approx((0.6e-3, 0.4e-3), abs=2e-5)
+    assert (found["high_trip_v"], found["low_trip_v"]) == pytest.approx((0.62e-3, 0.43e-3), abs=5e-6)
+    assert (found["high_delay_s"], found["low_delay_s"]) == pytest.approx((20e-9, 30e-9), abs=1.5e-9)
+
+
+def test_comparator_that_switches_before_its_input_fails():
+    with pytest.raises(clezta.ModelError):
+        bench.comparators(comparator_table(high_lag=-30e-9))
 
 
 def test_comparator_that_never_switches_fails():
@@ -362,10 +372,12 @@ def test_comparator_that_never_switches_fails():
 def test_window_of_adds_the_comparator_trips():
     window = bench.window_of({"high_threshold_v": 60e-3, "low_threshold_v": 61e-3, "baseline_v": -0.3e-3,
                               "leakage_shift_v_a": -2.8e6},
-                             {"high_trip_v": 0.4e-3, "low_trip_v": 0.6e-3, "offset_v": 1e-3, "hysteresis_v": 2e-3},
+                             {"high_trip_v": 0.4e-3, "low_trip_v": 0.6e-3, "offset_v": 1e-3, "hysteresis_v": 2e-3,
+                              "high_delay_s": 30e-9, "low_delay_s": 20e-9},
                              5e-3)
     assert (window.high_v, window.low_v) == pytest.approx((60.4e-3, 61.6e-3))
     assert window.threshold_v == 5e-3 and window.offset_v == 1e-3 and window.hysteresis_v == 2e-3
+    assert (window.high_delay_s, window.low_delay_s) == (30e-9, 20e-9)
 
 
 def test_pins_threshold_is_read_from_the_benches():
@@ -493,3 +505,15 @@ def test_lin_comparison_rows_give_the_model_less_the_transistors():
     # the model above the first peak and below the second in size: +1 % and -1 %
     assert [float(row[4]) for row in rows] == pytest.approx([1.0, -1.0])
     assert (theirs, ours) == (0.1, 0.05)
+
+
+def test_window_comparator_delay_moves_the_reset():
+    # an 80 mV photon leaves the 65 mV window at once; the next photon, 600 ns later, falls in the
+    # reset unless the comparator's delay holds the request back by a microsecond
+    chain = ideal_chain()
+    times, electrons = np.array([2e-6, 2.6e-6]), np.array([20000.0, 8000.0])
+    prompt = clezta.count(times, electrons, chain, WINDOW)
+    late = clezta.count(times, electrons, chain, clezta.Window(high_v=65e-3, low_v=66e-3, threshold_v=5e-3,
+                                                               high_delay_s=1e-6, low_delay_s=1e-6))
+    assert (prompt[0], prompt[1]) == (1, 1)
+    assert (late[0], late[1]) == (2, 1)
