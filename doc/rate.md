@@ -1,4 +1,67 @@
-# Count rate: one transistor-level run against the model
+# Count rate: transistors against the model
+
+Two runs check the model's count against the transistors.
+
+## The rate_agreement row (every corner, in the sign-off)
+
+The `rate` bench of signoff/clezta.toml (`python3 -m model.rate`, a command bench on the cells
+csa, bias, ota, comp and winref) runs at each corner:
+
+1. The model at the corner, from the model bench's block runs (model/bench.py): the chain from the
+   AC runs at 2, 4 and 8 pF; from benches/model_offsets.spice the shaper's baseline against VREF,
+   its shift with 100 pA of leakage and the window thresholds about OUT's level after a reset; from
+   benches/model_comparators.spice the discriminator's offset and hysteresis, how far past each
+   window threshold OUT must go on a slow ramp, and each window comparator's delay for a
+   photon-like edge (30 mV in 80 ns). Nothing of the window is typed in: its trip distances from
+   OUT's baseline are read at each corner.
+2. The photon train: `model.rate.train()`, `model.clezta.photon_train(400e3, 75e-6, 1, 25, 50)`,
+   30 photons of 25 to 50 keV near 400 kcps over 75 us, fixed seed. The bench writes its event
+   file and the test capacitor's PWL into the run folder at each run (they are not committed);
+   the first line of each names the generator.
+3. benches/rate.spice with that PWL: the whole channel, the sequencer's logic co-simulated, 100 pA
+   of leakage; `clezta.post.rate_counts` counts its hits and resets.
+4. `model.clezta.count` counts the same train with the same leakage, its clock started at the end
+   of the deck's power-up reset.
+
+It prints rate.hits_transistors, rate.hits_model, rate.resets_transistors, rate.resets_model and
+rate.hit_excess = |hits_model - hits_transistors| - max(2, 5 % of hits_transistors); the row
+rate_agreement holds it at most 0.
+
+Single-corner runs (`signoff sim signoff/clezta.toml rate --corner C --samples 0`, schematic of
+ota, comp and winref with the extracted csa and bias, model code of commit dc02f90), 2026-12-24:
+
+| corner | photons | hits, transistors | hits, model | resets, transistors | resets, model | hit_excess | window high / low (mV) | wall time, CPU time |
+|---|---|---|---|---|---|---|---|---|
+| tt | 30 | 16 | 16 | 8 | 8 | -2 | 58.38 / 64.60 | 103 s, 103 s |
+| ss_cold | 30 | 16 | 16 | 8 | 8 | -2 | 54.34 / 68.05 | 101 s, 102 s |
+| ff_hot | 30 | 17 | 17 | 10 | 8 | -2 | 65.00 / 58.75 | 105 s, 105 s |
+
+The bench costs about 1.7 core-minutes a corner, of which the channel transient is 68 to 73 s and
+the model's block runs about 25 s.
+
+How the model came to agree (the same train and corners; the first two steps were read from the
+saved transistor runs with the model code of each step):
+
+- With the offsets and the window read at each corner but OUT moving in steps at each arrival, the
+  model counted one hit too many at each corner (17/16 at tt, 17/16 at ss_cold, 18/17 at ff_hot;
+  hit_excess -1). Its window requests came 40 to 90 ns before the transistors': a photon arriving
+  during a reset's last tens of nanoseconds then kept all its charge in the model, but only part
+  on the transistors, and the next photon filled the window in the model alone.
+- OUT now collects each charge over the 80 ns collection time through the amplifier's fitted
+  poles: tt and ff_hot agreed in hits, ss_cold still counted one more.
+- Each window comparator's delay for a photon's edge (32 to 38 ns) now holds the request back: the
+  hits agree at all three corners. At ff_hot the resets differ by two. On the transistors OUT
+  does not come back to the same level at each release: at ss_cold, fitted 200 to 400 ns after
+  five releases and taken back to the release, it sat 0.0 to 2.3 mV above its level in the quiet
+  offsets run, and at ff_hot 1.3 mV above it 50 ns after the release at 37.45 us. The photons after
+  that release took OUT to 65.9 mV on the transistors, past the 65.0 mV edge, and not past it in
+  the model, which returns OUT to its baseline at each release. Modelling the release level is
+  not done yet.
+
+What this row does not cover: one seed, no mismatch and no noise (ngspice's transients are
+silent), one sign of leakage.
+
+## The longer run (outside CI)
 
 Records too long for CI use the model, and one transistor-level count-rate transient, run outside
 CI, checks the model's count. `make rate-transistors` runs it:
@@ -6,10 +69,10 @@ CI, checks the model's count. `make rate-transistors` runs it:
 1. `scripts/rate_events.py` draws the photon train with `model.clezta.photon_train(1e6, 180e-6, 5)`
    (Poisson arrivals at 1 Mcps over 180 us, energies uniform in 20 to 50 keV, as electrons), writes
    it to tests/cases/rate_events.csv (committed) and writes the test capacitor's PWL to
-   build/rate/rate_events.spice: -17.8 mV per 11.11e3 electrons on the 0.1 pF test capacitor, each
-   event ramped over the 80 ns CZT collection time, the train shifted to start at 2.3 us, after the
-   power-up reset and its blanking, as in benches/function.spice. It also sets the run's length,
-   1 us past the last photon.
+   build/rate/rate_events.spice (model.rate's writers): -17.8 mV per 11.11e3 electrons on the 0.1 pF
+   test capacitor, each event ramped over the 80 ns CZT collection time, the train shifted to start
+   at 2.3 us, after the power-up reset and its blanking, as in benches/function.spice. It also sets
+   the run's length, 1 us past the last photon.
 2. benches/rate.spice is the whole channel as in function.spice (supplies, pins, controls, the
    detector with 100 pA of leakage of the sign opposite to the count, the transistor channel with
    the sequencer's logic co-simulated and its boundary cells on VDDD).
@@ -21,14 +84,15 @@ CI, checks the model's count. `make rate-transistors` runs it:
    total charge.
 4. The model bench at tt (`signoff sim signoff/clezta.toml model --corner tt --samples 0 --out
    build/records/model_tt`) leaves model_parameters.json; `scripts/rate_compare.py` counts the same
-   train with `model.clezta.count` (window and sequencer defaults, 100 pA into IN) and writes
-   doc/rate.csv and the table below. The model's clock starts at the end of the power-up reset
-   pulse, where the deck's OUT starts to integrate the leakage.
+   train with `model.clezta.count` (the window, offsets and comparator delays that the model bench
+   measured at tt, the sequencer's phases, 100 pA into IN) and writes doc/rate.csv and the table
+   below. The model's clock starts at the end of the power-up reset pulse, where the deck's OUT
+   starts to integrate the leakage.
 
 "Above threshold" is the number of photons whose isolated shaper peak in the model is over the
 5 mV threshold (VTHR - VREF).
 
-## Result at tt
+## Result at tt (before the model took its window and offsets from the corner)
 
 <!-- rate: generated by scripts/rate_compare.py (make rate-transistors); do not edit -->
 
@@ -57,10 +121,10 @@ sides, event by event: every transistor HIT came 41 to 67 ns after a model hit a
 97 ns after a model reset. The same 18 us train with the logic co-simulated gave the same 9 hits
 and 4 resets.
 
-How firm the agreement is, from the model on the 18 us train: the count is the same for a window
-half-width from 60 to 70 mV (64.5 mV is its default) and for a threshold from 3.0 to 5.25 mV, but
-falls to 8 hits at 5.5 mV and 6 at 6.0 mV, because three of its photons peak at 5.6 to 6.1 mV.
-The sign of the leakage matters: with 100 pA of the counting sign the model gives 7 hits and 6
+How firm the agreement was, from the model of that time on the 18 us train: the count was the same
+for a symmetric window half-width from 60 to 70 mV and for a threshold from 3.0 to 5.25 mV, but
+fell to 8 hits at 5.5 mV and 6 at 6.0 mV, because three of its photons peak at 5.6 to 6.1 mV.
+The sign of the leakage matters: with 100 pA of the counting sign the model gave 7 hits and 6
 resets.
 
 What these runs do not cover: one corner, one seed, no mismatch and no noise (ngspice's
