@@ -46,7 +46,7 @@ XGP3 g3 wlo vddd vddd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=
 .control
 set num_threads=1
 save v(inp) v(vthr) v(disc) v(outh) v(thh) v(whi) v(outl) v(thl) v(wlo)
-tran 2n 36u 0 1n
+tran 2n 36u 0 2n
 wrdata model_comparators.txt v(inp) v(vthr) v(disc) v(outh) v(thh) v(whi) v(outl) v(thl) v(wlo)
 .endc
 .end
