@@ -5,6 +5,7 @@
 .include loads.spice
 .include ../spice/shaper.spice
 .include ../spice/window.spice
+.include ../spice/seq_cosim.spice
 
 * leakage into IN of the run with leakage, as in the whole-channel decks
 .param ileak=0
@@ -16,9 +17,13 @@ XB iref vbn vbnu vdda vssa bias
 XA in out out rst vbn vddp vdda vssa csa
 XL out sh vref vthr vbnu vddp vdda vssa vddd vssd loads
 
-* reset for 1 us, then the switch stays open; no event
-VRST rsts 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
-RRST rsts rst 100
+* reset for 1 us, then the switch stays open; no event. RST is driven as in the channel: the
+* sequencer's sky130_fd_sc_hd__and2_0 output cell on VDDD (spice/seq_cosim.spice, its other input
+* high) and 20 fF of wire, as the release pedestal depends on it; IN has the channel's 50 fF of wire
+VRST rstc 0 pwl(0 {vddd} 1u {vddd} 1.0001u 0)
+XORST rstc vddd vssd vssd vddd vddd rst sky130_fd_sc_hd__and2_0
+CWRST rst vssd 20f
+CWIN in vssa 50f
 XD in tst 0 detector ileak={ileak}
 VTST tsts 0 dc 0
 RTST tsts tst 50

@@ -41,7 +41,7 @@ def deck(source, folder, header, netlist, params=None, includes=None):
                 raise clezta.ModelError(f"{source} includes {name}, which does not exist")
             text = included.read_text()
             if "$ROOT" in text:
-                included = folder / included.name
+                included = (folder / included.name).resolve()
                 included.write_text(text.replace("$ROOT", str(ROOT)))
             line = f".include {included}"
         for name, value in (params or {}).items():
@@ -213,7 +213,8 @@ def window_of(found, compared, threshold_v):
                          low_v=found["low_threshold_v"] + compared["low_trip_v"], threshold_v=threshold_v,
                          offset_v=compared["offset_v"], hysteresis_v=compared["hysteresis_v"],
                          baseline_v=found["baseline_v"], leakage_shift_v_a=found["leakage_shift_v_a"],
-                         high_delay_s=compared["high_delay_s"], low_delay_s=compared["low_delay_s"])
+                         high_delay_s=compared["high_delay_s"], low_delay_s=compared["low_delay_s"],
+                         release=found.get("release"))
 
 
 def pins_threshold():
@@ -226,6 +227,49 @@ def pins_threshold():
     return float(vthr.group(1)) - float(vref.group(1))
 
 
+# the release deck's resets end at these times (us); OUT is read from 0.15 to 0.45 us after each,
+RELEASES_US = (1.0, 3.1, 5.6)
+BEFORE_US = (0.15, 0.05)
+FIT_US = (0.15, 0.45)
+
+
+def release_levels(quiet, leak, leakage_a=LEAKAGE_A):
+    """OUT's level at each reset's release against its level before the reset, from the release
+    deck's runs without and with leakage_a into IN.
+
+    Each level is OUT's straight line from 0.15 to 0.45 us after the release, taken back to the
+    release, less the quiet run's level after the power-up reset; the level before a reset is
+    OUT's mean over the 100 ns before it starts (600 ns before its release). Returns the levels
+    before, the quiet run's release levels and the leakage run's, less the quiet ones, per ampere.
+    """
+    found = []
+    for time, out in (quiet, leak):
+        us = time * 1e6
+        if us[-1] < RELEASES_US[-1] + FIT_US[1]:
+            raise clezta.ModelError("a release run ends before its last release has been read")
+        levels, before = [], []
+        try:
+            for release in RELEASES_US:
+                window = (us >= release + FIT_US[0]) & (us <= release + FIT_US[1])
+                slope, intercept = np.polyfit(us[window] - release, out[window], 1)
+                levels.append(intercept)
+                start = release - 0.6 if release > RELEASES_US[0] else None
+                before.append(level(us, out, start - BEFORE_US[0], start - BEFORE_US[1]) if start else None)
+        except (MeasureError, np.linalg.LinAlgError, TypeError) as error:
+            raise clezta.ModelError(f"release run: {error}") from None
+        found.append((levels, before))
+    (quiet_levels, quiet_before), (leak_levels, _) = found
+    reference = quiet_levels[0]
+    before = [0.0] + [value - reference for value in quiet_before[1:]]
+    after = [value - reference for value in quiet_levels]
+    per_ampere = [(theirs - ours) / leakage_a for theirs, ours in zip(leak_levels, quiet_levels)]
+    order = np.argsort(before)
+    if not (before[order[0]] < 0 < before[order[-1]]):
+        raise clezta.ModelError("the release run did not take OUT to both sides of its baseline before a reset")
+    return ([float(before[i]) for i in order], [float(after[i]) for i in order],
+            [float(per_ampere[i]) for i in order])
+
+
 def window_runs(folder, header, netlist):
     """Offsets and comparator runs; the corner's window and discriminator."""
     path = deck("model_offsets.spice", folder / "offsets", header, netlist)
@@ -236,6 +280,10 @@ def window_runs(folder, header, netlist):
     path = deck("model_comparators.spice", folder / "comparators", header, netlist, levels)
     simulate(path)
     compared = comparators(table(path.parent / "model_comparators.txt", 9))
+    path = deck("model_release.spice", folder / "release", header, netlist)
+    simulate(path)
+    found["release"] = release_levels(table(path.parent / "model_release_quiet.txt", 1),
+                                      table(path.parent / "model_release_leak.txt", 1))
     return window_of(found, compared, pins_threshold()), found
 
 
@@ -383,6 +431,11 @@ def print_window(chain, window, found=None, leakage_a=LEAKAGE_A):
     print(f"window_low_mv = {window.low_v * 1e3:.3f}")
     print(f"window_high_delay_ns = {window.high_delay_s * 1e9:.1f}")
     print(f"window_low_delay_ns = {window.low_delay_s * 1e9:.1f}")
+    if window.release is not None:
+        for before, after, per_ampere in zip(*window.release):
+            side = "high" if before > 0 else "low" if before < 0 else "baseline"
+            print(f"release_{side}_mv = {after * 1e3:.3f}")
+            print(f"release_{side}_leak_mv = {(after + per_ampere * leakage_a) * 1e3:.3f}")
     if found is not None:
         print(f"out_baseline_v = {found['out_v']:.5f}")
 

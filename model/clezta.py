@@ -314,6 +314,9 @@ class Window:
                        None leaves it to the model's own ramp response
     high_delay_s, low_delay_s  each window comparator's delay from OUT's crossing to its request,
                        for a photon's edge
+    release            OUT's level after a reset's release against its level before the reset:
+                       (levels before, levels after, their change per ampere of leakage), each
+                       from OUT's baseline; None releases OUT to its baseline
 
     The window and the threshold have no default: the model bench reads them from each corner's
     runs (model/bench.py). The offsets default to none.
@@ -328,6 +331,14 @@ class Window:
     leakage_shift_v_a: float | None = None
     high_delay_s: float = 0.0
     low_delay_s: float = 0.0
+    release: tuple | None = None
+
+    def released(self, before_v, leakage_a):
+        """OUT's level, from its baseline, once a reset from before_v has released it."""
+        if self.release is None:
+            return 0.0
+        levels, after, per_ampere = (np.asarray(values, float) for values in self.release)
+        return float(np.interp(before_v, levels, after) + leakage_a * np.interp(before_v, levels, per_ampere))
 
     def static_shift(self, chain, leakage_a):
         """Shaper baseline less VREF that the event simulation does not make itself.
@@ -399,18 +410,19 @@ def count(times_s, electrons, chain, window=None, sequencer=None, leakage_a=0.0,
             if clock + max(reach, 0.0) + cycle > begin:
                 break
             clock += max(reach, 0.0) + cycle
-            level = 0.0
+            level = window.released(edge + drift * (cycle - sequencer.reset_s), leakage_a)
             resets += 1
             blanked += sequencer.reset_s + min(sequencer.blank_s, begin - clock)
         level += drift * (begin - clock)
         found = _stretch(times_s[cluster] - begin, electrons[cluster], level, gain, drift, response, counting,
-                         levels, window, sequencer, step_s)
+                         levels, window, sequencer, step_s, leakage_a)
         hits, resets, blanked = hits + found[0], resets + found[1], blanked + found[2]
         level, clock = found[3], begin + found[4]
     return hits, resets, blanked
 
 
-def _stretch(times_s, electrons, level, gain, drift, response, counting, levels, window, sequencer, step_s):
+def _stretch(times_s, electrons, level, gain, drift, response, counting, levels, window, sequencer, step_s,
+             leakage_a=0.0):
     """One stretch of events from OUT's starting level; returns its counts, end level and length."""
     samples = int(np.ceil((times_s[-1] + 5e-6) / step_s))
     current = np.zeros(samples)
@@ -437,8 +449,9 @@ def _stretch(times_s, electrons, level, gain, drift, response, counting, levels,
             break
         end = min(samples, start + int(round(sequencer.reset_s / step_s)))
         blank_end = min(samples, end + int(round(sequencer.blank_s / step_s)))
-        out[start:] -= out[end - 1]
-        out[start:end] = 0.0
+        release = window.released(out[start - 1], leakage_a)
+        out[start:] -= out[end - 1] - release
+        out[start:end] = release
         blanked[start:blank_end] = True
         resets += 1
         index = end

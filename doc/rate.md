@@ -98,10 +98,10 @@ CI, checks the model's count. `make rate-transistors` runs it:
 
 | source | rate | duration | photons | above threshold | hits | resets | hits - transistors | resets - transistors | run |
 |---|---|---|---|---|---|---|---|---|---|
-| transistors, extracted core | 1 Mcps | 180 us | 193 | 181 | 55 | 48 | +0 | +0 | signoff sim records/rate.toml rate --corner tt --samples 0 at 5858077; 3.9 min wall, 3.9 core-minutes |
-| model | 1 Mcps | 180 us | 193 | 181 | 57 | 46 | +2 | -2 | model.clezta.count on the model bench's chain at tt (build/records/model_tt/spec/model/tt/model_parameters.json) at 5858077 |
+| transistors, extracted core | 1 Mcps | 180 us | 193 | 181 | 55 | 48 | +0 | +0 | signoff sim records/rate.toml rate --corner tt --samples 0 at 47afe73; 3.5 min wall, 3.5 core-minutes |
+| model | 1 Mcps | 180 us | 193 | 181 | 52 | 51 | -3 | +3 | model.clezta.count on the model bench's chain at tt (build/records/model_tt/spec/model/tt/model_parameters.json) at 47afe73 |
 
-Transistor hits at 2.654, 5.494, 9.614, 10.714, 15.714, 21.624, 27.664, 29.294, 31.984, 36.314, 36.874, 44.024, 47.024, 49.574, 51.354, 53.924, 55.414, 59.394, 63.224, 68.454, 77.524, 80.784, 82.374, 88.414, 88.754, 95.264, 97.024, 101.414, 101.984, 109.414, 110.124, 112.734, 113.224, 116.214, 119.904, 122.594, 126.624, 129.744, 132.844, 135.254, 136.004, 143.834, 145.344, 148.064, 150.694, 151.674, 154.484, 157.514, 161.984, 162.624, 168.664, 174.444, 174.994, 177.974, 180.564 us; resets at 3.303, 6.153, 11.233, 13.323, 16.043, 22.083, 29.673, 32.323, 37.433, 41.303, 44.353, 47.433, 51.683, 55.713, 59.943, 63.513, 68.993, 70.893, 73.493, 74.643, 77.813, 82.633, 84.323, 89.093, 90.913, 92.993, 97.253, 102.363, 110.453, 116.473, 122.863, 124.403, 127.133, 130.023, 133.093, 136.273, 145.713, 148.403, 151.973, 155.353, 157.883, 159.453, 162.943, 169.043, 170.933, 171.823, 175.313, 181.123 us; power-up reset released at 0.702 us, photons from 2.3 us, the last at 182.152 us, run to 183.23 us. Model blanked for 90.79 us; its clock starts 1.598 us before the first arrival of the train.
+Transistor hits at 2.654, 5.494, 9.614, 10.714, 17.974, 21.624, 27.664, 29.294, 31.984, 36.314, 36.874, 44.024, 47.024, 49.574, 51.354, 53.924, 55.414, 59.394, 63.224, 68.454, 77.524, 80.784, 82.374, 88.414, 88.754, 95.264, 97.024, 101.414, 101.984, 109.414, 110.124, 112.734, 113.224, 116.214, 119.904, 122.594, 126.624, 129.744, 132.844, 135.254, 136.004, 143.834, 145.344, 148.064, 150.694, 151.674, 154.484, 157.514, 161.984, 162.624, 168.664, 174.444, 174.994, 177.974, 180.564 us; resets at 3.293, 6.143, 11.223, 12.753, 14.223, 21.923, 29.673, 32.303, 37.423, 41.283, 44.353, 47.253, 51.673, 55.703, 59.933, 63.503, 68.803, 70.883, 73.473, 74.633, 77.793, 82.623, 84.293, 89.083, 90.913, 92.993, 97.243, 102.353, 110.453, 116.463, 122.853, 124.253, 126.973, 130.013, 133.083, 136.253, 145.693, 148.373, 151.963, 154.943, 157.873, 159.433, 162.933, 168.873, 170.723, 171.813, 175.303, 181.103 us; power-up reset released at 0.702 us, photons from 2.3 us, the last at 182.152 us, run to 183.23 us. Model blanked for 100.91 us; its clock starts 1.598 us before the first arrival of the train.
 
 <!-- rate: end -->
 
