@@ -84,9 +84,11 @@ def offsets(values):
     """The window, offsets and hysteresis that the model took from the corner's runs."""
     window = clezta.window_from_parameters(values)
     shift = window.leakage_shift_v_a * LEAKAGE_A if window.leakage_shift_v_a is not None else float("nan")
+    above, below = window.released(window.high_v, LEAKAGE_A), window.released(-window.low_v, LEAKAGE_A)
     return [f"{window.high_v * 1e3:.3f}", f"{window.low_v * 1e3:.3f}", f"{window.baseline_v * 1e3:.4f}",
             f"{shift * 1e3:.4f}", f"{window.offset_v * 1e3:.4f}", f"{window.hysteresis_v * 1e3:.4f}",
-            f"{window.threshold_v * 1e3:.3f}"]
+            f"{window.threshold_v * 1e3:.3f}", f"{window.high_delay_s * 1e9:.1f}", f"{window.low_delay_s * 1e9:.1f}",
+            f"{above * 1e3:.3f}", f"{below * 1e3:.3f}"]
 
 
 def enc_against_capacitance(chain, values):
@@ -171,10 +173,13 @@ def main(argv):
               "amplifier_gain_inl_pct is " + GAIN_ALONE)
         write(records / "window.csv", ["corner", "window_high_mv", "window_low_mv", "baseline_offset_mv",
                                        "leakage_shift_100pa_mv", "disc_offset_mv", "disc_hysteresis_mv",
-                                       "threshold_mv"], windows,
-              "the model bench's offsets and comparator runs at each corner",
+                                       "threshold_mv", "high_delay_ns", "low_delay_ns", "release_from_high_mv",
+                                       "release_from_low_mv"], windows,
+              "the model bench's offsets, comparator and release runs at each corner",
               "window_high_mv and window_low_mv: OUT's rise and fall from its baseline to a window request; "
-              "baseline_offset_mv: shaper baseline less VREF; leakage_shift_100pa_mv: its move with 100 pA")
+              "baseline_offset_mv: shaper baseline less VREF; leakage_shift_100pa_mv: its move with 100 pA; "
+              "*_delay_ns: the window comparators' delay for a photon's edge; release_from_*_mv: OUT's level "
+              "after a reset from that window edge, with 100 pA")
         write(records / "noise_shares.csv", ["corner"] + list(SHARE_BLOCKS), shares, "the model bench at each corner")
     except clezta.ModelError as error:
         print(f"error: {error}", file=sys.stderr)

@@ -149,25 +149,26 @@ OpenROAD flow (rows logic_slack_slow and logic_slack_fast).
 ## Count rate
 
 Each photon moves the amplifier output by about 0.4 to 1 full-scale step, and the window trips
-54 to 65 mV above and 59 to 68 mV below the output's baseline (1.1 to 1.8 steps; doc/records/window.csv,
+55 to 64 mV above and 60 to 68 mV below the output's baseline (1.1 to 1.8 steps; doc/records/window.csv,
 read by the model bench at tt, ss_cold and ff_hot), so the channel resets after every two or three
 photons. Each reset blanks the count for 2.1 us (the pulse and the blanking after it). The model
 counts a photon train against the threshold with this timing, with pile-up of the shaped pulses,
-and with the window's trip distances, the window comparators' delays, the shaper's baseline offset
-and the discriminator's offset and hysteresis that the model bench reads at each corner (`make
+and with the window's trip distances, the window comparators' delays, the output's level after a
+reset, the shaper's baseline offset and the discriminator's offset and hysteresis that the model
+bench reads at each corner (`make
 records`, model/records.py). The plot gives the count loss for 2000 photons of 20 to 50 keV at each rate,
 spread evenly in energy, with 100 pA of leakage of either sign, against the photons whose isolated
 pulse crosses the threshold. The leakage alone fills the window: 100 pA ramps the amplifier
 output by about 2.5 mV/us at tt, from the baseline to a window edge in about 26 us, so even at low
-rates the channel resets every 23 to 30 us and is blanked 7 to 9 % of the time. The CR stage also
+rates the channel resets every 23 to 29 us and is blanked 7 to 9 % of the time. The CR stage also
 turns the ramp into a baseline shift of 0.23 to 0.27 mV, which moves the effective threshold by
-about 2 % of full scale in the leakage's direction. Together these lose 6 to 13 % of the photons below
+about 2 % of full scale in the leakage's direction. Together these lose 6 to 12 % of the photons below
 100 kcps at tt, depending on the leakage's sign. Above about 100 kcps the photons' own resets and
-pile-up take over: 41 to 47 % are lost at 470 kcps and three quarters at 1.2 Mcps (model at tt,
+pile-up take over: 40 to 47 % are lost at 470 kcps and three quarters at 1.2 Mcps (model at tt,
 records of 2026-12-24).
 The rate_agreement row checks the model's count against the whole channel on transistors at
-every corner (30 photons near 400 kcps; the hits agreed at tt, ss_cold and ff_hot in the
-single-corner runs of 2026-12-24), and doc/rate.md also compares one longer transistor-level run
+every corner (30 photons near 400 kcps; in the single-corner runs of 2026-12-24 the hits agreed
+at tt and ss_cold and the model counted one fewer at ff_hot), and doc/rate.md also compares one longer transistor-level run
 with the model's count for the same photons.
 
 ![count loss against rate](datasheet_rate.png)

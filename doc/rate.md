@@ -12,8 +12,11 @@ csa, bias, ota, comp and winref) runs at each corner:
    its shift with 100 pA of leakage and the window thresholds about OUT's level after a reset; from
    benches/model_comparators.spice the discriminator's offset and hysteresis, how far past each
    window threshold OUT must go on a slow ramp, and each window comparator's delay for a
-   photon-like edge (30 mV in 80 ns). Nothing of the window is typed in: its trip distances from
-   OUT's baseline are read at each corner.
+   photon-like edge (30 mV in 80 ns); from benches/model_release.spice OUT's level after a 600 ns
+   reset from 1.5 full-scale steps above and below its baseline, without and with the leakage.
+   Nothing of the window is typed in: its trip distances from OUT's baseline are read at each
+   corner. The offsets and release decks drive RST as the channel does, through the sequencer's
+   sky130_fd_sc_hd__and2_0 output cell with 20 fF of wire.
 2. The photon train: `model.rate.train()`, `model.clezta.photon_train(400e3, 75e-6, 1, 25, 50)`,
    30 photons of 25 to 50 keV near 400 kcps over 75 us, fixed seed. The bench writes its event
    file and the test capacitor's PWL into the run folder at each run (they are not committed);
@@ -28,38 +31,46 @@ rate.hit_excess = |hits_model - hits_transistors| - max(2, 5 % of hits_transisto
 rate_agreement holds it at most 0.
 
 Single-corner runs (`signoff sim signoff/clezta.toml rate --corner C --samples 0`, schematic of
-ota, comp and winref with the extracted csa and bias, model code of commit dc02f90), 2026-12-24:
+ota, comp and winref with the extracted csa and bias, commit 8724593), 2026-12-24:
 
 | corner | photons | hits, transistors | hits, model | resets, transistors | resets, model | hit_excess | window high / low (mV) | wall time, CPU time |
 |---|---|---|---|---|---|---|---|---|
-| tt | 30 | 16 | 16 | 8 | 8 | -2 | 58.38 / 64.60 | 103 s, 103 s |
-| ss_cold | 30 | 16 | 16 | 8 | 8 | -2 | 54.34 / 68.05 | 101 s, 102 s |
-| ff_hot | 30 | 17 | 17 | 10 | 8 | -2 | 65.00 / 58.75 | 105 s, 105 s |
+| tt | 30 | 16 | 16 | 8 | 8 | -2 | 60.48 / 62.49 | 116 s, 115 s |
+| ss_cold | 30 | 16 | 16 | 8 | 8 | -2 | 54.61 / 67.78 | 113 s, 113 s |
+| ff_hot | 30 | 17 | 16 | 10 | 9 | -1 | 64.08 / 59.68 | 118 s, 116 s |
 
-The bench costs about 1.7 core-minutes a corner, of which the channel transient is 68 to 73 s and
-the model's block runs about 25 s.
+The bench costs about 1.9 core-minutes a corner, of which the channel transient is 71 to 76 s and
+the model's block runs about 40 s.
 
-How the model came to agree (the same train and corners; the first two steps were read from the
-saved transistor runs with the model code of each step):
+How the model came to agree (the same train and corners; the model code of each step on the same
+kind of run, the second step read from the saved transistor runs):
 
-- With the offsets and the window read at each corner but OUT moving in steps at each arrival, the
-  model counted one hit too many at each corner (17/16 at tt, 17/16 at ss_cold, 18/17 at ff_hot;
-  hit_excess -1). Its window requests came 40 to 90 ns before the transistors': a photon arriving
-  during a reset's last tens of nanoseconds then kept all its charge in the model, but only part
-  on the transistors, and the next photon filled the window in the model alone.
-- OUT now collects each charge over the 80 ns collection time through the amplifier's fitted
-  poles: tt and ff_hot agreed in hits, ss_cold still counted one more.
-- Each window comparator's delay for a photon's edge (32 to 38 ns) now holds the request back: the
-  hits agree at all three corners. At ff_hot the resets differ by two. On the transistors OUT
-  does not come back to the same level at each release: at ss_cold, fitted 200 to 400 ns after
-  five releases and taken back to the release, it sat 0.0 to 2.3 mV above its level in the quiet
-  offsets run, and at ff_hot 1.3 mV above it 50 ns after the release at 37.45 us. The photons after
-  that release took OUT to 65.9 mV on the transistors, past the 65.0 mV edge, and not past it in
-  the model, which returns OUT to its baseline at each release. Modelling the release level is
-  not done yet.
+| step | tt hits (resets) | ss_cold | ff_hot | 1 Mcps train at tt (below) |
+|---|---|---|---|---|
+| transistors | 16 (8) | 16 (8) | 17 (10) | 55 (48) |
+| 1. offsets and window from the corner, OUT in steps | 17 (8) | 17 (8) | 18 (9) | |
+| 2. OUT collects each charge over 80 ns through the amplifier's poles | 16 (8) | 17 (8) | 17 (9) | |
+| 3. and the window comparators' delay for a photon's edge | 16 (8) | 16 (8) | 17 (8) | 52 (51) |
+| 4. and RST driven as in the channel, and OUT's release level | 16 (8) | 16 (8) | 16 (9) | 56 (47) |
+| (not kept) 5. and the closed reset draining late charge with a time constant | 16 (8) | 17 (8) | 17 (11) | 50 (50) |
 
-What this row does not cover: one seed, no mismatch and no noise (ngspice's transients are
-silent), one sign of leakage.
+- Step 1: the model's window requests came 40 to 90 ns before the transistors'. A photon that
+  arrived in the last tens of nanoseconds of a reset kept all its charge in the model and only
+  part of it on the transistors, and the next photon filled the window in the model alone.
+- Steps 2 and 3 took the requests to within about 20 ns of the transistors'.
+- Step 4: the offsets deck drove RST from a 100 Ohm source with 1 ns edges, and OUT came out of
+  its release 2.2 mV higher at tt than in the channel, whose RST comes from the sequencer's
+  and2_0 cell. The window's distances from OUT's baseline were 2.1 mV off (58.38 / 64.60 mV at
+  tt against 60.48 / 62.49 mV now), and on the 1 Mcps train the model reset three times too often.
+- Step 5 (a reset time constant of 78 to 128 ns from the release deck) kept too much of a charge
+  that arrives late in a reset: one more reset at ff_hot and six fewer hits on the 1 Mcps train.
+  It is not in the model.
+
+What is left: at ff_hot a photon arrives 90 ns before the end of the reset at 43.01 us. The
+transistors keep about a third of its charge (OUT is released about 10 mV up), the model drains it
+all, and from there the two part: the transistors reset at 59.36 and 64.90 us and count a photon
+at 75.23 us that the model's reset at 74.90 us blanks. What this row does not cover: one seed, no
+mismatch and no noise (ngspice's transients are silent), one sign of leakage.
 
 ## The longer run (outside CI)
 
@@ -92,28 +103,32 @@ CI, checks the model's count. `make rate-transistors` runs it:
 "Above threshold" is the number of photons whose isolated shaper peak in the model is over the
 5 mV threshold (VTHR - VREF).
 
-## Result at tt (before the model took its window and offsets from the corner)
+## Result at tt
 
 <!-- rate: generated by scripts/rate_compare.py (make rate-transistors); do not edit -->
 
 | source | rate | duration | photons | above threshold | hits | resets | hits - transistors | resets - transistors | run |
 |---|---|---|---|---|---|---|---|---|---|
-| transistors, extracted core | 1 Mcps | 180 us | 193 | 181 | 55 | 48 | +0 | +0 | signoff sim records/rate.toml rate --corner tt --samples 0 at 47afe73; 3.5 min wall, 3.5 core-minutes |
-| model | 1 Mcps | 180 us | 193 | 181 | 52 | 51 | -3 | +3 | model.clezta.count on the model bench's chain at tt (build/records/model_tt/spec/model/tt/model_parameters.json) at 47afe73 |
+| transistors, extracted core | 1 Mcps | 180 us | 193 | 181 | 55 | 48 | +0 | +0 | signoff sim records/rate.toml rate --corner tt --samples 0 at 8724593 with uncommitted changes; 3.9 min wall, 3.9 core-minutes |
+| model | 1 Mcps | 180 us | 193 | 181 | 56 | 47 | +1 | -1 | model.clezta.count on the model bench's chain at tt (build/records/model_tt/spec/model/tt/model_parameters.json) at 8724593 with uncommitted changes |
 
-Transistor hits at 2.654, 5.494, 9.614, 10.714, 17.974, 21.624, 27.664, 29.294, 31.984, 36.314, 36.874, 44.024, 47.024, 49.574, 51.354, 53.924, 55.414, 59.394, 63.224, 68.454, 77.524, 80.784, 82.374, 88.414, 88.754, 95.264, 97.024, 101.414, 101.984, 109.414, 110.124, 112.734, 113.224, 116.214, 119.904, 122.594, 126.624, 129.744, 132.844, 135.254, 136.004, 143.834, 145.344, 148.064, 150.694, 151.674, 154.484, 157.514, 161.984, 162.624, 168.664, 174.444, 174.994, 177.974, 180.564 us; resets at 3.293, 6.143, 11.223, 12.753, 14.223, 21.923, 29.673, 32.303, 37.423, 41.283, 44.353, 47.253, 51.673, 55.703, 59.933, 63.503, 68.803, 70.883, 73.473, 74.633, 77.793, 82.623, 84.293, 89.083, 90.913, 92.993, 97.243, 102.353, 110.453, 116.463, 122.853, 124.253, 126.973, 130.013, 133.083, 136.253, 145.693, 148.373, 151.963, 154.943, 157.873, 159.433, 162.933, 168.873, 170.723, 171.813, 175.303, 181.103 us; power-up reset released at 0.702 us, photons from 2.3 us, the last at 182.152 us, run to 183.23 us. Model blanked for 100.91 us; its clock starts 1.598 us before the first arrival of the train.
+Transistor hits at 2.654, 5.494, 9.614, 10.714, 17.974, 21.624, 27.664, 29.294, 31.984, 36.314, 36.874, 44.024, 47.024, 49.574, 51.354, 53.924, 55.414, 59.394, 63.224, 68.454, 77.524, 80.784, 82.374, 88.414, 88.754, 95.264, 97.024, 101.414, 101.984, 109.414, 110.124, 112.734, 113.224, 116.214, 119.904, 122.594, 126.624, 129.744, 132.844, 135.254, 136.004, 143.834, 145.344, 148.064, 150.694, 151.674, 154.484, 157.514, 161.984, 162.624, 168.664, 174.444, 174.994, 177.974, 180.564 us; resets at 3.293, 6.143, 11.223, 12.753, 14.223, 21.923, 29.673, 32.303, 37.423, 41.283, 44.353, 47.253, 51.673, 55.703, 59.933, 63.503, 68.803, 70.883, 73.473, 74.633, 77.793, 82.623, 84.293, 89.083, 90.913, 92.993, 97.243, 102.353, 110.453, 116.463, 122.853, 124.253, 126.973, 130.013, 133.083, 136.253, 145.693, 148.373, 151.963, 154.943, 157.873, 159.433, 162.933, 168.873, 170.723, 171.813, 175.303, 181.103 us; power-up reset released at 0.702 us, photons from 2.3 us, the last at 182.152 us, run to 183.23 us. Model blanked for 95.19 us; its clock starts 1.598 us before the first arrival of the train.
 
 <!-- rate: end -->
 
-Run on 2026-12-23 at tt on the extracted core (the other blocks from their schematics, as in the
-sign-off's whole-channel benches), 3.9 minutes of one core for 183 us.
+Run on 2026-12-24 at tt on the extracted core (the other blocks from their schematics, as in the
+sign-off's whole-channel benches), 3.9 minutes of one core for 183 us; the model from the model
+bench at tt of the same code (commit 8724593; the uncommitted changes were to this page).
 
 Of the 193 photons, 181 peak above the threshold on their own, and the transistors count 55 of
 them with 48 resets: at 1 Mcps the window fills after every two to four photons, and each reset
-blanks the discriminator for 2.1 us. The model counts 57 with 46 resets, 2 more hits and 2 fewer
-resets, a 4 % difference in the count. The model leaves out the comparators' and the HIT
-register's delays, and its pulses add linearly, so photons that arrive within a few tens of
-nanoseconds of a window crossing or of each other can fall on either side of a reset in the two.
+blanks the discriminator for 2.1 us. The model counts 56 with 47 resets, one more hit and one
+reset fewer. The transistors gave the same 55 hits and 48 resets on 2026-12-23 (commit 5858077).
+Earlier models counted 57 hits with 46 resets (a symmetric window typed in, no offsets) and
+52 with 51 (the window read from a deck whose RST drive released OUT 2.2 mV high; see the table
+of steps above). The model still leaves out the HIT register's delay and the partial charge that
+a photon keeps when it arrives in the last tens of nanoseconds of a reset, so photons near a
+window crossing or a release can fall on either side of a reset in the two.
 
 A first run of the same seed over 18 us (18 photons), with the sequencer's 66 cells at transistor
 level in the channel (commit cc69dee, 40 minutes of one core), gave 9 hits and 4 resets on both
