@@ -42,8 +42,9 @@ ota, comp and winref with the extracted csa and bias, commit 8724593), 2026-12-2
 The bench costs about 1.9 core-minutes a corner, of which the channel transient is 71 to 76 s and
 the model's block runs about 40 s.
 
-How the model came to agree (the same train and corners; the model code of each step on the same
-kind of run, the second step read from the saved transistor runs):
+How the model came to agree (the same train and corners; steps 1, 3 and 4 are bench runs at commits
+c568fc7, dc02f90 and 8724593, steps 2 and 5 the model code of that step on the saved runs of steps
+1 and 4; the 1 Mcps column from scripts/rate_compare.py's run and the model at tt):
 
 | step | tt hits (resets) | ss_cold | ff_hot | 1 Mcps train at tt (below) |
 |---|---|---|---|---|
@@ -62,9 +63,9 @@ kind of run, the second step read from the saved transistor runs):
   its release 2.2 mV higher at tt than in the channel, whose RST comes from the sequencer's
   and2_0 cell. The window's distances from OUT's baseline were 2.1 mV off (58.38 / 64.60 mV at
   tt against 60.48 / 62.49 mV now), and on the 1 Mcps train the model reset three times too often.
-- Step 5 (a reset time constant of 78 to 128 ns from the release deck) kept too much of a charge
-  that arrives late in a reset: one more reset at ff_hot and six fewer hits on the 1 Mcps train.
-  It is not in the model.
+- Step 5 (a reset time constant of 78 to 128 ns read from the release deck's reset; 100 ns for the
+  1 Mcps train) kept too much of a charge that arrives late in a reset: one more reset at ff_hot,
+  one more hit at ss_cold and five fewer hits on the 1 Mcps train. It is not in the model.
 
 What is left: at ff_hot a photon arrives 90 ns before the end of the reset at 43.01 us. The
 transistors keep about a third of its charge (OUT is released about 10 mV up), the model drains it
