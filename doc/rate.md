@@ -65,7 +65,8 @@ c568fc7, dc02f90 and 8724593, steps 2 and 5 the model code of that step on the s
   tt against 60.48 / 62.49 mV now), and on the 1 Mcps train the model reset three times too often.
 - Step 5 (a reset time constant of 78 to 128 ns read from the release deck's reset; 100 ns for the
   1 Mcps train) kept too much of a charge that arrives late in a reset: one more reset at ff_hot,
-  one more hit at ss_cold and five fewer hits on the 1 Mcps train. It is not in the model.
+  one more hit at ss_cold, and 50 hits against the transistors' 55 on the 1 Mcps train. It is not
+  in the model.
 
 What is left: at ff_hot a photon arrives 90 ns before the end of the reset at 43.01 us. The
 transistors keep about a third of its charge (OUT is released about 10 mV up), the model drains it
