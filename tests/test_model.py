@@ -556,3 +556,15 @@ def test_released_level_follows_the_level_before_and_the_leakage():
     assert window.released(-66e-3, 100e-12) == pytest.approx(-0.3e-3)
     assert window.released(-66e-3, -100e-12) == pytest.approx(0.1e-3)
     assert clezta.Window(high_v=65e-3, low_v=66e-3, threshold_v=5e-3).released(66e-3, 100e-12) == 0.0
+
+
+def test_release_level_carries_into_the_next_window_fill():
+    # the first photon resets the window; released 40 mV up, OUT then leaves it again with the next
+    # photon's 32 mV, where a release at the baseline does not
+    chain = ideal_chain()
+    times, electrons = np.array([2e-6, 6e-6]), np.array([20000.0, 8000.0])
+    sign = np.sign(chain.amplifier.sign * -1.0)
+    release = ([-1.0, 0.0, 1.0], [sign * 40e-3] * 3, [0.0] * 3)
+    lifted = clezta.Window(high_v=65e-3, low_v=66e-3, threshold_v=5e-3, release=release)
+    assert clezta.count(times, electrons, chain, WINDOW)[1] == 1
+    assert clezta.count(times, electrons, chain, lifted)[1] == 2
