@@ -20,7 +20,11 @@ VRST rsts 0 pwl(0 {vddd} 1u {vddd} 1.001u 0)
 RRST rsts rst 100
 
 * a full-scale electron event at 8.5 us scales the responses
-XD in tst 0 detector ileak=0
+* The detector's return is on ground for the first run and on the VDDP pin for the second, which
+* steps VDDP alone; the 1 mOhm and 1 TOhm pair is swapped between the runs.
+XD in tst ret detector ileak=0
+RRETGND ret 0 1m
+RRETVDDP ret vddp 1T
 RTST tsts tst 50
 VTST tsts 0 pwl(0 0 8.5u 0 8.58u -17.8m)
 
@@ -31,5 +35,11 @@ set num_threads=1
 save v(sh) v(out)
 tran 0.5n 9.3u 0 2n
 wrdata psr.txt v(sh) v(out)
+
+* return the detector to VDDP, then run to the end of the VDDP step's response
+alter rretgnd 1T
+alter rretvddp 1m
+tran 0.5n 4.1u 0 2n
+wrdata psr_return.txt v(sh) v(out)
 .endc
 .end

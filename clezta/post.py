@@ -275,6 +275,15 @@ def recovery(folder):
 PSR_STEPS = [("vddp", 2.5), ("vdda", 4.5), ("vddd", 6.5)]
 PSR_STEP_MV = 1.0
 PSR_EVENT_US = 8.5
+PSR_RESPONSE_US = 1.5
+# the second run, with the detector returned to VDDP, steps VDDP alone and ends after its response
+PSR_RETURN_STEP = ("vddp_return", 2.5)
+
+
+def psr_response(us, shaped, start):
+    """Shaper's largest excursion in the 1.5 us after a supply step, from its level before."""
+    before = measure.level(us, shaped, start - 0.2, start)
+    return measure.largest_excursion(us, shaped, start, start + PSR_RESPONSE_US, before)
 
 
 def psr(folder):
@@ -286,9 +295,18 @@ def psr(folder):
     if peak <= 0:
         raise measure.MeasureError(f"a full-scale electron event gave a shaper peak of {peak * 1e3:.3f} mV")
     measure.print_figure("fs_peak_mv", peak * 1e3)
-    for name, start in PSR_STEPS:
-        before = measure.level(us, shaped, start - 0.2, start)
-        response = measure.largest_excursion(us, shaped, start, start + 1.5, before)
+    responses = [(name, psr_response(us, shaped, start)) for name, start in PSR_STEPS]
+
+    # VDDP again, with the detector's return on VDDP; the first run's event scales it
+    time, shaped, out = measure.read_table(folder / "psr_return.txt", 2)
+    us = time * 1e6
+    check_baseline(us, out, "psr_return.txt")
+    name, start = PSR_RETURN_STEP
+    if us[-1] < start + PSR_RESPONSE_US:
+        raise measure.MeasureError(f"psr_return.txt ends at {us[-1]:.2f} us, before the VDDP step's response ends")
+    responses.append((name, psr_response(us, shaped, start)))
+
+    for name, response in responses:
         measure.print_figure(f"{name}_mv_per_mv", response * 1e3 / PSR_STEP_MV)
         measure.print_figure(f"{name}_fs", abs(response) / peak)
 

@@ -353,8 +353,22 @@ def psr_waveforms(responses_mv, fs_peak_mv=12.0):
     return time, shaped, np.full(time.shape, 1.3)
 
 
+def psr_return_waveforms(response_mv, end_us=4.1, out_v=1.3):
+    """Shaper output of the psr bench's second run: the VDDP step's response alone."""
+    us = np.arange(0, end_us, 0.002)
+    time = us * 1e-6
+    start = post.PSR_RETURN_STEP[1]
+    shaped = 1.0 + measure.crrc2(time, TAU, response_mv * 1e-3 / 0.2707, start * 1e-6)
+    return time, shaped, np.full(time.shape, out_v)
+
+
+def write_psr(folder, responses_mv, return_mv, fs_peak_mv=12.0, **return_options):
+    write_table(folder / "psr.txt", *psr_waveforms(responses_mv, fs_peak_mv))
+    write_table(folder / "psr_return.txt", *psr_return_waveforms(return_mv, **return_options))
+
+
 def test_psr_scales_each_step_by_the_full_scale_peak(tmp_path, capsys):
-    write_table(tmp_path / "psr.txt", *psr_waveforms([30.0, -0.6, 0.12]))
+    write_psr(tmp_path, [30.0, -0.6, 0.12], 0.9)
     post.psr(tmp_path)
     values = printed_figures(capsys.readouterr().out)
     assert values["fs_peak_mv"] == pytest.approx(12.0, rel=0.01)
@@ -365,7 +379,35 @@ def test_psr_scales_each_step_by_the_full_scale_peak(tmp_path, capsys):
 
 
 def test_psr_inverted_event_fails(tmp_path):
-    write_table(tmp_path / "psr.txt", *psr_waveforms([1.0, 1.0, 1.0], fs_peak_mv=-12.0))
+    write_psr(tmp_path, [1.0, 1.0, 1.0], 1.0, fs_peak_mv=-12.0)
+    with pytest.raises(measure.MeasureError):
+        post.psr(tmp_path)
+
+
+@pytest.mark.parametrize("grounded, returned", [(30.0, 0.9), (0.9, 30.0), (30.0, -2.0)])
+def test_psr_return_run_read_from_its_own_file(tmp_path, capsys, grounded, returned):
+    write_psr(tmp_path, [grounded, -0.6, 0.12], returned)
+    post.psr(tmp_path)
+    values = printed_figures(capsys.readouterr().out)
+    assert values["vddp_mv_per_mv"] == pytest.approx(grounded, rel=0.02)
+    assert values["vddp_return_mv_per_mv"] == pytest.approx(returned, rel=0.02)
+    assert values["vddp_return_fs"] == pytest.approx(abs(returned) / 12.0, rel=0.02)
+
+
+def test_psr_without_the_return_run_fails(tmp_path):
+    write_table(tmp_path / "psr.txt", *psr_waveforms([30.0, -0.6, 0.12]))
+    with pytest.raises(measure.MeasureError):
+        post.psr(tmp_path)
+
+
+def test_psr_return_run_cut_short_fails(tmp_path):
+    write_psr(tmp_path, [30.0, -0.6, 0.12], 0.9, end_us=3.5)
+    with pytest.raises(measure.MeasureError):
+        post.psr(tmp_path)
+
+
+def test_psr_return_run_from_a_false_operating_point_fails(tmp_path):
+    write_psr(tmp_path, [30.0, -0.6, 0.12], 0.9, out_v=0.2)
     with pytest.raises(measure.MeasureError):
         post.psr(tmp_path)
 

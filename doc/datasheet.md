@@ -33,13 +33,27 @@ loss at high rates, and with the detector's leakage also at low rates (see Count
 ## Supplies
 
 All three supplies run from 1.71 to 1.89 V. VDDP sets the amplifier's baseline (VDDP less the input
-device's gate-source voltage), so the shaper sees VDDP almost as it sees the signal: a 1 mV step of
-VDDP gives a 29 mV shaper pulse at tt, 2.5 full-scale peaks (psr bench). You must therefore bypass
-VDDP together with the detector's return. A step or ripple of VDDP within the shaper's band must stay
-below about 0.1 mV to stay clear of a 5 mV threshold, and the ENC figures below assume a quiet VDDP:
-each nV/rtHz of white noise on VDDP adds the electrons given in the model table (about 56 at tt)
-in quadrature to the ENC, with the detector returned to ground as in the benches. Returning the
-detector to VDDP instead moves IN with VDDP and cancels most of this, but that was not simulated.
+device's gate-source voltage), so the shaper sees VDDP almost as it sees the signal. A 1 mV step of
+the VDDP source, with the detector returned to ground as in the other benches, gives a shaper pulse
+of 2.46 to 2.50 full-scale peaks; returned to the VDDP pin, the detector's 4 pF follows VDDP and the
+same step gives a pulse of the same shape at about a tenth of that, 0.246 to 0.250 full-scale peaks:
+
+| Corner | Full-scale peak (mV) | VDDP step, return on ground (mV per mV / full-scale peaks) | VDDP step, return on VDDP (mV per mV / full-scale peaks) |
+|---|---|---|---|
+| tt | 11.77 | 29.02 / 2.466 | 2.912 / 0.2474 |
+| ss_cold | 10.32 | 25.36 / 2.458 | 2.576 / 0.2497 |
+| ff_hot | 13.21 | 32.97 / 2.496 | 3.254 / 0.2464 |
+
+These come from the psr bench (figures psr.vddp_fs and psr.vddp_return_fs, their mV per mV beside
+them) on the extracted charge amplifier and bias with the other blocks as schematics, run with
+`signoff sim signoff/clezta.toml psr --corner CORNER --samples 0`; no row judges them. The tenth
+that remains with the return on VDDP was not broken down by source. You should therefore bypass VDDP
+together with the detector's return, and better still return the detector to VDDP. A step or ripple of VDDP within the shaper's
+band must stay below about 0.1 mV with the return on ground (about 1 mV with the return on VDDP) to
+stay clear of a 5 mV threshold. The ENC figures below assume a quiet VDDP: each nV/rtHz of white
+noise on VDDP adds the electrons given in the model table (about 56 at tt) in quadrature to the ENC,
+with the detector returned to ground. That noise figure was not computed with the return on VDDP;
+since the step response keeps its shape and falls tenfold, it would fall to about a tenth.
 VDDA and VDDD reach the shaper 10^3 to 10^4 times more weakly (rows psr_vdda and psr_vddd).
 
 ## Operating conditions
