@@ -15,7 +15,10 @@ set_timing_derate -late -net_delay 1.05
 
 # drivers and loads
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
-set_load 0.02 [all_outputs]
+# HIT and BUSY leave the channel to a 1 pF pin, as in the whole-channel benches; RST drives the
+# reset switch's gate inverter and about 20 fF of wire
+set_load 1.0 [get_ports {hit busy}]
+set_load 0.025 [get_ports rst]
 
 # asynchronous inputs
 # None of these has a clock. The comparator outputs pass through synchronisers, pol changes
