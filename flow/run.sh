@@ -6,8 +6,22 @@ root=$(cd "$(dirname "$0")/.." && pwd)
 flow_home=${FLOW_HOME:?FLOW_HOME must name the OpenROAD-flow-scripts flow folder}
 library=${PDK_ROOT:?PDK_ROOT must name the kit folder}/sky130A/libs.ref/sky130_fd_sc_hd/lib
 
-# Keep every result outside the repository and outside the stock flow.
-if [ -n "${SIGNOFF_DIR:-}" ]; then
+# Keep every result outside the repository and outside the stock flow: in the folder named as
+# the one argument (kept, for the gates bench of tests/logic/run.sh), else in the sign-off run's
+# folder, else in a private folder removed at the end.
+if [ $# -gt 1 ]; then
+    echo "usage: $0 [WORK_FOLDER]" >&2
+    exit 1
+fi
+if [ $# -eq 1 ]; then
+    work=$1
+    if [ -e "$work" ] && [ -n "$(ls -A "$work")" ]; then
+        echo "error: the work folder $work is not empty" >&2
+        exit 1
+    fi
+    mkdir -p "$work"
+    work=$(cd "$work" && pwd)
+elif [ -n "${SIGNOFF_DIR:-}" ]; then
     work="$SIGNOFF_DIR/orfs"
     rm -rf "$work"
     mkdir -p "$work"
@@ -58,6 +72,16 @@ if [ -z "$counted" ] || [ "$counted" != "$listed" ]; then
     exit 1
 fi
 
+# the co-simulation's boundary cells (spice/seq_cosim.spice) must be the routed netlist's port cells
+if [ ! -f "$results/6_final.v" ]; then
+    echo "error: missing $results/6_final.v" >&2
+    exit 1
+fi
+if ! python3 "$root/flow/boundary.py" "$results/6_final.v" "$root/spice/seq_cosim.spice"; then
+    echo "error: spice/seq_cosim.spice does not have the routed netlist's port cells" >&2
+    exit 1
+fi
+
 # timing at the slow and fast corners, one session each
 for corner in slow:ss_100C_1v60 fast:ff_n40C_1v95; do
     name=${corner%%:*}
@@ -94,6 +118,6 @@ echo "violations = $counted"
 echo "flow: done in $(( $(date +%s) - start )) s"
 
 # remove a private work folder once its figures are out
-if [ -z "${SIGNOFF_DIR:-}" ]; then
+if [ $# -eq 0 ] && [ -z "${SIGNOFF_DIR:-}" ]; then
     rm -rf "$work"
 fi

@@ -1,5 +1,12 @@
 #!/usr/bin/env python3
-"""Clezta sequencer gate netlist."""
+"""Clezta sequencer gate netlist.
+
+Synthesises rtl/seq.sv with Yosys on the hd cells and writes build/seq.spice, the sequencer on
+transistors, which feeds benches/idle.spice (the channel's idle supply current with its sequencer
+switching). The whole-channel decks run the logic co-simulated (spice/seq_cosim.spice), and the
+gates bench simulates the flow's routed netlist, not this one; the Verilog written beside it
+(build/seq_gates.v) is for reading only.
+"""
 
 import argparse
 import json
@@ -212,8 +219,8 @@ def build(rtl, output, verilog):
         "sky130_fd_sc_hd.spice",
         "* The kit's cell file gives no junction areas: ad, as, pd and ps are added here as",
         "* 0.29 W and 2 W + 0.58 (um) on every transistor.",
-        "* The whole-channel decks run the logic co-simulated (spice/seq_cosim.spice); the function",
-        "* deck clocks these cells beside it for the sequencer's own supply current.",
+        "* The idle deck (benches/idle.spice) runs these cells in the channel for its supply current;",
+        "* the other whole-channel decks run the logic co-simulated (spice/seq_cosim.spice).",
         "",
         f".subckt seq_cells {' '.join(PORTS)} VDDD VSSD",
         *instances,
