@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export TMPDIR := /tmp
 
-.PHONY: all channel build venv test pytest signoff crossings clean records
+.PHONY: all channel build venv test pytest signoff crossings dispersion clean records
 
 # run the whole channel at typical and print its peaks and counts
 all: channel
@@ -56,6 +56,17 @@ records: build
 	    signoff sim $(CONFIG) model --corner $$corner --samples 0 --out $(RECORDS)/model_$$corner || exit 1; \
 	done
 	$(PYTHON) -m model.records $(RECORDS) doc/records
+
+# threshold dispersion outside CI: 30 fixed-seed mismatch samples at tt, two runs at a time, then
+# doc/records/threshold_dispersion.csv and the datasheet's table (records/dispersion.toml)
+DISPERSION := build/records/dispersion
+
+dispersion: build
+	mkdir -p build/records
+	signoff validate records/dispersion.toml
+	/usr/bin/time -f "%e %U %S" -o build/records/dispersion_time.txt \
+		signoff sim records/dispersion.toml dispersion --corner tt --samples 30 -j 2 --out $(DISPERSION)
+	$(PYTHON) -m clezta.dispersion record $(DISPERSION) --samples 30 --time build/records/dispersion_time.txt
 
 clean:
 	rm -rf build spec
