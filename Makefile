@@ -66,7 +66,7 @@ dispersion: build
 	mkdir -p build/records
 	signoff validate records/dispersion.toml
 	/usr/bin/time -f "%e %U %S" -o build/records/dispersion_time.txt \
-		signoff sim records/dispersion.toml dispersion --corner tt --samples 30 -j 2 --out $(DISPERSION)
+		signoff sim records/dispersion.toml dispersion --corner tt --schematic --samples 30 -j 2 --out $(DISPERSION)
 	$(PYTHON) -m clezta.dispersion record $(DISPERSION) --samples 30 --time build/records/dispersion_time.txt
 
 clean:

@@ -12,14 +12,17 @@ from model.clezta import FULL_SCALE_ELECTRONS, PAIR_ENERGY_EV
 TAU = 100e-9
 
 
-def waveforms(offset_mv=0.0, hysteresis_mv=0.25, baseline_mv=0.0, peak_mv=11.7, ramp_mv=8.0, inverted=False):
+def waveforms(offset_mv=0.0, hysteresis_mv=0.25, baseline_mv=0.0, peak_mv=11.7, ramp_mv=10.0, inverted=False):
     """The deck's waveforms: an ideal comparator with the given offset and hysteresis on SH less VTHR."""
-    us = np.arange(0.0, 40.5, 0.002)
+    end = dispersion.PEAK_US[1]
+    us = np.arange(0.0, end, 0.002)
     time = us * 1e-6
     vref = np.full(time.shape, 1.0)
-    ramp = np.interp(us, [0, 3, 19, 35, 40.5], [ramp_mv, ramp_mv, -ramp_mv, ramp_mv, ramp_mv])
+    corners = [0, dispersion.DOWN_RAMP_US[0], dispersion.DOWN_RAMP_US[1], dispersion.UP_RAMP_US[1], end]
+    ramp = np.interp(us, corners, [ramp_mv, ramp_mv, -ramp_mv, ramp_mv, ramp_mv])
     vthr = 1.0 + 1e-3 * ramp
-    sh = 1.0 + 1e-3 * baseline_mv + measure.crrc2(time, TAU, 1e-3 * peak_mv / 0.2707, 39e-6)
+    charge_at = dispersion.PEAK_US[0] * 1e-6
+    sh = 1.0 + 1e-3 * baseline_mv + measure.crrc2(time, TAU, 1e-3 * peak_mv / 0.2707, charge_at)
     diff_mv = 1e3 * (sh - vthr)
     disc = np.zeros(time.shape)
     high = False
@@ -48,8 +51,8 @@ def test_known_offset_and_baseline(offset_mv, baseline_mv):
     assert found["baseline_mv"] == pytest.approx(baseline_mv, abs=0.001)
     assert found["threshold_mv"] == pytest.approx(offset_mv + 0.125 - baseline_mv, abs=0.01)
     assert found["peak_mv"] == pytest.approx(11.7, rel=0.01)
-    assert found["ramp_high_mv"] == pytest.approx(8.0, abs=0.01)
-    assert found["ramp_low_mv"] == pytest.approx(-8.0, abs=0.01)
+    assert found["ramp_high_mv"] == pytest.approx(10.0, abs=0.01)
+    assert found["ramp_low_mv"] == pytest.approx(-10.0, abs=0.01)
 
 
 def test_trips_where_the_threshold_meets_the_shaper():
