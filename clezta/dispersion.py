@@ -20,6 +20,7 @@ import os
 import re
 import subprocess
 import sys
+import textwrap
 from datetime import date
 from pathlib import Path
 
@@ -39,6 +40,9 @@ PEAK_US = (47.0, 48.5)
 
 # the least swing of DISC that counts as switching, in volts
 LEAST_SWING_V = 0.5
+
+# offset budget of the shaper and the discriminator together, three sigma, in mV
+BUDGET_MV = 2.0
 
 # the ramp must reach this many sigma of the trips beyond their mean, both ways
 RAMP_SIGMA = 5.0
@@ -259,13 +263,15 @@ def table_lines(rows):
 
 def write_datasheet(path, rows, table, samples, source):
     peak = float(np.mean(table["peak_mv"]))
-    words = (f"From {source}: {samples} fixed-seed mismatch samples at tt, the charge amplifier and bias "
-             f"extracted from their drawn layout (capacitance only), the shaper, the comparators and the window "
-             f"reference from their schematics. Electrons are taken at each sample's own full-scale peak "
+    spread = 3 * sigma(table["threshold_mv"])
+    words = (f"From {source}: {samples} fixed-seed mismatch samples at tt, every block from its schematic. "
+             f"Electrons are taken at each sample's own full-scale peak "
              f"(mean {peak:.3f} mV for {FULL_SCALE_ELECTRONS:.5g} electrons collected over 80 ns, "
              f"{FULL_SCALE_ELECTRONS / peak:.0f} e- per mV), keV at {PAIR_ENERGY_EV:g} eV per electron. "
-             f"Hysteresis: mean {np.mean(table['hysteresis_mv']):.3f} mV, sigma {sigma(table['hysteresis_mv']):.3f} mV.")
-    block = "\n".join([MARK_BEGIN, "", words, "", *table_lines(rows), "", MARK_END])
+             f"Hysteresis: mean {np.mean(table['hysteresis_mv']):.3f} mV, sigma {sigma(table['hysteresis_mv']):.3f} mV. "
+             f"Three sigma of the rising threshold is {spread:.2f} mV, {'within' if spread <= BUDGET_MV else 'over'} "
+             f"the {BUDGET_MV:g} mV budget.")
+    block = "\n".join([MARK_BEGIN, "", textwrap.fill(words, 100), "", *table_lines(rows), "", MARK_END])
     path = Path(path)
     text = path.read_text()
     if text.count(MARK_BEGIN) != 1 or text.count(MARK_END) != 1:
