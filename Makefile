@@ -45,9 +45,10 @@ test: build
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-# each block's shortest bench once at the crossing corners, outside CI (doc/crossings.md)
+# each block's shortest bench and the whole-channel benches once at the crossing corners, outside CI
+# (doc/crossings.md); CORNERS="..." and BENCHES="..." narrow a run
 crossings: build
-	bash crossings/run.sh 2>&1 | tee build/crossings.log
+	CORNERS="$(CORNERS)" BENCHES="$(BENCHES)" bash crossings/run.sh
 
 # records too long for CI, from the model bench's block runs at each corner (doc/records/)
 RECORDS := build/records
