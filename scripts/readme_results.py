@@ -18,7 +18,9 @@ NETLISTS = {bench: EXTRACTED for bench in ("enc", "rise", "pm", "local", "psr", 
 NETLISTS.update({bench: EXTRACTED + ", logic co-simulated" for bench in ("function", "window", "recovery")})
 NETLISTS.update({"ota": "schematic", "shaper": "schematic", "comp": "schematic",
                  "logic": "RTL", "gates": "synthesised gates", "flow": "routed gates",
-                 "model": "model, from block runs on the extracted core"})
+                 "model": "model, from block runs on the extracted core",
+                 "idle": EXTRACTED + ", synthesised sequencer on transistors",
+                 "rate": EXTRACTED + ", logic co-simulated, and the model from block runs"})
 
 
 def main():
@@ -62,6 +64,7 @@ def main():
                        "their drawn layout (capacitance only) with the other blocks from their "
                        "schematics and estimated wire loads between them; 'logic co-simulated' runs "
                        "the sequencer's RTL in ngspice's d_cosim with transistor cells at its boundary; "
+                       "'synthesised sequencer on transistors' runs its Yosys netlist of hd cells on VDDD; "
                        "'schematic' has no drawn block in it. The status column is signoff's own words, which say 'on the schematic' "
                        "wherever any block of a deck is undrawn. The model rows "
                        "compare or use the Python model, whose parameters come from block runs at the same "

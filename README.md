@@ -203,6 +203,10 @@ Records too long for CI, and the datasheet:
   spectrum and the count loss against rate.
 - `make rate-transistors` runs one whole-channel count-rate transient on transistors and compares
   its counts with the model's (doc/rate.md).
-- `make crossings` runs the crossing corners (doc/crossings.md).
+- `make crossings` runs every short bench and the whole-channel benches (function, window,
+  recovery) at the crossing corners (doc/crossings.md).
+- `make dispersion` runs 30 fixed-seed mismatch samples at tt of the discriminator's input offset
+  and the shaper's baseline against VREF, and writes doc/records/threshold_dispersion.csv and the
+  datasheet's threshold dispersion section.
 - `python scripts/datasheet.py --run "..."` makes the datasheet's tables and plots from a sign-off
   run and the records. The datasheet is doc/datasheet.md.
