@@ -91,7 +91,7 @@ have a Python post-processing step in clezta/post.py (tested in tests/).
 | recovery | whole channel, 3.5 full-scale resets of both signs | residual_pct, extra_resets |
 | model | command bench (model/bench.py): csa, bias, shaper and loads in AC and .noise at 2, 4 and 8 pF, with the device noise, a VDDP AC run and the charge gain across the window at 4 pF, then the chain's full-scale transient | peak_err_pct against the chain, peaking_ns, gain, enc_e, each block's noise share |
 | logic | Icarus bench of rtl/seq.sv | failures |
-| gates | the same bench on the synthesised netlist (build/seq_gates.v) with the kit's cell models | failures |
+| gates | the same bench on the flow's routed netlist (6_final.v of its own flow run) with the kit's cell models | failures |
 | flow | OpenROAD flow of the sequencer, sky130hd | slack_slow_ns, slack_fast_ns, violations |
 
 The detector is a bench model (benches/detector.spice): 3.9 pF and a 0.1 pF test capacitor driven

@@ -265,3 +265,17 @@ benches/idle.spice: the whole channel with the synthesised sequencer on transist
 running and no event, averaged over 2.5 to 3.0 us after power-up and blanking. It reads 0.749 mA at
 tt (schematic window and comparators, extracted core), against 0.758 mA from the function deck's
 copy.
+
+## Flow: outputs timed for 20 fF
+The flow's constraints loaded every output with 20 fF, while HIT and BUSY drive 1 pF pins and RST
+about 25 fF (the switch driver's gate and its wire). The routed netlist then put weak
+clkdlybuf4s15_1 delay buffers on HIT and BUSY. flow/constraint.sdc now gives each output its real
+load, and the flow puts buf_8 on HIT and BUSY (slack slow 0.630 ns, fast 0.158 ns, 0 violations).
+
+## Co-simulation: boundary cells drifted from the routed netlist
+spice/seq_cosim.spice drove RST through an and2_0 and HIT and BUSY through buf_4, the cells of the
+Yosys netlist, while the routed netlist has clkdlybuf4s15_1 on the inputs and on RST and buf_8 on
+HIT and BUSY; the gates bench also simulated the Yosys netlist rather than the routed one. The
+co-simulation now uses the routed netlist's cells, flow/boundary.py compares them in every flow run
+(tests/test_boundary.py), and the gates bench runs the flow and simulates its 6_final.v. The window
+figures moved by at most 0.005 full-scale steps.
