@@ -28,6 +28,7 @@ class Corner:
         self.benches = []
         self.rows = {}
         self.figures = {}
+        self.swept = {}
         self.problems = []
         self.time = None
 
@@ -66,16 +67,17 @@ def read_corner(folder, name):
         found = BENCH.match(line)
         if not found or found["bench"] not in corner.benches or found["corner"] != name:
             continue
-        if found["at"]:
-            continue
         figures = parse_figures(found["rest"])
         if figures is None:
             corner.problems.append(f"{found['bench']}: {found['rest']}")
+        elif found["at"]:
+            # a bench swept with `at` (temp=0, temp=70) prints one line a point; its rows carry the worst
+            corner.swept.setdefault(found["bench"], {})[found["at"].strip()] = figures
         else:
             corner.figures.setdefault(found["bench"], {}).update(figures)
 
     for bench in corner.benches:
-        if bench not in corner.figures and not any(problem.startswith(f"{bench}: ") for problem in corner.problems):
+        if bench not in corner.figures and bench not in corner.swept and not any(problem.startswith(f"{bench}: ") for problem in corner.problems):
             corner.problems.append(f"{bench}: no figures")
 
     timing = folder / f"{name}.time"

@@ -82,3 +82,16 @@ def test_missing_corner_fails(tmp_path):
     write(tmp_path, "ss_hot", "window function rise", SS_HOT)
     assert summary.main(["x", str(tmp_path), "ss_hot", "ss_cold"]) == 1
     assert summary.main(["x", str(tmp_path), "ss_hot"]) == 0
+
+
+def test_bench_swept_in_temperature_alone_has_figures(tmp_path):
+    # pm prints one line a temperature and none without `at`: it gave figures
+    log = SS_HOT + ("pm ss_hot temp=0: pm_deg=78.975, crossings=1\n"
+                    "pm ss_hot temp=70: pm_deg=78.655, crossings=1\n")
+    write(tmp_path, "ss_hot", "window function rise pm", log)
+    corner = summary.read_corner(tmp_path, "ss_hot")
+    assert corner.problems == []
+    assert corner.swept["pm"]["temp=70"]["pm_deg"] == "78.655"
+    # a swept line that can't be read still fails
+    write(tmp_path, "ss_hot", "window function rise pm", log.replace("pm_deg=78.655", "pm_deg=nan?"))
+    assert any(problem.startswith("pm: ") for problem in summary.read_corner(tmp_path, "ss_hot").problems)
