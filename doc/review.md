@@ -35,3 +35,21 @@ with the sequencer's logic co-simulated in the whole-channel benches, unless a r
 | T3 supply current without VDDP | idd_ma sums VDDP, VDDA, VDDD and IREF in clezta/measure.py, with a test for each pin left out | 0.758 mA at tt on the extracted core (at most 1.1), a time-weighted mean (the sample mean had read 0.876); with the logic co-simulated, the function deck clocks the sequencer's cells beside the channel so that their current stays in the figure |
 | T4 gated clock losing counts | sequencer bench cases for crossings while idle and requests around the end of blanking | the cases pass on the RTL and on the gate netlist (logic_gates row, in CI); the gate itself was withdrawn |
 
+
+## Review of the third landing
+
+Figures from the runs named in each row: single-bench runs with `signoff sim ... --samples 0` on
+2026-12-24 (charge amplifier and bias extracted, the other blocks from their schematics), `make
+crossings` of da7a9ff (doc/crossings.md), `make dispersion` (doc/records/threshold_dispersion.csv),
+and the fresh-clone CI run named in the README's results, whose figures replace the single runs'
+where the README gives them.
+
+| finding | answered by | result now |
+|---|---|---|
+| U3 one planted fault in a schematic | tests/faults/comp_load_digits.patch: one of the comparator's pair loads typed 257 um long instead of 275 um; [[fault]] comp_load_digits fails spec:discriminator_offset | with the patch the discriminator's offset reads -3.105 mV at tt, -2.900 at ss_cold and -3.445 at ff_hot (limit +/- 0.5); without it 0.002 mV. Two faults now patch schematics (shaper_r2_length, comp_load_digits) and one the layout |
+| U4 crossings stale, window deck not run at them | `make crossings` runs function, window and recovery at every crossing corner (the split decks at the two VDDP corners); crossings/summary.py writes the table; the window deck stops its approach while BUSY is high, so a trip at the end of either approach is read inside the run | the full run of da7a9ff: every row held at every crossing, function 0 errors everywhere, no "too late to judge"; closest: window reset with the offset budget 3.987 at ss_hot (at most 4), hold with the budget 1.043 at ss_passives_low (at least 1), recovery 0.52 % at ff_passives_high (at most 1) |
+| U5 threshold spread not measured | `make dispersion`: 30 fixed-seed samples at tt of the discriminator's input offset (a +/- 10 mV two-way ramp) and the shaper's baseline against VREF; doc/records/threshold_dispersion.csv; the datasheet's threshold dispersion section | sigma 0.316 mV (291 e-, 1.35 keV) for the discriminator and 0.753 mV (695 e-, 3.23 keV) for the baseline, 0.816 mV (754 e-, 3.50 keV) together (schematic). Three sigma of the rising threshold, 2.47 mV, is over the 2 mV offset budget: in signoff/pending as threshold_dispersion_untrimmed until the per-channel trim is built |
+| U6 VDDP advice not simulated | psr bench: a second run with the detector's return on VDDP (psr.vddp_return_fs); the datasheet's Supplies section gives both | return on ground 2.47 full-scale peaks per mV at tt, return on VDDP 0.247 (about a tenth), the same at ss_cold and ff_hot; no row judges it. The ENC share of VDDP noise with the return on VDDP was not recomputed |
+| U7 supply current from a copy of the sequencer | benches/idle.spice: the whole channel with the synthesised sequencer on transistors, clock running, no event; idd_ma over 2.5 to 3.0 us; the function deck dropped its copy of the cells; `make` runs function at tt alone | 0.749 mA at tt (at most 1.1), 3.3 minutes a run; `make` takes about 14 s after its build. The idle deck's sequencer is the Yosys netlist (build/seq.spice), not the routed one, whose clock tree and buf_8 output drivers it lacks: not run with the routed netlist |
+| U9 window bench read the reset depth low | window bench: approach current switched off by BUSY, step from lines fitted before and after each event, baseline from a line after the reset (clezta/post.py, tests); then R_x from 31 to 33 segments, d = (2/33) VREF = 60.6 mV | read correctly with 31 segments window_reset_offset was 4.046 at ss_cold (missed); with 33 segments 3.935 at ss_cold, 3.563 at tt, 3.314 at ff_hot, hold with the budget at least 1.070 (ff_hot); mismatch samples hold at least 1.289 and reset at most 3.496 |
+| U11 gate-level run and boundary cells not the timed netlist | the gates bench runs the flow in its own folder and simulates its 6_final.v; spice/seq_cosim.spice uses the routed netlist's port cells (clkdlybuf4s15_1 on the inputs and RST, buf_8 on HIT and BUSY); flow/boundary.py compares them in every flow run (tests/test_boundary.py); the flow's constraints carry the channel's real output loads | gates.failures 0 on the routed netlist; flow slack 0.630 ns slow, 0.158 ns fast, 0 violations; window figures moved by at most 0.005 full-scale steps with the routed cells |
