@@ -18,10 +18,10 @@ XA in out out rst vbn vddp vdda vssa csa
 XL out sh vref vthr vbnu vddp vdda vssa vddd vssd loads
 
 * reset for 1 us, then the switch stays open; no event. RST is driven as in the channel: the
-* sequencer's sky130_fd_sc_hd__and2_0 output cell on VDDD (spice/seq_cosim.spice, its other input
-* high) and 20 fF of wire, as the release pedestal depends on it; IN has the channel's 50 fF of wire
+* sequencer's output cell, sky130_fd_sc_hd__clkdlybuf4s15_1 on VDDD (spice/seq_cosim.spice), and
+* 20 fF of wire, as the release pedestal depends on it; IN has the channel's 50 fF of wire
 VRST rstc 0 pwl(0 {vddd} 1u {vddd} 1.0001u 0)
-XORST rstc vddd vssd vssd vddd vddd rst sky130_fd_sc_hd__and2_0
+XORST rstc vssd vssd vddd vddd rst sky130_fd_sc_hd__clkdlybuf4s15_1
 CWRST rst vssd 20f
 CWIN in vssa 50f
 XD in tst 0 detector ileak={ileak}

@@ -19,12 +19,12 @@ XL out sh vref vthr vbnu vddp vdda vssa vddd vssd loads
 
 * power-up reset for 1 us; then OUT is taken 1.5 full-scale steps up (1.5 us) and reset for the
 * sequencer's 600 ns (2.5 us), then 1.5 steps down (4 us) and reset again (5 us). RST is driven as
-* in the channel: the sequencer's sky130_fd_sc_hd__and2_0 output cell on VDDD (spice/seq_cosim.spice,
-* its other input high) and 20 fF of wire; IN has the channel's 50 fF of wire. A 100 Ohm source
+* in the channel: the sequencer's output cell, sky130_fd_sc_hd__clkdlybuf4s15_1 on VDDD
+* (spice/seq_cosim.spice), and 20 fF of wire; IN has the channel's 50 fF of wire. A 100 Ohm source
 * with 1 ns edges instead left OUT 2.2 mV higher after the release at tt.
 VRST rstc 0 pwl(0 {vddd} 1u {vddd} 1.0001u 0 2.5u 0 2.5001u {vddd} 3.1u {vddd} 3.1001u 0
 + 5u 0 5.0001u {vddd} 5.6u {vddd} 5.6001u 0)
-XORST rstc vddd vssd vssd vddd vddd rst sky130_fd_sc_hd__and2_0
+XORST rstc vssd vssd vddd vddd rst sky130_fd_sc_hd__clkdlybuf4s15_1
 CWRST rst vssd 20f
 CWIN in vssa 50f
 XD in tst 0 detector ileak={ileak}

@@ -91,7 +91,7 @@ have a Python post-processing step in clezta/post.py (tested in tests/).
 | recovery | whole channel, 3.5 full-scale resets of both signs | residual_pct, extra_resets |
 | model | command bench (model/bench.py): csa, bias, shaper and loads in AC and .noise at 2, 4 and 8 pF, with the device noise, a VDDP AC run and the charge gain across the window at 4 pF, then the chain's full-scale transient | peak_err_pct against the chain, peaking_ns, gain, enc_e, each block's noise share |
 | logic | Icarus bench of rtl/seq.sv | failures |
-| gates | the same bench on the synthesised netlist (build/seq_gates.v) with the kit's cell models | failures |
+| gates | the same bench on the flow's routed netlist (6_final.v of its own flow run) with the kit's cell models | failures |
 | flow | OpenROAD flow of the sequencer, sky130hd | slack_slow_ns, slack_fast_ns, violations |
 
 The detector is a bench model (benches/detector.spice): 3.9 pF and a 0.1 pF test capacitor driven
@@ -203,6 +203,10 @@ Records too long for CI, and the datasheet:
   spectrum and the count loss against rate.
 - `make rate-transistors` runs one whole-channel count-rate transient on transistors and compares
   its counts with the model's (doc/rate.md).
-- `make crossings` runs the crossing corners (doc/crossings.md).
+- `make crossings` runs every short bench and the whole-channel benches (function, window,
+  recovery) at the crossing corners (doc/crossings.md).
+- `make dispersion` runs 30 fixed-seed mismatch samples at tt of the discriminator's input offset
+  and the shaper's baseline against VREF, and writes doc/records/threshold_dispersion.csv and the
+  datasheet's threshold dispersion section.
 - `python scripts/datasheet.py --run "..."` makes the datasheet's tables and plots from a sign-off
   run and the records. The datasheet is doc/datasheet.md.

@@ -16,7 +16,7 @@ csa, bias, ota, comp and winref) runs at each corner:
    reset from 1.5 full-scale steps above and below its baseline, without and with the leakage.
    Nothing of the window is typed in: its trip distances from OUT's baseline are read at each
    corner. The offsets and release decks drive RST as the channel does, through the sequencer's
-   sky130_fd_sc_hd__and2_0 output cell with 20 fF of wire.
+   output cell (spice/seq_cosim.spice) with 20 fF of wire.
 2. The photon train: `model.rate.train()`, `model.clezta.photon_train(400e3, 75e-6, 1, 25, 50)`,
    30 photons of 25 to 50 keV near 400 kcps over 75 us, fixed seed. The bench writes its event
    file and the test capacitor's PWL into the run folder at each run (they are not committed);
@@ -60,8 +60,8 @@ c568fc7, dc02f90 and 8724593, steps 2 and 5 the model code of that step on the s
   part of it on the transistors, and the next photon filled the window in the model alone.
 - Steps 2 and 3 took the requests to within about 20 ns of the transistors'.
 - Step 4: the offsets deck drove RST from a 100 Ohm source with 1 ns edges, and OUT came out of
-  its release 2.2 mV higher at tt than in the channel, whose RST comes from the sequencer's
-  and2_0 cell. The window's distances from OUT's baseline were 2.1 mV off (58.38 / 64.60 mV at
+  its release 2.2 mV higher at tt than in the channel, whose RST came from the sequencer's
+  and2_0 output cell (since then a clkdlybuf4s15_1, the routed netlist's). The window's distances from OUT's baseline were 2.1 mV off (58.38 / 64.60 mV at
   tt against 60.48 / 62.49 mV now), and on the 1 Mcps train the model reset three times too often.
 - Step 5 (a reset time constant of 78 to 128 ns read from the release deck's reset; 100 ns for the
   1 Mcps train) kept too much of a charge that arrives late in a reset: one more reset at ff_hot,
