@@ -60,9 +60,10 @@ c568fc7, dc02f90 and 8724593, steps 2 and 5 the model code of that step on the s
   part of it on the transistors, and the next photon filled the window in the model alone.
 - Steps 2 and 3 took the requests to within about 20 ns of the transistors'.
 - Step 4: the offsets deck drove RST from a 100 Ohm source with 1 ns edges, and OUT came out of
-  its release 2.2 mV higher at tt than in the channel, whose RST came from the sequencer's
-  and2_0 output cell (since then a clkdlybuf4s15_1, the routed netlist's). The window's distances from OUT's baseline were 2.1 mV off (58.38 / 64.60 mV at
-  tt against 60.48 / 62.49 mV now), and on the 1 Mcps train the model reset three times too often.
+  its release 2.2 mV higher at tt than in the channel, whose RST came from the sequencer's and2_0
+  output cell (since then a clkdlybuf4s15_1, the routed netlist's). The window's distances from
+  OUT's baseline were 2.1 mV off (58.38 / 64.60 mV at tt against 60.48 / 62.49 mV with the and2_0
+  drive), and on the 1 Mcps train the model reset three times too often.
 - Step 5 (a reset time constant of 78 to 128 ns read from the release deck's reset; 100 ns for the
   1 Mcps train) kept too much of a charge that arrives late in a reset: one more reset at ff_hot,
   one more hit at ss_cold, and 50 hits against the transistors' 55 on the 1 Mcps train. It is not
