@@ -31,16 +31,19 @@ rate.hit_excess = |hits_model - hits_transistors| - max(2, 5 % of hits_transisto
 rate_agreement holds it at most 0.
 
 Single-corner runs (`signoff sim signoff/clezta.toml rate --corner C --samples 0`, schematic of
-ota, comp and winref with the extracted csa and bias, commit 8724593), 2026-12-24:
+ota, comp and winref with the extracted csa and bias, commit 2e1543e, the sequencer's routed output
+cells), 2026-12-24:
 
 | corner | photons | hits, transistors | hits, model | resets, transistors | resets, model | hit_excess | window high / low (mV) | wall time, CPU time |
 |---|---|---|---|---|---|---|---|---|
-| tt | 30 | 16 | 16 | 8 | 8 | -2 | 60.48 / 62.49 | 116 s, 115 s |
-| ss_cold | 30 | 16 | 16 | 8 | 8 | -2 | 54.61 / 67.78 | 113 s, 113 s |
-| ff_hot | 30 | 17 | 16 | 10 | 9 | -1 | 64.08 / 59.68 | 118 s, 116 s |
+| tt | 30 | 16 | 16 | 8 | 8 | -2 | 60.48 / 62.49 | 125 s, 126 s |
+| ss_cold | 30 | 16 | 16 | 8 | 8 | -2 | 54.66 / 67.72 | 121 s, 122 s |
+| ff_hot | 30 | 17 | 16 | 10 | 9 | -1 | 63.48 / 60.27 | 129 s, 130 s |
 
-The bench costs about 1.9 core-minutes a corner, of which the channel transient is 71 to 76 s and
-the model's block runs about 40 s.
+The bench costs about 2.1 core-minutes a corner, of which the channel transient is 84 to 88 s and
+the model's block runs about 37 s. The model bench, which now also runs the offsets, comparator,
+release, positions and lin decks, took 90 s (1.5 core-minutes) at tt. Commit 8724593, before the
+sequencer's output cells became the routed netlist's, gave the same counts at the three corners.
 
 How the model came to agree (the same train and corners; steps 1, 3 and 4 are bench runs at commits
 c568fc7, dc02f90 and 8724593, steps 2 and 5 the model code of that step on the saved runs of steps
@@ -69,7 +72,7 @@ c568fc7, dc02f90 and 8724593, steps 2 and 5 the model code of that step on the s
   one more hit at ss_cold, and 50 hits against the transistors' 55 on the 1 Mcps train. It is not
   in the model.
 
-What is left: at ff_hot a photon arrives 90 ns before the end of the reset at 43.01 us. The
+What is left (commit 8724593): at ff_hot a photon arrives 90 ns before the end of the reset at 43.01 us. The
 transistors keep about a third of its charge (OUT is released about 10 mV up), the model drains it
 all, and from there the two part: the transistors reset at 59.36 and 64.90 us and count a photon
 at 75.23 us that the model's reset at 74.90 us blanks. What this row does not cover: one seed, no
