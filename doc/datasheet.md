@@ -199,7 +199,7 @@ mV, sigma 0.045 mV. Three sigma of the rising threshold is 2.47 mV, over the 2 m
 ## Count rate
 
 Each photon moves the amplifier output by about 0.4 to 1 full-scale step, and the window trips
-55 to 64 mV above and 60 to 68 mV below the output's baseline (1.1 to 1.8 steps; doc/records/window.csv,
+55 to 63 mV above and 60 to 68 mV below the output's baseline (1.1 to 1.8 steps; doc/records/window.csv,
 read by the model bench at tt, ss_cold and ff_hot), so the channel resets after every two or three
 photons. Each reset blanks the count for 2.1 us (the pulse and the blanking after it). The model
 counts a photon train against the threshold with this timing, with pile-up of the shaped pulses,
@@ -212,7 +212,7 @@ pulse crosses the threshold. The leakage alone fills the window: 100 pA ramps th
 output by about 2.5 mV/us at tt, from the baseline to a window edge in about 26 us, so even at low
 rates the channel resets every 23 to 29 us and is blanked 7 to 9 % of the time. The CR stage also
 turns the ramp into a baseline shift of 0.23 to 0.27 mV, which moves the effective threshold by
-about 2 % of full scale in the leakage's direction. Together these lose 6 to 12 % of the photons below
+about 2 % of full scale in the leakage's direction. Together these lose 6 to 13 % of the photons below
 100 kcps at tt, depending on the leakage's sign. Above about 100 kcps the photons' own resets and
 pile-up take over: 40 to 47 % are lost at 470 kcps and three quarters at 1.2 Mcps (model at tt,
 records of 2026-12-24).

@@ -72,9 +72,9 @@ c568fc7, dc02f90 and 8724593, steps 2 and 5 the model code of that step on the s
   one more hit at ss_cold, and 50 hits against the transistors' 55 on the 1 Mcps train. It is not
   in the model.
 
-What is left (commit 8724593): at ff_hot a photon arrives 90 ns before the end of the reset at 43.01 us. The
-transistors keep about a third of its charge (OUT is released about 10 mV up), the model drains it
-all, and from there the two part: the transistors reset at 59.36 and 64.90 us and count a photon
+What is left (commit 8724593): at ff_hot a photon arrives 90 ns before the end of the reset at
+43.01 us. The transistors keep about a third of its charge (OUT is released about 10 mV up), the
+model drains it all, and from there the two part: the transistors reset at 59.36 and 64.90 us and count a photon
 at 75.23 us that the model's reset at 74.90 us blanks. What this row does not cover: one seed, no
 mismatch and no noise (ngspice's transients are silent), one sign of leakage.
 
@@ -115,16 +115,18 @@ CI, checks the model's count. `make rate-transistors` runs it:
 
 | source | rate | duration | photons | above threshold | hits | resets | hits - transistors | resets - transistors | run |
 |---|---|---|---|---|---|---|---|---|---|
-| transistors, extracted core | 1 Mcps | 180 us | 193 | 181 | 55 | 48 | +0 | +0 | signoff sim records/rate.toml rate --corner tt --samples 0 at 8724593 with uncommitted changes; 3.9 min wall, 3.9 core-minutes |
-| model | 1 Mcps | 180 us | 193 | 181 | 56 | 47 | +1 | -1 | model.clezta.count on the model bench's chain at tt (build/records/model_tt/spec/model/tt/model_parameters.json) at 8724593 with uncommitted changes |
+| transistors, extracted core | 1 Mcps | 180 us | 193 | 181 | 55 | 48 | +0 | +0 | signoff sim records/rate.toml rate --corner tt --samples 0 at 6fa673c with uncommitted changes; 4.7 min wall, 4.7 core-minutes |
+| model | 1 Mcps | 180 us | 193 | 181 | 56 | 47 | +1 | -1 | model.clezta.count on the model bench's chain at tt (build/records/model_tt/spec/model/tt/model_parameters.json) at 6fa673c with uncommitted changes |
 
-Transistor hits at 2.654, 5.494, 9.614, 10.714, 17.974, 21.624, 27.664, 29.294, 31.984, 36.314, 36.874, 44.024, 47.024, 49.574, 51.354, 53.924, 55.414, 59.394, 63.224, 68.454, 77.524, 80.784, 82.374, 88.414, 88.754, 95.264, 97.024, 101.414, 101.984, 109.414, 110.124, 112.734, 113.224, 116.214, 119.904, 122.594, 126.624, 129.744, 132.844, 135.254, 136.004, 143.834, 145.344, 148.064, 150.694, 151.674, 154.484, 157.514, 161.984, 162.624, 168.664, 174.444, 174.994, 177.974, 180.564 us; resets at 3.293, 6.143, 11.223, 12.753, 14.223, 21.923, 29.673, 32.303, 37.423, 41.283, 44.353, 47.253, 51.673, 55.703, 59.933, 63.503, 68.803, 70.883, 73.473, 74.633, 77.793, 82.623, 84.293, 89.083, 90.913, 92.993, 97.243, 102.353, 110.453, 116.463, 122.853, 124.253, 126.973, 130.013, 133.083, 136.253, 145.693, 148.373, 151.963, 154.943, 157.873, 159.433, 162.933, 168.873, 170.723, 171.813, 175.303, 181.103 us; power-up reset released at 0.702 us, photons from 2.3 us, the last at 182.152 us, run to 183.23 us. Model blanked for 95.19 us; its clock starts 1.598 us before the first arrival of the train.
+Transistor hits at 2.653, 5.493, 9.613, 10.713, 17.973, 21.623, 27.663, 29.293, 31.983, 36.313, 36.873, 44.023, 47.023, 49.573, 51.353, 53.923, 55.413, 59.393, 63.223, 68.453, 77.523, 80.783, 82.373, 88.413, 88.753, 95.263, 97.023, 101.413, 101.983, 109.413, 110.123, 112.733, 113.223, 116.213, 119.903, 122.593, 126.623, 129.743, 132.843, 135.253, 136.003, 143.833, 145.343, 148.063, 150.693, 151.673, 154.483, 157.513, 161.983, 162.623, 168.663, 174.443, 174.993, 177.973, 180.563 us; resets at 3.293, 6.143, 11.223, 12.753, 14.223, 21.923, 29.673, 32.303, 37.423, 41.283, 44.353, 47.253, 51.673, 55.703, 59.933, 63.503, 68.803, 70.883, 73.473, 74.633, 77.793, 82.623, 84.293, 89.083, 90.913, 92.993, 97.243, 102.353, 110.453, 116.463, 122.853, 124.253, 126.973, 130.013, 133.083, 136.253, 145.693, 148.373, 151.963, 154.943, 157.873, 159.433, 162.933, 168.873, 170.723, 171.813, 175.303, 181.103 us; power-up reset released at 0.703 us, photons from 2.3 us, the last at 182.152 us, run to 183.23 us. Model blanked for 95.19 us; its clock starts 1.597 us before the first arrival of the train.
 
 <!-- rate: end -->
 
 Run on 2026-12-24 at tt on the extracted core (the other blocks from their schematics, as in the
-sign-off's whole-channel benches), 3.9 minutes of one core for 183 us; the model from the model
-bench at tt of the same code (commit 8724593; the uncommitted changes were to this page).
+sign-off's whole-channel benches, the sequencer's routed output cells), 4.7 minutes of one core
+for 183 us; the model from the model bench at tt of the same code (commit 6fa673c; the uncommitted
+changes were to the records in doc/records/, written by `make records` at the same time). Commit
+8724593, with the sequencer's former output cells, gave the same counts in 3.9 minutes.
 
 Of the 193 photons, 181 peak above the threshold on their own, and the transistors count 55 of
 them with 48 resets: at 1 Mcps the window fills after every two to four photons, and each reset
