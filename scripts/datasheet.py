@@ -99,11 +99,16 @@ def model_table():
     """Model figures of each corner from the records."""
     summary = read_csv(RECORDS / "summary.csv")
     lines = ["", "Model figures (`make records`, model from block runs on the extracted core at each corner):", "",
-             "| Corner | Charge gain (mV/fC) | Peaking time (ns) | Nonlinearity across the window (%) | ENC (e- rms) "
-             "| Each nV/rtHz of VDDP noise adds (e- rms) |", "|---|---|---|---|---|---|"]
+             "| Corner | Charge gain (mV/fC) | Peaking time (ns) | Amplifier gain alone across the window (%) "
+             "| Lin bench's events, model / transistors (%) | ENC (e- rms) "
+             "| Each nV/rtHz of VDDP noise adds (e- rms) |", "|---|---|---|---|---|---|---|"]
     for row in summary:
-        lines.append(f"| {row['corner']} | {row['gain_mv_fc']} | {row['peaking_ns']} | {row['window_inl_pct']} | "
-                     f"{row['enc_e']} | {row['vddp_noise_e_per_nv']} |")
+        lines.append(f"| {row['corner']} | {row['gain_mv_fc']} | {row['peaking_ns']} | {row['amplifier_gain_inl_pct']} | "
+                     f"{row['lin_events_model_inl_pct']} / {row['lin_events_transistors_inl_pct']} | {row['enc_e']} | {row['vddp_noise_e_per_nv']} |")
+    lines += ["", "The amplifier's gain alone is its 1 MHz charge gain against its output level, across each "
+              "corner's window plus one full-scale step (model); it is not the channel's nonlinearity, which the "
+              "nonlinearity row gives from the lin bench. The next column runs the model at the lin bench's own "
+              "positions and charges beside the lin bench's own figure, from the same records run."]
     shares = read_csv(RECORDS / "noise_shares.csv")
     blocks = [key for key in shares[0] if key != "corner"]
     lines += ["", "Share of the output noise power by block (model bench, from the .noise run at 4 pF):", "",
@@ -167,7 +172,7 @@ def plot_linearity(values):
         residual = 100 * (moves[pick] - slope * charges[pick] - offset) / abs(slope)
         right.plot(charges[pick], residual, label=f"start {start:+.2f} FS")
     finish(right, "charge (full scale)", "deviation (% of full scale)",
-           "Nonlinearity across the window, model, tt", legend=6)
+           "Amplifier gain alone across the window, model, tt", legend=6)
     save(figure, "datasheet_linearity.png")
 
 

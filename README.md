@@ -89,7 +89,8 @@ have a Python post-processing step in clezta/post.py (tested in tests/).
 | idle | whole channel with the synthesised sequencer on transistors, clock running, no event, 3 us | idd_ma (VDDP, VDDA, VDDD and IREF over 2.5 to 3.0 us), each pin's current |
 | window | whole channel, both thresholds in one 9.9 us run; a full-scale event, then a small current walks OUT to the threshold (switched off by BUSY, so OUT stays flat through the reset) | hold_fs, reset_fs, hold_worst_fs, reset_worst_fs |
 | recovery | whole channel, 3.5 full-scale resets of both signs | residual_pct, extra_resets |
-| model | command bench (model/bench.py): csa, bias, shaper and loads in AC and .noise at 2, 4 and 8 pF, with the device noise, a VDDP AC run and the charge gain across the window at 4 pF, then the chain's full-scale transient | peak_err_pct against the chain, peaking_ns, gain, enc_e, each block's noise share |
+| model | command bench (model/bench.py): csa, bias, shaper and loads in AC and .noise at 2, 4 and 8 pF, with the device noise, a VDDP AC run and the charge gain across the window at 4 pF; the window's trip distances, the shaper's baseline against VREF with and without leakage, the discriminator's offset and hysteresis, the window comparators' delay and OUT's release level after a reset (benches/model_offsets, model_comparators, model_release, model_positions); then the chain's full-scale transient | peak_err_pct against the chain, peaking_ns, gain, enc_e, each block's noise share |
+| rate | command bench (model/rate.py): a fixed-seed train of 30 photons of 25 to 50 keV at 400 kcps over 75 us with 100 pA of leakage through the whole channel (benches/rate.spice, logic co-simulated) and through the model at the same corner | hits and resets of each, hit_excess |
 | logic | Icarus bench of rtl/seq.sv | failures |
 | gates | the same bench on the flow's routed netlist (6_final.v of its own flow run) with the kit's cell models | failures |
 | flow | OpenROAD flow of the sequencer, sky130hd | slack_slow_ns, slack_fast_ns, violations |

@@ -279,3 +279,24 @@ HIT and BUSY; the gates bench also simulated the Yosys netlist rather than the r
 co-simulation now uses the routed netlist's cells, flow/boundary.py compares them in every flow run
 (tests/test_boundary.py), and the gates bench runs the flow and simulates its 6_final.v. The window
 figures moved by at most 0.005 full-scale steps.
+
+## Model: window requests too early
+Once the model read the window from each corner's runs, it counted one hit more than the
+transistors at every corner on the rate bench's train (17/16, 17/16, 18/17 at tt, ss_cold and
+ff_hot). Its window requests came 40 to 90 ns before the transistors': it put each charge on OUT
+at once, and its window comparators had no delay. The model now ramps each charge onto OUT over the
+80 ns collection time through the amplifier's fitted poles, and takes each window comparator's
+delay for a photon-like edge from a run at the corner (31 to 37 ns). rate_agreement then reads
+16/16, 16/16 and 17/16.
+
+## Model: the offsets deck drove RST unlike the channel
+The deck that reads OUT's release level drove RST from a 100 Ohm source with 1 ns edges; OUT was
+released 2.2 mV higher at tt than in the channel, so the window's trip distances were read about
+2 mV off, and the 1 Mcps train counted 52 hits and 51 resets in the model against 55 and 48. The
+model's decks now drive RST through the channel's own output cell with its load.
+
+## Model: a drain of late charge during a reset, tried and dropped
+A photon that arrives in the last 90 ns of a reset keeps about a third of its charge on the
+transistors and none in the model. Draining the late charge with a time constant from the release
+deck (78 to 128 ns) made the counts worse (ff_hot resets 11 against 10, ss_cold hits 17 against
+16, the 1 Mcps train 50 hits against 55) and was dropped. This is the one-hit difference at ff_hot.
