@@ -16,7 +16,9 @@ XL out sh vref vthr vbnu vddp vdda vssa vddd vssd loads
 VRST rsts 0 pwl(0 {vddd} 1u {vddd} 1.001u 0)
 RRST rsts rst 100
 
-* events of 0.5 and 1 full scale of both signs at the centre, the upper and the lower window edge
+* events of 0.5 and 1 full scale of both signs at the centre and at +/- 1.45 full scale, near the
+* upper and the lower window edge (the window's trip distances are 1.2 to 1.8 full scale over the
+* corners, with the post-reset baseline off the window's centre)
 * The first comes 2 us after the release: the sequencer blanks the first 1.5 us after a reset, and
 * the charge amplifier's release pedestal still moves the shaper by about 0.5 mV 1 us after it.
 * Leakage is zero here because over 25 us it would move OUT by 1.4 full scale and blur the
