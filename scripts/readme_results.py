@@ -49,7 +49,9 @@ def main():
     rows = ["| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |",
             "|---|---|---|---|---|---|---|---|---|"]
     for line in lines[2:]:
-        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        # a cell may hold an escaped bar (\|), which is not a column's edge
+        cells = [cell.strip().replace("\\|", "|")
+                 for cell in re.split(r"(?<!\\)\|", line.strip().removeprefix("|").removesuffix("|"))]
         if cells[0] not in names:
             sys.exit(f"error: no row of the configuration reads '{cells[0]}'")
         bench = benches[names[cells[0]]]

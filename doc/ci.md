@@ -26,6 +26,10 @@ time and the CPU time of everything it waited for.
 | fresh-clone CI of 9544cdf (the same benches; the model's count and the records changed), empty HOME | whole CI | 12 min 47 s wall, 83.7 core-minutes; SIGNOFF PASS core, SIGNOFF PASS clezta (38 of 38 rows, 3 of 3 faults) |
 | fresh-clone CI of b7b738a (the commit that records the release; docs and scripts outside CI changed since 9544cdf), empty HOME | whole CI | 13 min 38 s wall, 89.1 core-minutes; SIGNOFF PASS core, SIGNOFF PASS clezta; the same table of results as 9544cdf |
 | fresh-clone CI of 2520b08 (the model bench runs its device-noise, VDDP and window-gain runs at 4 pF only, about 30 s a corner instead of 70 s), empty HOME | whole CI | 13 min 48 s wall, 94.5 core-minutes; SIGNOFF PASS core, SIGNOFF PASS clezta; the same table of results |
+| fresh-clone CI of 2afe524 (2026-12-24: the idle bench with the synthesised sequencer on transistors, the function deck without its copy of the cells, the rate bench at every corner, the gates bench on its own routed netlist, the second schematic fault), empty HOME | whole CI | 8 min 58 s wall, 37.3 core-minutes; SIGNOFF PASS core, SIGNOFF PASS clezta (39 of 39 rows, 4 of 4 faults) |
+| idle at tt, whole channel with the synthesised sequencer on transistors, 3 us, `signoff sim --samples 0` | wall time | 3 min 15 s; idd_ma 0.74916 mA |
+| function at tt without the copy of the cells (`make`, after its build) | wall / CPU | 13.7 s / 13.8 s |
+| rate at tt (the channel's 75 us train and the model's block runs), single run | wall / CPU | 125 s / 126 s, of which the channel transient 84 to 88 s |
 | `signoff run signoff/clezta.toml --release` in the project tree, the same circuits and benches | release bars | lock, spec (38 of 38, 736 s) and faults (3 of 3, 91 s) passed; SIGNOFF PASS clezta |
 | window at tt, the same pair | wall / CPU, time points | 910 s / 904 s, 45 851 points, against 20 s / 20 s, 4 704 points |
 | recovery at tt (two transients), the same pair | wall / CPU, time points | 1120 s / 1122 s, 30 874 + 30 784 points, against 20 s / 20 s, 3 260 + 3 050 points |
@@ -136,7 +140,12 @@ models compiled but counted no hits and reset 10 ns early (not pursued), so the 
 the logic bench checks the RTL, and `bash tests/logic/run.sh --gates` runs the same bench on the
 gate netlist (it passes).
 
-## The sequencer cells in the function deck
+## The sequencer cells in the function deck (withdrawn)
+
+The idle bench (benches/idle.spice) replaced this copy on 2026-12-24: it runs the whole channel
+with the synthesised sequencer on transistors for 3 us, no event, so that the supply current holds
+the cells' current from the sequencer that the channel has. The function deck runs the logic
+co-simulated alone. What follows is the copy's record.
 
 The co-simulated logic draws no current, so function.idd_ma read 23.4 uA low with it alone. The
 function deck now also holds the sequencer's 66 cells (build/seq.spice, subcircuit seq_cells) on
