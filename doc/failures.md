@@ -300,3 +300,9 @@ A photon that arrives in the last 90 ns of a reset keeps about a third of its ch
 transistors and none in the model. Draining the late charge with a time constant from the release
 deck (78 to 128 ns) made the counts worse (ff_hot resets 11 against 10, ss_cold hits 17 against
 16, the 1 Mcps train 50 hits against 55) and was dropped. This is the one-hit difference at ff_hot.
+
+## Crossing summary: benches swept in temperature read as silent
+The first full `make crossings` run listed pm and local as giving no figures at every corner:
+crossings/summary.py skipped every bench line with an `at` point (temp=0, temp=70), and those two
+benches print only such lines. The summary now reads them (tests/test_crossings_summary.py), and
+was written again from the same logs; every bench had given its figures.
