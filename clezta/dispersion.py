@@ -18,7 +18,6 @@ import csv
 import math
 import os
 import re
-import subprocess
 import sys
 import textwrap
 from datetime import date
@@ -27,6 +26,7 @@ from pathlib import Path
 import numpy as np
 
 from clezta import measure
+from clezta.provenance import commit
 from model.clezta import FULL_SCALE_ELECTRONS, PAIR_ENERGY_EV
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -212,15 +212,6 @@ def collect(run_folder, samples):
     return measured, table
 
 
-def commit():
-    try:
-        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                              text=True, check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                               capture_output=True, text=True).stdout.strip()
-        return head + (" with uncommitted changes" if dirty else "")
-    except (OSError, subprocess.CalledProcessError):
-        return "unknown"
 
 
 def run_time(path):

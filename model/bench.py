@@ -440,13 +440,19 @@ def print_window(chain, window, found=None, leakage_a=LEAKAGE_A):
         print(f"out_baseline_v = {found['out_v']:.5f}")
 
 
-def main():
+def signoff_run():
+    """The corner's header, netlist and run folder that signoff gives a command bench, or None."""
     try:
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-        folder = Path(os.environ["SIGNOFF_DIR"])
+        return os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], Path(os.environ["SIGNOFF_DIR"])
     except KeyError as missing:
         print(f"error: {missing.args[0]} is not set", file=sys.stderr)
+        return None
+
+
+def main():
+    if (run := signoff_run()) is None:
         return 1
+    header, netlist, folder = run
     try:
         chain, window, runs, nominal, found = model_from_blocks(folder, header, netlist)
         transistors = chain_run(folder, header, netlist)

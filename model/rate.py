@@ -14,7 +14,6 @@ runs. model.clezta.count then counts the same train with the same leakage, its c
 the end of the deck's power-up reset.
 """
 
-import os
 import sys
 import time
 from pathlib import Path
@@ -100,12 +99,9 @@ def model_count(counts, chain, window, sequencer=None, leakage_a=LEAKAGE_A):
 
 
 def main():
-    try:
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-        folder = Path(os.environ["SIGNOFF_DIR"])
-    except KeyError as missing:
-        print(f"error: {missing.args[0]} is not set", file=sys.stderr)
+    if (run := bench.signoff_run()) is None:
         return 1
+    header, netlist, folder = run
     try:
         started = time.monotonic()
         chain, window, _, _, _ = bench.model_from_blocks(folder, header, netlist)
