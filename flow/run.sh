@@ -7,8 +7,8 @@ flow_home=${FLOW_HOME:?FLOW_HOME must name the OpenROAD-flow-scripts flow folder
 library=${PDK_ROOT:?PDK_ROOT must name the kit folder}/sky130A/libs.ref/sky130_fd_sc_hd/lib
 
 # Keep every result outside the repository and outside the stock flow: in the folder named as
-# the one argument (kept, for the gates bench of tests/logic/run.sh), else in the sign-off run's
-# folder, else in a private folder removed at the end.
+# the one argument (kept), else in the sign-off run's folder, else in a private folder removed at
+# the end.
 if [ $# -gt 1 ]; then
     echo "usage: $0 [WORK_FOLDER]" >&2
     exit 1
@@ -82,6 +82,19 @@ if ! python3 "$root/flow/boundary.py" "$results/6_final.v" "$root/spice/seq_cosi
     exit 1
 fi
 
+# the logic bench on the routed netlist, the one that the timing below reads (row logic_gates)
+if ! bash "$root/tests/logic/run.sh" --gates "$results/6_final.v" > "$work/gates.log" 2>&1; then
+    tail -n 40 "$work/gates.log"
+    echo "error: the logic bench did not run on the routed netlist; see $work/gates.log" >&2
+    exit 1
+fi
+gates=$(grep -E '^failures = [0-9]+$' "$work/gates.log" || true)
+if [ "$(printf '%s\n' "$gates" | grep -c .)" -ne 1 ]; then
+    echo "error: the logic bench on the routed netlist printed no single failures line" >&2
+    exit 1
+fi
+echo "logic bench on the routed netlist: ${gates#failures = } failures"
+
 # timing at the slow and fast corners, one session each
 for corner in slow:ss_100C_1v60 fast:ff_n40C_1v95; do
     name=${corner%%:*}
@@ -115,6 +128,7 @@ worst() { awk -v a="$1" -v b="$2" 'BEGIN { print (a + 0 < b + 0) ? a : b }'; }
 echo "slack_slow_ns = $(worst "$slow_setup" "$slow_hold")"
 echo "slack_fast_ns = $(worst "$fast_setup" "$fast_hold")"
 echo "violations = $counted"
+echo "gates_failures = ${gates#failures = }"
 echo "flow: done in $(( $(date +%s) - start )) s"
 
 # remove a private work folder once its figures are out

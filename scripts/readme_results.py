@@ -17,7 +17,7 @@ EXTRACTED = "extracted core"
 NETLISTS = {bench: EXTRACTED for bench in ("enc", "rise", "pm", "local", "psr", "startup", "lin")}
 NETLISTS.update({bench: EXTRACTED + ", logic co-simulated" for bench in ("function", "window", "recovery")})
 NETLISTS.update({"ota": "schematic", "shaper": "schematic", "comp": "schematic",
-                 "logic": "RTL", "gates": "routed gates", "flow": "routed gates",
+                 "logic": "RTL", "flow": "routed gates",
                  "model": "model, from block runs on the extracted core",
                  "idle": EXTRACTED + ", synthesised sequencer on transistors",
                  "rate": EXTRACTED + ", logic co-simulated, and the model from block runs"})

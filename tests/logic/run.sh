@@ -6,28 +6,12 @@ root=$(cd "$(dirname "$0")/../.." && pwd)
 work=$(mktemp -d /tmp/clezta_logic.XXXXXX)
 trap 'rm -rf "$work"' EXIT
 
-# design under test: the RTL; with --gates the routed netlist of the flow (6_final.v of
-# flow/run.sh, the netlist that the flow times), on the kit's zero-delay cell models. The flow
-# runs here first, in its own folder (about a minute on two threads); --gates NETLIST takes a
-# netlist already routed instead.
+# design under test: the RTL; with --gates NETLIST the flow's routed netlist (6_final.v, which
+# flow/run.sh passes here after routing), on the kit's zero-delay cell models
 sources=("$root/rtl/seq.sv")
 defines=()
-if [ "${1:-}" = "--gates" ] && [ $# -le 2 ]; then
-    if [ $# -eq 2 ]; then
-        netlist=$2
-    else
-        flow_work="${SIGNOFF_DIR:-$work}/routed"
-        rm -rf "$flow_work"
-        echo "routing the sequencer: bash flow/run.sh $flow_work"
-        if ! bash "$root/flow/run.sh" "$flow_work" > "$work/flow.log" 2>&1; then
-            tail -n 40 "$work/flow.log"
-            echo "error: the flow failed; the routed netlist is not there" >&2
-            exit 1
-        fi
-        # the flow's own figures belong to the flow bench: show its progress without them
-        grep -v ' = ' "$work/flow.log" | sed 's/^/  /'
-        netlist="$flow_work/results/sky130hd/clezta_seq/base/6_final.v"
-    fi
+if [ "${1:-}" = "--gates" ] && [ $# -eq 2 ]; then
+    netlist=$2
     cells="${PDK_ROOT:-/opt/pdk}/sky130A/libs.ref/sky130_fd_sc_hd/verilog"
     sources=("$cells/primitives.v" "$cells/sky130_fd_sc_hd.v" "$netlist")
     defines=(-DFUNCTIONAL)
@@ -43,7 +27,7 @@ if [ "${1:-}" = "--gates" ] && [ $# -le 2 ]; then
     fi
     echo "gate netlist: $netlist"
 elif [ $# -ne 0 ]; then
-    echo "usage: $0 [--gates [NETLIST]]" >&2
+    echo "usage: $0 [--gates NETLIST]" >&2
     exit 1
 fi
 

@@ -92,8 +92,7 @@ have a Python post-processing step in clezta/post.py (tested in tests/).
 | model | command bench (model/bench.py): csa, bias, shaper and loads in AC and .noise at 2, 4 and 8 pF, with the device noise, a VDDP AC run and the charge gain across the window at 4 pF; the window's trip distances, the shaper's baseline against VREF with and without leakage, the discriminator's offset and hysteresis, the window comparators' delay and OUT's release level after a reset (benches/model_offsets, model_comparators, model_release, model_positions); then the chain's full-scale transient | peak_err_pct against the chain, peaking_ns, gain, enc_e, each block's noise share |
 | rate | command bench (model/rate.py): a fixed-seed train of 30 photons of 25 to 50 keV at 400 kcps over 75 us with 100 pA of leakage through the whole channel (benches/rate.spice, logic co-simulated) and through the model at the same corner | hits and resets of each, hit_excess |
 | logic | Icarus bench of rtl/seq.sv | failures |
-| gates | the same bench on the flow's routed netlist (6_final.v of its own flow run) with the kit's cell models | failures |
-| flow | OpenROAD flow of the sequencer, sky130hd | slack_slow_ns, slack_fast_ns, violations |
+| flow | OpenROAD flow of the sequencer, sky130hd, then the logic bench on its routed netlist (6_final.v) with the kit's cell models, and a check that spice/seq_cosim.spice has the routed port cells | slack_slow_ns, slack_fast_ns, violations, gates_failures |
 
 The detector is a bench model (benches/detector.spice): 3.9 pF and a 0.1 pF test capacitor driven
 with real edges, 100 pA of leakage with its shot noise in .noise, and charge ramped over the 80 ns

@@ -306,3 +306,9 @@ The first full `make crossings` run listed pm and local as giving no figures at 
 crossings/summary.py skipped every bench line with an `at` point (temp=0, temp=70), and those two
 benches print only such lines. The summary now reads them (tests/test_crossings_summary.py), and
 was written again from the same logs; every bench had given its figures.
+
+## The flow ran twice in CI
+The first cut of the routed gate-level run had the gates bench route the sequencer in its own
+folder and then simulate 6_final.v, while the flow bench routed it again for its timing: two flow
+runs of about 1.5 minutes on two threads each. The flow bench now runs the logic bench on its own
+routed netlist and prints gates_failures, which row logic_gates reads; the gates bench is gone.

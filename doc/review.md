@@ -54,4 +54,4 @@ where the README gives them.
 | U8 model without the shaper's and discriminator's offsets | the model bench takes at each corner the window's trip distances, the shaper's baseline against VREF with and without 100 pA, the discriminator's offset and hysteresis, the window comparators' delay and OUT's release level (model/bench.py, benches/model_offsets, model_comparators, model_release); the rate bench and the rate_agreement row at every corner | single runs after the merge: hits transistors/model 16/16 at tt, 16/16 at ss_cold, 17/16 at ff_hot (hit_excess -2, -2, -1, at most 0); the 1 Mcps train (make rate-transistors, tt) 55/56 hits, 48/47 resets. CI's figures are in the README |
 | U10 model linearity record cannot stand for the row | model/records.py: start positions from each corner's window, the gain to the window plus one full-scale step, the model at the lin bench's own positions and charges beside the lin bench (doc/records/lin_events_*.csv, summary.csv); the record and the datasheet label it the amplifier's gain alone | amplifier gain alone 0.018 / 0.088 / 0.058 % (tt / ss_cold / ff_hot); at the lin bench's events the model reads 0.084 / 0.316 / 0.319 % against the lin bench's 0.114 / 0.301 / 0.287 % (differences -0.031, +0.015, +0.031), `make records` of 37963c8 |
 | U9 window bench read the reset depth low | window bench: approach current switched off by BUSY, step from lines fitted before and after each event, baseline from a line after the reset (clezta/post.py, tests); then R_x from 31 to 33 segments, d = (2/33) VREF = 60.6 mV | read correctly with 31 segments window_reset_offset was 4.046 at ss_cold (missed); with 33 segments 3.935 at ss_cold, 3.563 at tt, 3.314 at ff_hot, hold with the budget at least 1.070 (ff_hot); mismatch samples hold at least 1.289 and reset at most 3.496 |
-| U11 gate-level run and boundary cells not the timed netlist | the gates bench runs the flow in its own folder and simulates its 6_final.v; spice/seq_cosim.spice uses the routed netlist's port cells (clkdlybuf4s15_1 on the inputs and RST, buf_8 on HIT and BUSY); flow/boundary.py compares them in every flow run (tests/test_boundary.py); the flow's constraints carry the channel's real output loads | gates.failures 0 on the routed netlist; flow slack 0.630 ns slow, 0.158 ns fast, 0 violations; window figures moved by at most 0.005 full-scale steps with the routed cells |
+| U11 gate-level run and boundary cells not the timed netlist | the flow bench runs the logic bench on its own routed 6_final.v (flow.gates_failures, row logic_gates), so the flow runs once; spice/seq_cosim.spice uses the routed netlist's port cells (clkdlybuf4s15_1 on the inputs and RST, buf_8 on HIT and BUSY); flow/boundary.py compares them in every flow run (tests/test_boundary.py); the flow's constraints carry the channel's real output loads | gates_failures 0 on the routed netlist; flow slack 0.630 ns slow, 0.158 ns fast, 0 violations; window figures moved by at most 0.005 full-scale steps with the routed cells |
