@@ -28,6 +28,8 @@ time and the CPU time of everything it waited for.
 | fresh-clone CI of 2520b08 (the model bench runs its device-noise, VDDP and window-gain runs at 4 pF only, about 30 s a corner instead of 70 s), empty HOME | whole CI | 13 min 48 s wall, 94.5 core-minutes; SIGNOFF PASS core, SIGNOFF PASS clezta; the same table of results |
 | fresh-clone CI of 2afe524 (2026-12-24: the idle bench with the synthesised sequencer on transistors, the function deck without its copy of the cells, the rate bench at every corner, the gates bench on its own routed netlist, the second schematic fault), empty HOME | whole CI | 8 min 58 s wall, 37.3 core-minutes; SIGNOFF PASS core, SIGNOFF PASS clezta (39 of 39 rows, 4 of 4 faults) |
 | fresh-clone CI of 3caee44 (2afe524 with the docs regenerated, the results script's table reader and one helper for the command benches' environment), empty HOME | whole CI | 9 min 34 s wall, 39.5 core-minutes; SIGNOFF PASS core, SIGNOFF PASS clezta (39 of 39 rows, 4 of 4 faults); the table of results equal to 2afe524's but for window_hold's greatest, 1.4164 against 1.4165 |
+| fresh-clone CI of 71e81aa in /tmp (no locked files beside it, so the lock check was not applicable), empty HOME | whole CI | 9 min 39 s wall, 39.2 core-minutes; SIGNOFF PASS core, SIGNOFF PASS clezta (39 of 39 rows, 4 of 4 faults) |
+| fresh-clone CI of 93e2682 in /tmp (the flow bench runs the logic bench on its routed netlist; the gates bench, a second flow run, is gone), empty HOME | whole CI | 9 min 2 s wall, 35.1 core-minutes; SIGNOFF PASS core, SIGNOFF PASS clezta (39 of 39 rows, 4 of 4 faults); the README's results |
 | idle at tt, whole channel with the synthesised sequencer on transistors, 3 us, `signoff sim --samples 0` | wall time | 3 min 15 s; idd_ma 0.74916 mA |
 | function at tt without the copy of the cells (`make`, after its build) | wall / CPU | 13.7 s / 13.8 s |
 | rate at tt (the channel's 75 us train and the model's block runs), single run | wall / CPU | 125 s / 126 s, of which the channel transient 84 to 88 s |
