@@ -10,7 +10,7 @@ XSUP vddp vdda vssa vddd vssd supply
 XPINS iref vref vthr_pin pins
 XB iref vbn vbnu vdda vssa bias
 XA in out out rst vbn vddp vdda vssa csa
-XL out sh vref vthr vbnu vddp vdda vssa vddd vssd loads
+XL out sh vref vthr vbnu vssd vddp vdda vssa vddd vssd loads
 
 * hold the amplifier in reset through the offset runs, so OUT and the shaper sit still
 * Release at 44 us; a full-scale electron charge collected over 80 ns at 47 us gives the gain.

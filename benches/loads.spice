@@ -1,8 +1,9 @@
 * Clezta charge amplifier loads
 * what OUT drives in the channel: the shaper with the discriminator on its output, the window
 * comparators, the wires, and the sequencer inputs behind the comparators
-.subckt loads OUT SH VREF VTHR VBNU VDDP VDDA VSSA VDDD VSSD
-XSHAPER OUT SH SH VREF VBNU VDDA VSSA shaper
+* decks without the sequencer tie HOLD to VSSD, which keeps the shaper's hold switch open
+.subckt loads OUT SH VREF VTHR VBNU HOLD VDDP VDDA VSSA VDDD VSSD
+XSHAPER OUT SH SH VREF VBNU HOLD VDDA VSSA shaper
 XWINDOW OUT WHI WLO VREF VBNU VDDP VDDA VDDD VSSA VSSD window
 XDISC SH VTHR DISC VBNU VDDA VDDD VSSA VSSD comp
 CWOUT OUT VSSA 100f

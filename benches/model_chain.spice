@@ -13,7 +13,7 @@ XSUP vddp vdda vssa vddd vssd supply
 XPINS iref vref vthr pins
 XB iref vbn vbnu vdda vssa bias
 XA in out out rst vbn vddp vdda vssa csa
-XL out sh vref vthr vbnu vddp vdda vssa vddd vssd loads
+XL out sh vref vthr vbnu vssd vddp vdda vssa vddd vssd loads
 
 * reset for 1 us, then one event over the 80 ns collection time at 3 us
 VRST rsts 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)

@@ -15,7 +15,7 @@ XSUP vddp vdda vssa vddd vssd supply
 XPINS iref vref vthr pins
 XB iref vbn vbnu vdda vssa bias
 XA in out out rst vbn vddp vdda vssa csa
-XL out sh vref vthr vbnu vddp vdda vssa vddd vssd loads
+XL out sh vref vthr vbnu vssd vddp vdda vssa vddd vssd loads
 
 * reset for 1 us, then the switch stays open; no event. RST is driven as in the channel: the
 * sequencer's output cell, sky130_fd_sc_hd__clkdlybuf4s15_1 on VDDD (spice/seq_cosim.spice), and

@@ -13,7 +13,7 @@ XSUP vddp vdda vssa vddd vssd supply
 XPINS iref vref vthr pins
 XB iref vbn vbnu vdda vssa bias
 XA in out out rst vbn vddp vdda vssa csa
-XL out sh vref vthr vbnu vddp vdda vssa vddd vssd loads
+XL out sh vref vthr vbnu vssd vddp vdda vssa vddd vssd loads
 VRST rst 0 0
 
 * noiseless DC path across Cf: IPOS moves OUT by IPOS x 1 GOhm

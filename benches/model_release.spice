@@ -15,7 +15,7 @@ XSUP vddp vdda vssa vddd vssd supply
 XPINS iref vref vthr pins
 XB iref vbn vbnu vdda vssa bias
 XA in out out rst vbn vddp vdda vssa csa
-XL out sh vref vthr vbnu vddp vdda vssa vddd vssd loads
+XL out sh vref vthr vbnu vssd vddp vdda vssa vddd vssd loads
 
 * power-up reset for 1 us; then OUT is taken 1.5 full-scale steps up (1.5 us) and reset for the
 * sequencer's 600 ns (2.5 us), then 1.5 steps down (4 us) and reset again (5 us). RST is driven as

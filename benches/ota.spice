@@ -13,7 +13,7 @@ VIN ins 0 1.3
 RIN ins in 300
 CWIN in vssa 100f
 
-XS in sh fbk vref vbnu vdda vssa shaper
+XS in sh fbk vref vbnu vssd vdda vssa shaper
 XDISC sh vthr disc vbnu vdda vddd vssa vssd comp
 CWSH sh vssa 50f
 CDISC disc vssd 10f

@@ -13,7 +13,7 @@ XB iref vbn vbnu vdda vssa bias
 XD in tst 0 detector ileak=0
 RTST tst 0 50
 XA in out fb rst vbn vddp vdda vssa csa
-XL out sh vref vthr vbnu vddp vdda vssa vddd vssd loads
+XL out sh vref vthr vbnu vssd vddp vdda vssa vddd vssd loads
 VRST rst 0 {reset*vdd}
 
 * DC path across Cf for the open switch: 1 GOhm, noiseless, pole at 4 kHz

@@ -11,7 +11,7 @@ XSUP vddp vdda vssa vddd vssd supply stepp=1m stepa=1m stepd=1m tp=2.5u ta=4.5u 
 XPINS iref vref vthr pins
 XB iref vbn vbnu vdda vssa bias
 XA in out out rst vbn vddp vdda vssa csa
-XL out sh vref vthr vbnu vddp vdda vssa vddd vssd loads
+XL out sh vref vthr vbnu vssd vddp vdda vssa vddd vssd loads
 
 * reset for 1 us, then the switch stays open
 * RST stands for the sequencer's output, held at VSSD between resets, so a VDDD step does not

@@ -10,7 +10,7 @@ XSUP vddp vdda vssa vddd vssd supply
 XPINS iref vref vthr pins
 XB iref vbn vbnu vdda vssa bias
 XA in out out rst vbn vddp vdda vssa csa
-XL out sh vref vthr vbnu vddp vdda vssa vddd vssd loads
+XL out sh vref vthr vbnu vssd vddp vdda vssa vddd vssd loads
 
 * reset for 1 us, then a full-scale electron step with a 1 ns edge at 2 us
 VRST rsts 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)

@@ -12,7 +12,7 @@ VIN ins 0 pwl(0 1.3 4u 1.3 4.001u 1.3445)
 RIN ins in 300
 CWIN in vssa 100f
 
-XS in sh sh vref vbnu vdda vssa shaper
+XS in sh sh vref vbnu vssd vdda vssa shaper
 XDISC sh vthr disc vbnu vdda vddd vssa vssd comp
 CWSH sh vssa 50f
 CDISC disc vssd 10f

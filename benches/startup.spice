@@ -35,7 +35,7 @@ XB iref vbn vbnu vdda vssa bias
 XD in tst 0 detector
 RT tst 0 50
 XA in out out rst vbn vddp vdda vssa csa
-XL out sh vref vthr vbnu vddp vdda vssa vddd vssd loads
+XL out sh vref vthr vbnu vssd vddp vdda vssa vddd vssd loads
 RRST SD rst 100
 
 .include integration.spice
