@@ -15,7 +15,8 @@ XPINS iref vref vthr pins
 * detector, leakage of the sign opposite to the count
 * Each step of TEST is one event over the 80 ns CZT collection time: -17.8 mV is a full-scale
 * electron charge. Three full-scale hole events take OUT past the low threshold at 4.5 us. The
-* two electron events after that reset take it past the high threshold at 7.2 us.
+* electron event at 5.5 us comes in the blanking after that reset, once HOLD has opened, and is not
+* counted; the one at 6.2 us is, and takes OUT past the high threshold.
 XDET in tst 0 detector ileak=100p
 RTST tsts tst 50
 VTST tsts 0 pwl(
@@ -25,8 +26,8 @@ VTST tsts 0 pwl(
 + 3.5u -21.36m    3.58u -3.56m
 + 4.0u -3.56m     4.08u 14.24m
 + 4.5u 14.24m     4.58u 32.04m
-+ 6.55u 32.04m    6.63u 14.24m
-+ 7.2u 14.24m     7.28u -3.56m)
++ 5.5u 32.04m     5.58u 14.24m
++ 6.2u 14.24m     6.28u -3.56m)
 
 XCHAN in iref vref vthr clk rst_n pol hit busy vddp vdda vssa vddd vssd channel
 XCTL clk rst_n pol hit busy controls

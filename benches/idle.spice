@@ -9,8 +9,8 @@
 .include ../spice/channel.spice
 
 * synthesised sequencer on transistors in the channel's place for the logic
-.subckt seq clk rst_n whi wlo disc pol rst hit busy VDDD VSSD
-XCELLS clk rst_n whi wlo disc pol rst hit busy VDDD VSSD seq_cells
+.subckt seq clk rst_n whi wlo disc pol rst hold hit busy VDDD VSSD
+XCELLS clk rst_n whi wlo disc pol rst hold hit busy VDDD VSSD seq_cells
 .ends seq
 
 * supplies and pins

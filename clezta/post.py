@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from clezta import local, measure
+from model import clezta as model_clezta
 
 
 # charge amplifier baseline over the corners, with room for the pedestal
@@ -62,11 +63,11 @@ FUNCTION_HITS = [
     (0.0, 2.3, 0),    # power-up reset and blanking
     (2.3, 2.9, 1),    # full-scale photon
     (2.9, 3.5, 0),    # a fifth of full scale, under the threshold
-    (3.5, 6.55, 0),   # three full-scale holes, the window trip, its reset and blanking
-    (6.55, 7.2, 0),   # full-scale photon 1 us after the reset pulse, inside the blanking
-    (7.2, 8.0, 1),    # full-scale photon after blanking, which trips the window and is counted
+    (3.5, 5.5, 0),    # three full-scale holes, the window trip and its reset
+    (5.5, 6.2, 0),    # full-scale photon in the blanking after the reset, once HOLD has opened
+    (6.2, 8.0, 1),    # full-scale photon after blanking, which trips the window and is counted
 ]
-FUNCTION_RESETS = [(1.0, 4.5, 0), (4.5, 5.2, 1), (5.2, 7.2, 0), (7.2, 8.0, 1)]
+FUNCTION_RESETS = [(1.0, 4.5, 0), (4.5, 5.2, 1), (5.2, 6.2, 0), (6.2, 8.0, 1)]
 
 
 # the power-up reset pulse ends before this time (us); a reset that starts later is a window's
@@ -144,8 +145,30 @@ LIN_EVENTS = [
 ]
 
 
-def lin(folder):
-    time, shaped, out = measure.read_table(folder / "lin.txt", 2)
+# the lin bench's resets at its end (us), each followed by a full-scale electron event that arrives
+# as blanking ends, the first with 100 pA of leakage into IN, the second with 100 pA out of it
+LIN_BLANK_RESETS = [27.0, 30.54]
+# the shaper's baseline for those events is read this long after each, once its pulse has gone (us)
+LIN_BLANK_BASELINE = (1.5, 1.9)
+
+
+def lin_blank_event(us, hold, test, reset_us, blank_us):
+    """Start of the event after the reset at reset_us, which must arrive as blanking ends: HOLD's
+    fall plus the sequencer's blanking."""
+    logic_high = 0.5 * np.max(hold)
+    if logic_high < 0.5:
+        raise measure.MeasureError("HOLD never reached 1 V")
+    opened = measure.crossing(us, hold, logic_high, reset_us, -1)
+    before = measure.level(us, test, opened, opened + 0.05)
+    start = measure.crossing(us, test, before - 0.5e-3, opened, -1) - 0.08 * 0.5e-3 / 17.8e-3
+    if abs(start - (opened + blank_us)) > 0.005:
+        raise measure.MeasureError(f"the event after the reset at {reset_us} us starts {(start - opened) * 1e3:.1f} ns "
+                                   f"after HOLD opens, where the sequencer's blanking ends {blank_us * 1e3:.0f} ns after it")
+    return start
+
+
+def lin(folder, sequencer_rtl=None):
+    time, shaped, out, hold, test = measure.read_table(folder / "lin.txt", 4)
     us = time * 1e6
     charges, peaks = [], []
     for start, charge in LIN_EVENTS:
@@ -155,6 +178,19 @@ def lin(folder):
         charges.append(charge * FULL_SCALE_ELECTRONS)
         position = measure.level(us, out, start - 0.1, start)
         print(f"{charge:+.2f} FS at {start:5.1f} us, OUT {position:.4f} V: peak {peaks[-1] * 1e3:+.3f} mV")
+
+    # events at the end of blanking, against the baseline that the shaper then holds with leakage
+    try:
+        phases = model_clezta.read_phases(*([sequencer_rtl] if sequencer_rtl else []))
+    except model_clezta.ModelError as error:
+        raise measure.MeasureError(str(error)) from None
+    for reset_us, leakage in zip(LIN_BLANK_RESETS, ("into", "out of")):
+        start = lin_blank_event(us, hold, test, reset_us, phases["BLANK"] * 1e6)
+        base = measure.level(us, shaped, start + LIN_BLANK_BASELINE[0], start + LIN_BLANK_BASELINE[1])
+        peaks.append(measure.pulse_peak(us, shaped, start, start + 0.6, base, 1))
+        charges.append(FULL_SCALE_ELECTRONS)
+        print(f"+1.00 FS at {start:.3f} us as blanking ends, 100 pA {leakage} IN: peak {peaks[-1] * 1e3:+.3f} mV "
+              f"from the shaper's later baseline {base:.5f} V")
     inl, slope = measure.nonlinearity_percent(charges, peaks, FULL_SCALE_ELECTRONS)
     measure.print_figure("inl_pct", inl)
     measure.print_figure("fs_peak_mv", slope * FULL_SCALE_ELECTRONS * 1e3)
@@ -232,15 +268,24 @@ def window(folder):
 # the sequencer's clock period (100 MHz)
 CLOCK_US = 0.01
 
+# recovery bench: the full-scale event that scales the residual, and the runs of its deck as
+# (file, event sign); the files end in _in for 100 pA of leakage into IN and _out for 100 pA out
+RECOVERY_EVENT_US = 5.2
+RECOVERY_RUNS = [("recovery_electrons_in.txt", 1), ("recovery_holes_in.txt", -1),
+                 ("recovery_electrons_out.txt", 1), ("recovery_holes_out.txt", -1)]
+# the specification's recovery is read from this long after the reset pulse ends
+RECOVERY_AFTER_US = 2.0
+
 
 def recovery_side(path, side):
-    """Largest distance of the shaper's clock-period means from its baseline, from 2 us after the
-    reset, in % of the full-scale peak."""
-    time, shaped, out, reset = measure.read_table(path, 3)
+    """One run of the recovery bench: the shaper's residual 2 us after the reset pulse and from the
+    end of blanking on, each the largest distance of a clock period's mean from the baseline in %
+    of the full-scale peak, the dead time from RST's rise to BUSY's fall, and the extra resets."""
+    time, shaped, out, reset, busy = measure.read_table(path, 4)
     us = time * 1e6
     check_baseline(us, out, path.name)
-    if np.max(reset) < 1.0:
-        raise measure.MeasureError(f"{path.name}: RST never reached 1 V")
+    if np.max(reset) < 1.0 or np.max(busy) < 1.0:
+        raise measure.MeasureError(f"{path.name}: RST or BUSY never reached 1 V")
     logic_high = 0.5 * np.max(reset)
     base = measure.level(us, shaped, 1.5, 1.85)
     pulses = measure.rising_edges(us, reset, logic_high)
@@ -248,27 +293,36 @@ def recovery_side(path, side):
     if pulses.size == 0:
         raise measure.MeasureError(f"{path.name}: the 3.5 full-scale event gave no reset")
     pulse_end = measure.crossing(us, reset, logic_high, pulses[0], -1)
-    if pulse_end + 2.0 >= 4.65:
+    blank_end = measure.crossing(us, busy, 0.5 * np.max(busy), pulses[0], -1)
+    if blank_end < pulse_end:
+        raise measure.MeasureError(f"{path.name}: BUSY fell at {blank_end:.3f} us, before the reset pulse ended")
+    stop = RECOVERY_EVENT_US - 0.05
+    if pulse_end + RECOVERY_AFTER_US >= stop:
         raise measure.MeasureError(f"{path.name}: the reset ended at {pulse_end:.3f} us, too late to judge")
     # each 10 ns clock period is averaged: the clock kicks the shaper for a fraction of a ns at every
     # edge, in the baseline as much as after the reset, and that kick is no error of the baseline
-    means = measure.period_means(us, shaped, pulse_end + 2.0, 4.65, CLOCK_US)
-    residual = float(np.max(np.abs(means - base)))
-    mask = (us >= pulse_end + 2.0) & (us <= 4.65)
+    late = measure.period_means(us, shaped, pulse_end + RECOVERY_AFTER_US, stop, CLOCK_US)
+    counting = measure.period_means(us, shaped, blank_end, stop, CLOCK_US)
+    residual = float(np.max(np.abs(late - base)))
+    blank_residual = float(np.max(np.abs(counting - base)))
+    mask = (us >= pulse_end + RECOVERY_AFTER_US) & (us <= stop)
     kick = float(np.max(np.abs(shaped[mask] - base)))
-    peak = measure.pulse_peak(us, shaped, 4.7, 5.1, measure.level(us, shaped, 4.55, 4.65), side)
-    percent = 100.0 * residual / abs(peak)
-    print(f"{path.name}: reset {pulses[0]:.3f} to {pulse_end:.3f} us, baseline {base:.5f} V, "
-          f"residual {residual * 1e6:.1f} uV over {means.size} clock periods, largest sample "
-          f"{kick * 1e6:.1f} uV from the baseline, full-scale peak {peak * 1e3:+.3f} mV, "
-          f"{pulses.size} reset(s) after 1 us")
-    return percent, pulses.size - 1
+    before = measure.level(us, shaped, stop - 0.1, stop)
+    peak = measure.pulse_peak(us, shaped, RECOVERY_EVENT_US, RECOVERY_EVENT_US + 0.4, before, side)
+    dead = blank_end - pulses[0]
+    print(f"{path.name}: reset {pulses[0]:.3f} to {pulse_end:.3f} us, blanking to {blank_end:.3f} us "
+          f"(dead time {dead * 1e3:.0f} ns), baseline {base:.5f} V, residual {residual * 1e6:.1f} uV "
+          f"2 us after the pulse and {blank_residual * 1e6:.1f} uV from the end of blanking on, largest "
+          f"sample {kick * 1e6:.1f} uV, full-scale peak {peak * 1e3:+.3f} mV, {pulses.size} reset(s) after 1 us")
+    return {"residual_pct": 100.0 * residual / abs(peak), "blank_end_pct": 100.0 * blank_residual / abs(peak),
+            "dead_time_us": dead, "extra_resets": pulses.size - 1}
 
 
 def recovery(folder):
-    sides = [recovery_side(folder / "recovery_electrons.txt", 1), recovery_side(folder / "recovery_holes.txt", -1)]
-    measure.print_figure("residual_pct", max(percent for percent, _ in sides))
-    measure.print_figure("extra_resets", sum(extra for _, extra in sides))
+    runs = [recovery_side(folder / name, side) for name, side in RECOVERY_RUNS]
+    for name in ("residual_pct", "blank_end_pct", "dead_time_us"):
+        measure.print_figure(name, max(run[name] for run in runs))
+    measure.print_figure("extra_resets", sum(run["extra_resets"] for run in runs))
 
 
 # psr bench: each supply source steps by 1 mV at these times (us); a full-scale event follows

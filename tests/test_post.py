@@ -131,56 +131,94 @@ def test_window_missing_file_fails(tmp_path):
         post.window(tmp_path)
 
 
-def recovery_waveforms(side, tail):
-    """Shaper after a reset from 1.97 to 2.57 us: an exponential tail `tail` V at the pulse end."""
-    us = np.arange(0, 5.1, 0.002)
+RECOVERY_FILES = [name for name, _ in post.RECOVERY_RUNS]
+
+
+def recovery_waveforms(side, tail, blank_end=3.26):
+    """Shaper after a reset pulse from 2.37 to 2.78 us: an exponential tail `tail` V at the pulse end;
+    BUSY from the window's request at 1.95 us to the end of blanking."""
+    us = np.arange(0, 5.6, 0.002)
     time = us * 1e-6
     shaped = np.full(us.shape, 1.0003)
-    after = us >= 2.57
-    shaped[after] += tail * np.exp(-(us[after] - 2.57) / 0.5)
-    shaped += measure.crrc2(time, TAU, side * 0.0443, 4.7e-6)
+    after = us >= 2.78
+    shaped[after] += tail * np.exp(-(us[after] - 2.78) / 0.5)
+    shaped += measure.crrc2(time, TAU, side * 0.0443, 5.2e-6)
     out = np.full(us.shape, 1.3)
-    reset = np.where((us >= 1.97) & (us < 2.57), 1.8, 0.0)
-    return time, shaped, out, reset
+    reset = np.where((us >= 2.37) & (us < 2.78), 1.8, 0.0)
+    busy = np.where(((us >= 1.95) & (us < blank_end)) | (us < 0.95), 1.8, 0.0)
+    return time, shaped, out, reset, busy
 
 
-@pytest.mark.parametrize("electron_tail,hole_tail", [(0.01, 0.001), (0.001, -0.01)])
-def test_recovery_takes_the_worse_side(tmp_path, capsys, electron_tail, hole_tail):
-    write_table(tmp_path / "recovery_electrons.txt", *recovery_waveforms(1, electron_tail))
-    write_table(tmp_path / "recovery_holes.txt", *recovery_waveforms(-1, hole_tail))
+def write_recovery(folder, tails, blank_ends=None):
+    for index, ((name, side), tail) in enumerate(zip(post.RECOVERY_RUNS, tails)):
+        blank_end = blank_ends[index] if blank_ends else 3.26
+        write_table(folder / name, *recovery_waveforms(side, tail, blank_end))
+
+
+def printed_figure(printed, name):
+    return float(printed.split(f"{name} = ")[1].split()[0])
+
+
+FULL_SCALE_PEAK_V = 0.2707 * 0.0443
+
+
+@pytest.mark.parametrize("tails", [(0.01, 0.001, 0.0, -0.002), (0.001, 0.0, -0.002, -0.01)])
+def test_recovery_takes_the_worse_run(tmp_path, capsys, tails):
+    write_recovery(tmp_path, tails)
     post.recovery(tmp_path)
     printed = capsys.readouterr().out
-    residual = float(printed.split("residual_pct = ")[1].split()[0])
-    worst = max(abs(electron_tail), abs(hole_tail)) * np.exp(-4.0)
-    assert residual == pytest.approx(100 * worst / (0.2707 * 0.0443), rel=0.03)
+    worst = max(abs(tail) for tail in tails)
+    # 2 us after the pulse, and from the end of blanking at 3.26 us on
+    assert printed_figure(printed, "residual_pct") == pytest.approx(100 * worst * np.exp(-4.0) / FULL_SCALE_PEAK_V, rel=0.03)
+    assert printed_figure(printed, "blank_end_pct") == pytest.approx(
+        100 * worst * np.exp(-0.48 / 0.5) / FULL_SCALE_PEAK_V, rel=0.03)
+    assert printed_figure(printed, "dead_time_us") == pytest.approx(0.89, abs=0.003)
+
+
+@pytest.mark.parametrize("blank_ends", [(3.26, 3.5, 3.26, 3.3), (3.3, 3.26, 3.5, 3.26)])
+def test_recovery_dead_time_takes_the_longest(tmp_path, capsys, blank_ends):
+    write_recovery(tmp_path, (0.0, 0.0, 0.0, 0.0), blank_ends)
+    post.recovery(tmp_path)
+    assert printed_figure(capsys.readouterr().out, "dead_time_us") == pytest.approx(3.5 - 2.37, abs=0.003)
 
 
 def test_recovery_averages_the_clock_kick(tmp_path, capsys):
     """A 0.3 ns kick of 0.5 mV after every clock edge, in the baseline too, is no residual; a tail is."""
     sides = {}
     for tail in (0.0, 0.01):
-        time, shaped, out, reset = recovery_waveforms(1, tail)
+        time, shaped, out, reset, busy = recovery_waveforms(1, tail)
         us = time * 1e6
-        edges = np.arange(0, 510) * 0.01
+        edges = np.arange(0, 560) * 0.01
         kicks = (edges[:, None] + np.linspace(0, 0.0003, 7)).ravel()
         fine = np.unique(np.concatenate([us, kicks, edges - 1e-6, edges + 0.0003 + 1e-6]))
         phase = fine - np.floor(fine / 0.01 + 1e-6) * 0.01
         shaped = np.interp(fine, us, shaped) + np.where(phase <= 0.0003 + 1e-9, 0.0005, 0.0)
-        out = np.full(fine.shape, 1.3)
-        reset = np.interp(fine, us, reset)
-        write_table(tmp_path / "recovery_electrons.txt", fine * 1e-6, shaped, out, reset)
-        write_table(tmp_path / "recovery_holes.txt", *recovery_waveforms(-1, 0.0))
+        write_recovery(tmp_path, (0.0, 0.0, 0.0, 0.0))
+        write_table(tmp_path / RECOVERY_FILES[0], fine * 1e-6, shaped, np.full(fine.shape, 1.3),
+                    np.interp(fine, us, reset), np.interp(fine, us, busy))
         post.recovery(tmp_path)
-        printed = capsys.readouterr().out
-        sides[tail] = float(printed.split("residual_pct = ")[1].split()[0])
+        sides[tail] = printed_figure(capsys.readouterr().out, "residual_pct")
     # the kick alone would read 0.0005 / 0.012 = 4 %
     assert sides[0.0] < 0.05
-    assert sides[0.01] == pytest.approx(100 * 0.01 * np.exp(-4.0) / (0.2707 * 0.0443), rel=0.05)
+    assert sides[0.01] == pytest.approx(100 * 0.01 * np.exp(-4.0) / FULL_SCALE_PEAK_V, rel=0.05)
 
 
 def test_recovery_garbled_file_fails(tmp_path):
-    write_table(tmp_path / "recovery_electrons.txt", *recovery_waveforms(1, 0.01))
-    (tmp_path / "recovery_holes.txt").write_text("0 1 0 1 0 x\n")
+    write_recovery(tmp_path, (0.01, 0.0, 0.0, 0.0))
+    (tmp_path / RECOVERY_FILES[1]).write_text("0 1 0 1 0 x 0 0\n")
+    with pytest.raises(measure.MeasureError):
+        post.recovery(tmp_path)
+
+
+def test_recovery_missing_run_fails(tmp_path):
+    write_recovery(tmp_path, (0.01, 0.0, 0.0, 0.0))
+    (tmp_path / RECOVERY_FILES[3]).unlink()
+    with pytest.raises(measure.MeasureError):
+        post.recovery(tmp_path)
+
+
+def test_recovery_blanking_that_ends_inside_the_pulse_fails(tmp_path):
+    write_recovery(tmp_path, (0.0, 0.0, 0.0, 0.0), (3.26, 2.6, 3.26, 3.26))
     with pytest.raises(measure.MeasureError):
         post.recovery(tmp_path)
 
@@ -191,9 +229,9 @@ def function_waveforms(hits, resets, start_level=1.3):
     for t in hits:
         hit[(us >= t) & (us < t + 0.01)] = 1.8
     reset = np.zeros(us.shape)
-    reset[us < 0.7] = 1.8
+    reset[us < 0.51] = 1.8
     for t in resets:
-        reset[(us >= t) & (us < t + 0.6)] = 1.8
+        reset[(us >= t) & (us < t + 0.41)] = 1.8
     out = np.full(us.shape, start_level)
     shaped = np.full(us.shape, 1.0)
     return us * 1e-6, shaped, hit, reset, out
@@ -206,16 +244,16 @@ def function_errors(tmp_path, capsys, *args, **kwargs):
 
 
 def test_function_counts_expected_events(tmp_path, capsys):
-    assert function_errors(tmp_path, capsys, [2.45, 7.35], [4.95, 7.7]) == 0
+    assert function_errors(tmp_path, capsys, [2.45, 6.35], [4.95, 6.65]) == 0
 
 
 def test_function_counts_a_missed_and_an_extra_event(tmp_path, capsys):
-    assert function_errors(tmp_path, capsys, [7.35, 3.0], [4.95, 7.7]) == 2
-    assert function_errors(tmp_path, capsys, [2.45, 7.35], [4.95]) == 1
+    assert function_errors(tmp_path, capsys, [6.35, 3.0], [4.95, 6.65]) == 2
+    assert function_errors(tmp_path, capsys, [2.45, 6.35], [4.95]) == 1
 
 
 def test_function_false_operating_point_fails(tmp_path):
-    write_table(tmp_path / "function.txt", *function_waveforms([2.45, 7.35], [4.95, 7.7], start_level=0.5))
+    write_table(tmp_path / "function.txt", *function_waveforms([2.45, 6.35], [4.95, 6.65], start_level=0.5))
     with pytest.raises(measure.MeasureError):
         post.function(tmp_path)
 
@@ -429,7 +467,7 @@ def rate_waveforms(hits, resets, events=RATE_EVENTS, start_level=1.3):
     reset[:] = 0.0
     reset[us < 0.71] = 1.8
     for t in resets:
-        reset[(us >= t) & (us < t + 0.6)] = 1.8
+        reset[(us >= t) & (us < t + 0.41)] = 1.8
     test = np.zeros(us.shape)
     for start, electrons in events:
         step = -17.8e-3 * electrons / 11.11e3
