@@ -15,17 +15,26 @@ XSUP vddp vdda vssa vddd vssd supply
 XPINS iref vref vthr pins
 XB iref vbn vbnu vdda vssa bias
 XA in out out rst vbn vddp vdda vssa csa
-XL out sh vref vthr vbnu vssd vddp vdda vssa vddd vssd loads
+XL out sh vref vthr vbnu hold vddp vdda vssa vddd vssd loads
+
+* the sequencer's reset pulse and settling (rtl/seq.sv)
+.param trst=410n tsettle=50n
 
 * power-up reset for 1 us; then OUT is taken 1.5 full-scale steps up (1.5 us) and reset for the
-* sequencer's 600 ns (2.5 us), then 1.5 steps down (4 us) and reset again (5 us). RST is driven as
-* in the channel: the sequencer's output cell, sky130_fd_sc_hd__clkdlybuf4s15_1 on VDDD
-* (spice/seq_cosim.spice), and 20 fF of wire; IN has the channel's 50 fF of wire. A 100 Ohm source
-* with 1 ns edges instead left OUT 2.2 mV higher after the release at tt.
-VRST rstc 0 pwl(0 {vddd} 1u {vddd} 1.0001u 0 2.5u 0 2.5001u {vddd} 3.1u {vddd} 3.1001u 0
-+ 5u 0 5.0001u {vddd} 5.6u {vddd} 5.6001u 0)
+* sequencer's pulse, released at 3.1 us, then 1.5 steps down (4 us) and reset again, released at
+* 5.6 us. RST and HOLD are driven as in the channel: the sequencer's output cells,
+* sky130_fd_sc_hd__clkdlybuf4s15_1 on VDDD (spice/seq_cosim.spice), and 20 fF of wire each; IN has
+* the channel's 50 fF of wire. A 100 Ohm source with 1 ns edges instead left OUT 2.2 mV higher
+* after the release at tt.
+VRST rstc 0 pwl(0 {vddd} 1u {vddd} 1.0001u 0 {3.1u-trst} 0 {3.1001u-trst} {vddd} 3.1u {vddd} 3.1001u 0
++ {5.6u-trst} 0 {5.6001u-trst} {vddd} 5.6u {vddd} 5.6001u 0)
 XORST rstc vssd vssd vddd vddd rst sky130_fd_sc_hd__clkdlybuf4s15_1
 CWRST rst vssd 20f
+VHOLD holdc 0 pwl(0 {vddd} {1u+tsettle} {vddd} {1.0001u+tsettle} 0
++ {3.1u-trst} 0 {3.1001u-trst} {vddd} {3.1u+tsettle} {vddd} {3.1001u+tsettle} 0
++ {5.6u-trst} 0 {5.6001u-trst} {vddd} {5.6u+tsettle} {vddd} {5.6001u+tsettle} 0)
+XOHOLD holdc vssd vssd vddd vddd hold sky130_fd_sc_hd__clkdlybuf4s15_1
+CWHOLD hold vssd 20f
 CWIN in vssa 50f
 XD in tst 0 detector ileak={ileak}
 * -17.8 mV on TEST is one full-scale charge, and moves OUT up; each ramp lasts the 80 ns collection
