@@ -8,36 +8,58 @@ module seq (
     input  logic disc,
     input  logic pol,
     output logic rst,
+    output logic hold,
     output logic hit,
     output logic busy
 );
 
     // phase lengths in 10 ns clocks, loaded as length - 1
-    localparam logic [7:0] DEFER_COUNT = 8'd39;   // 400 ns
-    localparam logic [7:0] PULSE_COUNT = 8'd59;   // 600 ns
-    localparam logic [7:0] BLANK_COUNT = 8'd149;  // 1.5 us
+    localparam logic [6:0] DEFER_COUNT  = 7'd39;   // 400 ns: slowest corner's peaking time, discriminator and synchroniser delays
+    localparam logic [6:0] RESET_COUNT  = 7'd40;   // 410 ns: settling of a 4 full-scale reset, about ln(4/0.05) R_r Cf
+    localparam logic [6:0] SETTLE_COUNT = 7'd4;    // 50 ns: the amplifier's settling after the release
+    localparam logic [6:0] BLANK_COUNT  = 7'd42;   // 430 ns: return of the shaper's leakage level after HOLD opens
 
-    // phases, Gray coded
-    // Every transition flips one bit, so rst and busy decode without glitches.
-    localparam logic [1:0] IDLE  = 2'b00;
-    localparam logic [1:0] DEFER = 2'b01;
-    localparam logic [1:0] PULSE = 2'b11;
-    localparam logic [1:0] BLANK = 2'b10;
+    // phases
+    // rst, hold and busy are phase bits themselves, so each leaves a flip-flop with no decoding
+    // and cannot glitch; the last bit tells BLANK from DEFER. Blanking is hold or that bit.
+    //                                 rst hold busy blank
+    localparam logic [3:0] IDLE   = 4'b0_0_0_0;
+    localparam logic [3:0] DEFER  = 4'b0_0_1_0;
+    localparam logic [3:0] RESET  = 4'b1_1_1_0;
+    localparam logic [3:0] SETTLE = 4'b0_1_1_0;
+    localparam logic [3:0] BLANK  = 4'b0_0_1_1;
 
-    (* fsm_encoding = "none" *) logic [1:0] phase;
-    logic [7:0] count;
+    (* fsm_encoding = "none" *) logic [3:0] phase;
+    logic [$bits(DEFER_COUNT)-1:0] count;
+    logic [1:0] release_sync;
     logic [1:0] request_sync;
     logic [1:0] disc_sync;
     logic       disc_last;
+    logic       running;
     logic       request;
     logic       done;
     logic       blanking;
     logic       crossing;
 
+    // reset release
+    // rst_n falls straight into every flip-flop, but its release reaches them only through these
+    // two flip-flops, on a clock edge that the flow times. A release that races the clock then
+    // moves the sequence by one clock and can never leave the count or the phase half loaded,
+    // whatever the phase lengths. The first takes rst_n, high whenever it is out of reset, in
+    // place of a constant, which would need a tie cell.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            release_sync <= 2'b00;
+        else
+            release_sync <= {release_sync[0], rst_n};
+    end
+
+    assign running = release_sync[1];
+
     // synchronisers
     // whi and wlo are both level requests, so one synchroniser serves their OR.
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge running) begin
+        if (!running) begin
             request_sync <= 2'b00;
             disc_sync    <= 2'b00;
             disc_last    <= 1'b0;
@@ -49,17 +71,16 @@ module seq (
     end
 
     assign request  = request_sync[1];
-    assign done     = (count == 8'd0);
-    assign blanking = phase[1];
+    assign done     = (count == '0);
+    assign blanking = phase[2] | phase[0];
 
     // phase sequence and shared down-counter
-    // rst_n low parks the sequencer at the start of a pulse. PULSE_COUNT is odd, so the first
-    // decrement after the release flips bit 0 alone: a release that races the clock can only
-    // lengthen the pulse by one clock, never corrupt the count.
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            phase <= PULSE;
-            count <= PULSE_COUNT;
+    // rst_n low parks the sequencer at the start of a reset. A request in SETTLE or BLANK resets
+    // at once, since the shaper holds nothing countable then; one in RESET is ignored.
+    always_ff @(posedge clk or negedge running) begin
+        if (!running) begin
+            phase <= RESET;
+            count <= RESET_COUNT;
         end else begin
             case (phase)
                 IDLE: begin
@@ -70,29 +91,45 @@ module seq (
                 end
                 DEFER: begin
                     if (done) begin
-                        phase <= PULSE;
-                        count <= PULSE_COUNT;
+                        phase <= RESET;
+                        count <= RESET_COUNT;
                     end else begin
-                        count <= count - 8'd1;
+                        count <= count - 1'b1;
                     end
                 end
-                PULSE: begin
+                RESET: begin
                     if (done) begin
+                        phase <= SETTLE;
+                        count <= SETTLE_COUNT;
+                    end else begin
+                        count <= count - 1'b1;
+                    end
+                end
+                SETTLE: begin
+                    if (request) begin
+                        phase <= RESET;
+                        count <= RESET_COUNT;
+                    end else if (done) begin
                         phase <= BLANK;
                         count <= BLANK_COUNT;
                     end else begin
-                        count <= count - 8'd1;
+                        count <= count - 1'b1;
                     end
                 end
-                default: begin
+                BLANK: begin
                     if (request) begin
-                        phase <= PULSE;
-                        count <= PULSE_COUNT;
+                        phase <= RESET;
+                        count <= RESET_COUNT;
                     end else if (done) begin
                         phase <= IDLE;
                     end else begin
-                        count <= count - 8'd1;
+                        count <= count - 1'b1;
                     end
+                end
+                // unused codes
+                default: begin
+                    phase <= RESET;
+                    count <= RESET_COUNT;
                 end
             endcase
         end
@@ -103,15 +140,16 @@ module seq (
     // active when blanking ends is not counted.
     assign crossing = pol ? (disc_sync[1] & ~disc_last) : (~disc_sync[1] & disc_last);
 
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n)
+    always_ff @(posedge clk or negedge running) begin
+        if (!running)
             hit <= 1'b0;
         else
             hit <= crossing & ~blanking;
     end
 
     // outputs
-    assign rst  = phase[1] & phase[0];
-    assign busy = phase[1] | phase[0];
+    assign rst  = phase[3];
+    assign hold = phase[2];
+    assign busy = phase[1];
 
 endmodule

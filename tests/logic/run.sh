@@ -31,12 +31,55 @@ elif [ $# -ne 0 ]; then
     exit 1
 fi
 
+# phase lengths from rtl/seq.sv
+# The gate netlist keeps no localparams, so both runs read the four counts here, each from its one
+# line: localparam logic [W-1:0] NAME_COUNT = W'dN;   // T ns: reason, with T = (N + 1) * 10.
+rtl=$root/rtl/seq.sv
+if [ ! -f "$rtl" ]; then
+    echo "error: missing $rtl" >&2
+    exit 1
+fi
+lengths=""
+for name in DEFER RESET SETTLE BLANK; do
+    declared=$(grep -E "\b${name}_COUNT\b[[:space:]]*=" "$rtl" || true)
+    if [ "$(printf '%s\n' "$declared" | grep -c .)" -ne 1 ]; then
+        echo "error: $rtl declares ${name}_COUNT on $(printf '%s\n' "$declared" | grep -c .) lines, not one" >&2
+        exit 1
+    fi
+    pattern="^    localparam logic \[([0-9]+):0\] ${name}_COUNT +=  *([0-9]+)'d([0-9]+); +// ([0-9]+) ns: [^ ].*$"
+    if ! [[ $declared =~ $pattern ]]; then
+        echo "error: unexpected form of ${name}_COUNT in $rtl: $declared" >&2
+        exit 1
+    fi
+    top=${BASH_REMATCH[1]}
+    size=${BASH_REMATCH[2]}
+    count=$((10#${BASH_REMATCH[3]}))
+    comment_ns=$((10#${BASH_REMATCH[4]}))
+    if [ "$size" -ne $((top + 1)) ] || [ "$count" -ge $((1 << size)) ]; then
+        echo "error: ${name}_COUNT = $count does not fit its $((top + 1))-bit declaration" >&2
+        exit 1
+    fi
+    if [ "$comment_ns" -ne $(((count + 1) * 10)) ]; then
+        echo "error: ${name}_COUNT = $count is $(((count + 1) * 10)) ns, its comment says $comment_ns ns" >&2
+        exit 1
+    fi
+    defines+=("-DSEQ_${name}_COUNT=$count")
+    lengths="$lengths ${name,,} $((count + 1))"
+done
+echo "phase lengths from rtl/seq.sv (clocks):$lengths"
+
 # compile
+# Icarus reads an undefined macro as empty with only a warning, so any such warning fails here.
 echo "compiling ${sources[*]##*/} with tests/logic/seq_tb.sv"
 if ! iverilog -g2012 "${defines[@]}" -o "$work/seq_tb.vvp" "${sources[@]}" \
         "$root/tests/logic/seq_tb.sv" > "$work/compile.log" 2>&1; then
     cat "$work/compile.log"
     echo "error: iverilog failed" >&2
+    exit 1
+fi
+if grep -q 'macro .* undefined' "$work/compile.log"; then
+    cat "$work/compile.log"
+    echo "error: an undefined macro in the bench" >&2
     exit 1
 fi
 
