@@ -4,7 +4,7 @@
 Synthesises rtl/seq.sv with Yosys on the hd cells and writes build/seq.spice, the sequencer on
 transistors, which feeds benches/idle.spice (the channel's idle supply current with its sequencer
 switching). The whole-channel decks run the logic co-simulated (spice/seq_cosim.spice), and the
-gates bench simulates the flow's routed netlist, not this one; the Verilog written beside it
+flow bench simulates its own routed netlist, not this one; the Verilog written beside it
 (build/seq_gates.v) is for reading only.
 """
 
@@ -19,12 +19,13 @@ from decimal import Decimal
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-PORTS = ["clk", "rst_n", "whi", "wlo", "disc", "pol", "rst", "hit", "busy"]
+PORTS = ["clk", "rst_n", "whi", "wlo", "disc", "pol", "rst", "hold", "hit", "busy"]
 SUPPLIES = {"VGND": "VSSD", "VNB": "VSSD", "VPB": "VDDD", "VPWR": "VDDD"}
-MAX_FLIP_FLOPS = 16
+MAX_FLIP_FLOPS = 20
 BUFFER = ("sky130_fd_sc_hd__buf_1", "A", "X")
 # the pins that leave the channel get a strong driver: a flip-flop's own output reaches only half
-# the swing in one clock at the slow corner with 1 pF on the pin
+# the swing in one clock at the slow corner with 1 pF on the pin; RST and HOLD stay inside, each
+# on a switch driver's gate and its wire
 OUTPUT_DRIVER = ("sky130_fd_sc_hd__buf_4", "A", "X")
 DRIVEN_PORTS = ["hit", "busy"]
 
