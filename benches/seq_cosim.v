@@ -3,19 +3,20 @@
 // behind one input and one output vector, since vlnggen reorders separate ports; the first bit of
 // each vector in the d_cosim instance is its most significant one here:
 //   in  = {rst_n, whi, wlo, disc, pol}
-//   out = {~rst, hit, ~busy}
+//   out = {~rst, ~hold, hit, ~busy}
 // The 100 MHz clock is made here, with its edges at 0.1 ns and 5.1 ns of each 10 ns period (the
 // mid-points of the bench's former analog clock, 0.2 ns edges from 0 and 5 ns); an ngspice digital
 // source for it gave "time reversal" errors (spice/seq_cosim.spice).
-// d_cosim holds every output at 0 until the logic's first step after the operating point, so RST
-// and BUSY, which are high in reset, leave here inverted and are inverted back at the instance:
-// the operating point then has the reset switch closed, as with the transistor sequencer.
+// d_cosim holds every output at 0 until the logic's first step after the operating point, so RST,
+// HOLD and BUSY, which are high in reset, leave here inverted and are inverted back at the
+// instance: the operating point then has the reset and hold switches closed, as with the
+// transistor sequencer.
 
 `timescale 1ps/1ps
 
 module seq_cosim (
     input  wire [4:0] in,
-    output wire [2:0] out
+    output wire [3:0] out
 );
 
     localparam integer HALF_PERIOD_PS = 5000;
@@ -27,7 +28,7 @@ module seq_cosim (
         forever #HALF_PERIOD_PS clk = ~clk;
     end
 
-    wire rst, hit, busy;
+    wire rst, hold, hit, busy;
 
     seq dut (
         .clk  (clk),
@@ -37,10 +38,11 @@ module seq_cosim (
         .disc (in[1]),
         .pol  (in[0]),
         .rst  (rst),
+        .hold (hold),
         .hit  (hit),
         .busy (busy)
     );
 
-    assign out = {~rst, hit, ~busy};
+    assign out = {~rst, ~hold, hit, ~busy};
 
 endmodule

@@ -6,7 +6,7 @@
 * - each analog input (RST_N, WHI, WLO, DISC, POL) drives the input of a real
 *   sky130_fd_sc_hd__clkdlybuf4s15_1 on VDDD/VSSD (the flow's input buffer), whose output enters
 *   the logic through an adc_bridge at half of vddd (10 ps);
-* - RST is driven by a real sky130_fd_sc_hd__clkdlybuf4s15_1, HIT and BUSY by real
+* - RST and HOLD are each driven by a real sky130_fd_sc_hd__clkdlybuf4s15_1, HIT and BUSY by real
 *   sky130_fd_sc_hd__buf_8 (the flow's output buffers, sized for the 1 pF pins of flow/constraint.sdc),
 *   each fed from a dac_bridge with 0.1 ns edges;
 * - the 100 MHz clock is made inside the logic (benches/seq_cosim.v) at the phase of the bench's
@@ -25,7 +25,7 @@
 * the clock tree's load on CLK, and the inner cells' gate delays (the logic is zero-delay).
 * The cell subcircuits below are the kit's, with junction areas as scripts/seq_netlist.py adds them.
 
-.subckt seq clk rst_n whi wlo disc pol rst hit busy VDDD VSSD
+.subckt seq clk rst_n whi wlo disc pol rst hold hit busy VDDD VSSD
 
 * inputs: the flow's input buffers, then into the logic
 XIRSTN rst_n VSSD VSSD VDDD VDDD rst_n_c sky130_fd_sc_hd__clkdlybuf4s15_1
@@ -37,14 +37,15 @@ AIN [rst_n_c whi_c wlo_c disc_c pol_c] [rst_n_d whi_d wlo_d disc_d pol_d] seq_in
 .model seq_in adc_bridge in_low={vddd/2} in_high={vddd/2} rise_delay=10p fall_delay=10p
 
 * outputs: the flow's output buffers on VDDD
-AOUT [rst_d hit_d busy_d] [rst_c hit_c busy_c] seq_out
+AOUT [rst_d hold_d hit_d busy_d] [rst_c hold_c hit_c busy_c] seq_out
 .model seq_out dac_bridge out_low=0 out_high={vddd} out_undef={vddd/2} t_rise=0.1n t_fall=0.1n
 XORST rst_c VSSD VSSD VDDD VDDD rst sky130_fd_sc_hd__clkdlybuf4s15_1
+XOHOLD hold_c VSSD VSSD VDDD VDDD hold sky130_fd_sc_hd__clkdlybuf4s15_1
 XOHIT hit_c VSSD VSSD VDDD VDDD hit sky130_fd_sc_hd__buf_8
 XOBUSY busy_c VSSD VSSD VDDD VDDD busy sky130_fd_sc_hd__buf_8
 
-* the logic: inputs {rst_n, whi, wlo, disc, pol}, outputs {~rst, hit, ~busy}; the clock is inside
-ALOGIC [rst_n_d whi_d wlo_d disc_d pol_d] [~rst_d hit_d ~busy_d] seq_logic
+* the logic: inputs {rst_n, whi, wlo, disc, pol}, outputs {~rst, ~hold, hit, ~busy}; the clock is inside
+ALOGIC [rst_n_d whi_d wlo_d disc_d pol_d] [~rst_d ~hold_d hit_d ~busy_d] seq_logic
 .model seq_logic d_cosim simulation="$ROOT/build/seq_cosim.so" delay=2n
 .ends seq
 
