@@ -5,6 +5,7 @@ module seq (busy,
     clk,
     disc,
     hit,
+    hold,
     pol,
     rst,
     rst_n,
@@ -14,6 +15,7 @@ module seq (busy,
  input clk;
  input disc;
  output hit;
+ output hold;
  input pol;
  output rst;
  input rst_n;
@@ -28,6 +30,7 @@ module seq (busy,
  wire net6;
  wire net7;
  wire net8;
+ wire net9;
  wire clknet_0_clk;
 
  sky130_fd_sc_hd__clkbuf_8 clkbuf_0_clk (.A(clk),
@@ -37,7 +40,11 @@ module seq (busy,
     .RESET_B(net3),
     .CLK(clknet_0_clk));
  sky130_fd_sc_hd__nor2_1 _101_ (.A(net4), .B(net5), .Y(net7));
- sky130_fd_sc_hd__inv_1 _102_ (.A(net2), .Y(net8));
+ sky130_fd_sc_hd__inv_1 _102_ (.A(net2), .Y(net9));
+ sky130_fd_sc_hd__dfstp_1 \phase[2]$_DFF_PN1_  (.D(net6),
+    .Q(net8),
+    .SET_B(net3),
+    .CLK(clknet_0_clk));
  sky130_fd_sc_hd__clkdlybuf4s15_1 input1 (.A(disc),
     .X(net1));
  sky130_fd_sc_hd__clkdlybuf4s15_1 input2 (.A(pol),
@@ -53,5 +60,7 @@ module seq (busy,
  sky130_fd_sc_hd__buf_8 output7 (.A(net7),
     .X(hit));
  sky130_fd_sc_hd__clkdlybuf4s15_1 output8 (.A(net8),
+    .X(hold));
+ sky130_fd_sc_hd__clkdlybuf4s15_1 output9 (.A(net9),
     .X(rst));
 endmodule
