@@ -24,6 +24,6 @@ export TNS_END_PERCENT = 100
 
 # floorplan
 # About 40 % of the core is cells; the core holds at least one met5 strap of the 27.2 um pitch.
-export DIE_AREA = 0 0 56 56
-export CORE_AREA = 5.52 5.44 50.6 51.68
+export DIE_AREA = 0 0 62 62
+export CORE_AREA = 5.52 5.44 56.58 57.12
 export PLACE_DENSITY = 0.6

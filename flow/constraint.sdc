@@ -16,14 +16,15 @@ set_timing_derate -late -net_delay 1.05
 # drivers and loads
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
 # HIT and BUSY leave the channel to a 1 pF pin, as in the whole-channel benches; RST drives the
-# reset switch's gate inverter and about 20 fF of wire
+# reset switch's gate inverter and HOLD the shaper's hold-switch driver (a small inverter on
+# VDDA), each with about 20 fF of wire
 set_load 1.0 [get_ports {hit busy}]
-set_load 0.025 [get_ports rst]
+set_load 0.025 [get_ports {rst hold}]
 
 # asynchronous inputs
-# None of these has a clock. The comparator outputs pass through synchronisers, pol changes
-# only while rst_n holds the sequencer, and a late rst_n release only lengthens the first
-# pulse by one clock, so their wire delay into the registers is bounded and hold is not timed.
+# None of these has a clock. The comparator outputs and rst_n's release pass through two-flop
+# synchronisers, and pol changes only while rst_n holds the sequencer, so their wire delay into
+# the registers is bounded and hold is not timed.
 set asynchronous_inputs [get_ports {whi wlo disc pol rst_n}]
 set_max_delay 3.0 -ignore_clock_latency -from $asynchronous_inputs
 set_false_path -hold -from $asynchronous_inputs
