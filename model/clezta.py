@@ -2,6 +2,7 @@
 
 import re
 from dataclasses import dataclass, asdict
+from pathlib import Path
 
 import numpy as np
 from scipy import integrate, optimize, signal
@@ -291,14 +292,78 @@ BLOCKS = {"xa": "csa", "xb": "bias", "xd": "detector", "xl": "loads", "xshaper":
           "xwindow": "window", "xdisc": "discriminator", "xsup": "supply", "xpins": "pins"}
 
 
-# ---- events: pile-up and the reset dead time ----
+# ---- the sequencer's phases, read from rtl/seq.sv ----
+
+SEQUENCER_RTL = Path(__file__).resolve().parent.parent / "rtl" / "seq.sv"
+PHASES = ("DEFER", "RESET", "SETTLE", "BLANK")
+
+
+def read_phases(path=SEQUENCER_RTL):
+    """Each phase's length (s) from the sequencer's localparam lines.
+
+    Each phase has one line `localparam logic [M:0] PHASE_COUNT = W'dN;`, a comment after it
+    allowed, where W = M + 1 bits hold N, the phase's length in clocks less one. A missing,
+    repeated or garbled line fails, naming it.
+    """
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise ModelError(f"{path}: {error.strerror}") from None
+    lengths = {}
+    for phase in PHASES:
+        name = f"{phase}_COUNT"
+        found = [line for line in lines if re.search(rf"\blocalparam\b[^=]*\b{name}\b", line)]
+        if not found:
+            raise ModelError(f"{path}: no localparam line for {name}")
+        if len(found) > 1:
+            raise ModelError(f"{path}: {name} is declared {len(found)} times")
+        match = re.fullmatch(rf"\s*localparam\s+logic\s*\[\s*(\d+)\s*:\s*0\s*\]\s*{name}\s*=\s*(\d+)'d(\d+)\s*;\s*(//.*)?",
+                             found[0])
+        if not match:
+            raise ModelError(f"{path}: the {name} line is garbled: {found[0].strip()!r}")
+        top, width, value = (int(group) for group in match.groups()[:3])
+        if width != top + 1 or value >= 2 ** width:
+            raise ModelError(f"{path}: {name} = {width}'d{value} does not fit logic [{top}:0]")
+        lengths[phase] = (value + 1) * CLOCK_S
+    return lengths
+
 
 @dataclass
 class Sequencer:
-    defer_s: float = 400e-9
-    reset_s: float = 600e-9
-    blank_s: float = 1.5e-6
+    """The sequencer's phases in seconds, as rtl/seq.sv runs them.
+
+    A window request passes the two-clock synchroniser; from IDLE, DEFER runs defer_s, then RESET
+    (RST and HOLD high) reset_s, SETTLE (HOLD alone) settle_s and BLANK blank_s, then IDLE again.
+    Blanking runs from RESET's first clock to BLANK's end. A request seen in SETTLE or BLANK starts
+    RESET at the next clock, with no DEFER; one in RESET is ignored.
+
+    Sequencer() reads the four lengths from rtl/seq.sv (read_phases); lengths given by hand are
+    for tests and trials.
+    """
+
+    defer_s: float | None = None
+    reset_s: float | None = None
+    settle_s: float | None = None
+    blank_s: float | None = None
     synchroniser_s: float = 2 * CLOCK_S
+
+    def __post_init__(self):
+        given = [self.defer_s, self.reset_s, self.settle_s, self.blank_s]
+        if all(length is None for length in given):
+            lengths = read_phases()
+            self.defer_s, self.reset_s, self.settle_s, self.blank_s = (lengths[phase] for phase in PHASES)
+        elif any(length is None for length in given):
+            raise ModelError("a sequencer needs all four phase lengths, or none to read them from rtl/seq.sv")
+
+    @classmethod
+    def from_rtl(cls, path=SEQUENCER_RTL):
+        lengths = read_phases(path)
+        return cls(*(lengths[phase] for phase in PHASES))
+
+    @property
+    def dead_s(self):
+        """First clock of RESET to the end of BLANK."""
+        return self.reset_s + self.settle_s + self.blank_s
 
 
 @dataclass
@@ -373,97 +438,338 @@ def photon_train(rate_hz, duration_s, seed, low_kev=20.0, high_kev=50.0):
     return times, energies * 1e3 / PAIR_ENERGY_EV
 
 
-def count(times_s, electrons, chain, window=None, sequencer=None, leakage_a=0.0, step_s=1e-9, gap_s=10e-6):
-    """Counts of a photon train: the shaped sum against the threshold, outside blanking.
+# ---- events: pile-up, the hold and the reset dead time ----
 
-    OUT integrates every charge and the leakage; rising high_v over its baseline or falling low_v
-    under it starts the sequencer's delay, the reset pulse returns OUT to baseline, and blanking runs from the
-    pulse's start to blank_s after its end. A request that comes during the blanking starts the
-    next pulse at its next clock, with no delay, as rtl/seq.sv does. Events more than gap_s apart
-    are simulated as separate stretches, OUT's level carried between them. Returns (hits, resets,
-    blanked seconds).
+# a stretch starts this long before its first event, or before an earlier leakage crossing,
+# and runs this long after its last event
+LEAD_S = 1e-6
+TAIL_S = 5e-6
+
+FATES = ("counted", "blanked", "delay", "other")
+
+
+@dataclass
+class Account:
+    """A photon train's count.
+
+    hits, resets and blanked_s (the union of every blanking, the train's first included);
+    reset_starts_s, each RESET's first clock; fates, one of FATES a photon: counted (a counted
+    hit fired after it arrived and before the next photon did), blanked (it arrived in RESET,
+    SETTLE or BLANK), delay (it arrived between a window request and its RESET, so its pulse
+    ends in the blanking) or other (pile-up, or under the threshold).
+    """
+
+    hits: int
+    resets: int
+    blanked_s: float
+    reset_starts_s: np.ndarray
+    fates: np.ndarray
+
+
+@dataclass
+class Trace:
+    """One stretch on its grid of step_s from its start.
+
+    out and shaped are OUT and SH less their baselines; held is where HOLD was closed and
+    blanked where blanking ran; requests, starts, openings and blank_ends are each reset's window
+    request, RESET's first clock, HOLD's opening and blanking's end; hits are the counted
+    firings; end is the stretch's length and level_v OUT there. All times are sample indices.
+    """
+
+    step_s: float
+    out: np.ndarray
+    shaped: np.ndarray
+    held: np.ndarray
+    blanked: np.ndarray
+    requests: np.ndarray
+    starts: np.ndarray
+    openings: np.ndarray
+    blank_ends: np.ndarray
+    hits: np.ndarray
+    fates: np.ndarray
+    end: int
+    level_v: float
+
+
+@dataclass
+class _Channel:
+    """What every stretch of one count shares."""
+
+    window: Window
+    sequencer: Sequencer
+    leakage_a: float
+    step_s: float
+    gain: float
+    drift: float
+    out_steps: np.ndarray
+    shaper_steps: np.ndarray
+    ramp: np.ndarray
+    counting: float
+    levels: tuple
+
+
+def _channel(chain, window, sequencer, leakage_a, step_s):
+    steps = shaper_step(chain, step_s)
+    counting = np.sign(chain.peak(-ELECTRON_C))
+    return _Channel(window=window, sequencer=sequencer, leakage_a=leakage_a, step_s=step_s,
+                    gain=chain.amplifier.sign * chain.amplifier.charge_gain(chain.capacitance_f),
+                    drift=ramp_slope(chain, leakage_a), out_steps=out_response(chain, step_s), shaper_steps=steps,
+                    ramp=np.cumsum(steps) * step_s, counting=counting,
+                    levels=window.trip_levels(chain, leakage_a, counting))
+
+
+def account(times_s, electrons, chain, window=None, sequencer=None, leakage_a=0.0, step_s=1e-9, gap_s=10e-6):
+    """The count of a photon train, with each photon's fate (Account).
+
+    OUT, from its baseline, is the sum of the charges through the amplifier's poles and the leakage
+    ramp, OUT(t) = OUT(0) + A_q sum q_i r(t - t_i) + s t (s = ramp_slope), less what the resets take.
+    OUT rising high_v over its baseline or falling low_v under it raises a request after the window
+    comparator's delay; through the synchroniser, from IDLE it starts DEFER, seen in SETTLE or BLANK
+    it starts RESET at the next clock (Sequencer). RESET holds OUT at window.released(OUT before it)
+    and drops what arrives in it; OUT moves on from there once RST opens.
+
+    The hold. The shaper, step response g and ramp response R(t) = integral of g from 0 to t, sees
+    OUT only while HOLD is open; with b the last opening of HOLD (or the stretch's start),
+        SH(t) = integral from b to t of g(t - u) dOUT(u)      while HOLD is open,
+        SH(t) = 0 (its baseline)                               while HOLD is closed (RESET, SETTLE).
+    So the reset step, the release pedestal, the charge and leakage ramp of RESET and SETTLE never
+    reach the shaper, and after HOLD opens the leakage level returns as s R(t - b), to s n0. A photon
+    in RESET is lost with OUT's move; one in SETTLE moves OUT (the window sees it) and is blanked.
+    Left out: with HOLD closed the CR node sits at VREF and the active stage decays from its state
+    at RESET's start with its own two poles; the model takes SH to its baseline at once, so earlier
+    pulses' tails are clamped, not left to run, and the active stage's remainder at HOLD's opening
+    (a few % of its level at RESET's start when the hold lasts four or five tau) is dropped. The hold
+    switch's release on the CR node is not in it either.
+
+    The discriminator fires where counting x SH rises over its firing level, re-armed below its
+    falling one (Window.trip_levels); a firing counts if it reaches the sequencer, through its
+    synchroniser, outside blanking.
+
+    Bookkeeping. The train starts at the end of a reset (RST falling, as after RST_N's release),
+    OUT at its baseline: HOLD opens settle_s later and blanking ends blank_s after that. Events
+    more than gap_s apart are simulated as separate stretches on a grid of step_s, each from LEAD_S
+    before its first event. Between stretches the leakage's resets are played analytically, each
+    from OUT's crossing of the window edge (the comparators' fast-edge delay is not added to a slow
+    crossing), as long as its blanking ends before the next stretch begins; otherwise the stretch
+    begins LEAD_S before that crossing, so that the reset comes at its true time. The shaper's
+    returning leakage level is carried into a stretch as s (R(t - b) - R(t)), t from its start.
     """
     if window is None:
         raise ModelError("the count needs the corner's window (model/bench.py measures it)")
-    sequencer = sequencer or Sequencer()
     times_s, electrons = np.asarray(times_s, float), np.asarray(electrons, float)
     if times_s.size != electrons.size or np.any(np.diff(times_s) < 0) or np.any(times_s < 0):
         raise ModelError("event times must be sorted, not negative, and match the charges")
-    gain = chain.amplifier.sign * chain.amplifier.charge_gain(chain.capacitance_f)
-    response = out_response(chain, step_s), shaper_step(chain, step_s)
-    counting = np.sign(chain.peak(-ELECTRON_C))
-    drift = ramp_slope(chain, leakage_a)
-    levels = window.trip_levels(chain, leakage_a, counting)
+    sequencer = sequencer or Sequencer()
+    channel = _channel(chain, window, sequencer, leakage_a, step_s)
+    drift = channel.drift
 
-    hits, resets, blanked, level, clock = 0, 0, 0.0, 0.0, 0.0
+    # the train's start: the end of a reset
+    level, clock = 0.0, 0.0
+    opened, blank_until = sequencer.settle_s, sequencer.settle_s + sequencer.blank_s
+    blanks, starts, hits = [(0.0, blank_until)], [], 0
+    fates = np.full(times_s.size, "other", dtype="<U7")
     for cluster in np.split(np.arange(times_s.size), np.nonzero(np.diff(times_s) > gap_s)[0] + 1):
         if cluster.size == 0:
             continue
+        first = times_s[cluster[0]]
+        if first < clock:
+            raise ModelError(f"an event at {first * 1e6:.3f} us falls in the last stretch's tail; gap_s is too short")
+        natural = max(clock, first - LEAD_S)
+        begin = natural
 
-        # leakage between stretches: each time it fills the window, a reset with no event near; its
-        # slow crossing is in the trip distances, and the comparators' fast-edge delay is not added
-        begin = max(clock, times_s[cluster[0]] - 1e-6)
-        cycle = sequencer.synchroniser_s + sequencer.defer_s + sequencer.reset_s
+        # leakage resets between stretches
         while drift != 0.0:
             edge = window.high_v if drift > 0 else -window.low_v
-            reach = (edge - level) / drift
-            if clock + max(reach, 0.0) + cycle > begin:
+            crossed = clock + max((edge - level) / drift, 0.0)
+            if crossed >= natural:
                 break
-            clock += max(reach, 0.0) + cycle
-            level = window.released(edge + drift * (cycle - sequencer.reset_s), leakage_a)
-            resets += 1
-            blanked += sequencer.reset_s + min(sequencer.blank_s, begin - clock)
+            seen = crossed + sequencer.synchroniser_s
+            start = seen + (CLOCK_S if seen < blank_until else sequencer.defer_s)
+            opening = start + sequencer.reset_s + sequencer.settle_s
+            blank_end = opening + sequencer.blank_s
+            if blank_end > natural:
+                begin = max(clock, crossed - LEAD_S)
+                break
+            level = window.released(level + drift * (start - clock), leakage_a)
+            clock, opened, blank_until = start + sequencer.reset_s, opening, blank_end
+            starts.append(start)
+            blanks.append((start, blank_end))
         level += drift * (begin - clock)
-        found = _stretch(times_s[cluster] - begin, electrons[cluster], level, gain, drift, response, counting,
-                         levels, window, sequencer, step_s, leakage_a)
-        hits, resets, blanked = hits + found[0], resets + found[1], blanked + found[2]
-        level, clock = found[3], begin + found[4]
-    return hits, resets, blanked
+
+        found = _stretch(times_s[cluster] - begin, electrons[cluster], level, opened - begin, blank_until - begin,
+                         channel)
+        hits += found.hits.size
+        starts += list(begin + found.starts * step_s)
+        blanks += [(begin + start * step_s, begin + end * step_s) for start, end in zip(found.starts, found.blank_ends)]
+        fates[cluster] = found.fates
+        if found.starts.size:
+            opened, blank_until = begin + found.openings[-1] * step_s, begin + found.blank_ends[-1] * step_s
+        clock, level = begin + found.end * step_s, found.level_v
+    return Account(hits, len(starts), _union_s(blanks), np.array(starts), fates)
 
 
-def _stretch(times_s, electrons, level, gain, drift, response, counting, levels, window, sequencer, step_s,
-             leakage_a=0.0):
-    """One stretch of events from OUT's starting level; returns its counts, end level and length."""
-    samples = int(np.ceil((times_s[-1] + 5e-6) / step_s))
-    current = np.zeros(samples)
-    np.add.at(current, np.minimum((times_s / step_s).astype(int), samples - 1), -ELECTRON_C * electrons)
-    out_steps, sh_steps = response
+def count(times_s, electrons, chain, window=None, sequencer=None, leakage_a=0.0, step_s=1e-9, gap_s=10e-6):
+    """(hits, resets, blanked seconds) of a photon train; see account."""
+    found = account(times_s, electrons, chain, window, sequencer, leakage_a, step_s, gap_s)
+    return found.hits, found.resets, found.blanked_s
+
+
+def trace(times_s, electrons, chain, window, sequencer, leakage_a=0.0, step_s=1e-9, level_v=0.0, opened_s=-np.inf,
+          blank_until_s=-np.inf):
+    """A train as one stretch from time 0, with its traces (Trace), for plots and tests.
+
+    By default the channel has long settled: OUT at level_v, HOLD open and blanking over.
+    """
+    times_s, electrons = np.asarray(times_s, float), np.asarray(electrons, float)
+    if times_s.size == 0 or times_s.size != electrons.size or np.any(np.diff(times_s) < 0) or np.any(times_s < 0):
+        raise ModelError("event times must be sorted, not negative, and match the charges")
+    return _stretch(times_s, electrons, level_v, opened_s, blank_until_s,
+                    _channel(chain, window, sequencer, leakage_a, step_s))
+
+
+def _stretch(times_s, electrons, level, opened_s, blank_until_s, channel):
+    """One stretch of events from OUT's level at its start; HOLD last opened at opened_s and
+    blanking ends at blank_until_s, both from the stretch's start (either may lie before it)."""
+    step, window, sequencer = channel.step_s, channel.window, channel.sequencer
+
+    def samples(seconds):
+        return int(round(seconds / step))
+
+    def sample_at(seconds):
+        return int(np.ceil(seconds / step)) if np.isfinite(seconds) else (-1 if seconds < 0 else 2 ** 62)
+
+    # room after the events for a reset requested at their end to run to its blanking's end
+    events = int(np.ceil((times_s[-1] + TAIL_S) / step))
+    room = samples(max(window.high_delay_s, window.low_delay_s) + sequencer.synchroniser_s + sequencer.defer_s
+                   + sequencer.dead_s) + 2 * samples(CLOCK_S) + 1
+    total = events + room
+    arrivals = np.minimum((times_s / step).astype(int), events - 1)
+    current = np.zeros(total)
+    np.add.at(current, arrivals, -ELECTRON_C * electrons)
 
     # OUT: each charge collected over its collection time through the amplifier's poles, and the
     # leakage ramp; resets found in time order
-    moves = signal.fftconvolve(current, np.diff(out_steps, prepend=0.0))[:samples]
-    out = level + np.cumsum(moves) * gain + drift * step_s * np.arange(samples)
-    blanked = np.zeros(samples, bool)
-    resets, index, blank_end = 0, 0, 0
-    synchroniser = int(round(sequencer.synchroniser_s / step_s))
+    moves = signal.fftconvolve(current, np.diff(channel.out_steps, prepend=0.0))[:total]
+    out = level + np.cumsum(moves) * channel.gain + channel.drift * step * np.arange(total)
+    synchroniser, clock = samples(sequencer.synchroniser_s), samples(CLOCK_S)
+    blank_end = sample_at(blank_until_s)
+    requests, starts, openings, blank_ends = [], [], [], []
+    index, stop = 0, None
     while True:
         outside = np.nonzero((out[index:] > window.high_v) | (out[index:] < -window.low_v))[0]
         if outside.size == 0:
             break
         crossed = index + outside[0]
-        request = crossed + int(round((window.high_delay_s if out[crossed] > 0 else window.low_delay_s) / step_s))
-        # during blanking the sequencer goes from BLANK to PULSE on the clock that sees the request
-        delay = CLOCK_S if request < blank_end else sequencer.defer_s
-        start = request + synchroniser + int(round(delay / step_s))
-        if start >= samples:
+        request = crossed + samples(window.high_delay_s if out[crossed] > 0 else window.low_delay_s)
+        seen = request + synchroniser
+        start = seen + (clock if seen < blank_end else samples(sequencer.defer_s))
+        end = start + samples(sequencer.reset_s)
+        opening = end + samples(sequencer.settle_s)
+        if (crossed >= events and crossed >= blank_end) or opening + samples(sequencer.blank_s) >= total:
+            # past the events: the next stretch, or the play between stretches, takes this crossing at its time
+            stop = crossed
             break
-        end = min(samples, start + int(round(sequencer.reset_s / step_s)))
-        blank_end = min(samples, end + int(round(sequencer.blank_s / step_s)))
-        release = window.released(out[start - 1], leakage_a)
+        blank_end = opening + samples(sequencer.blank_s)
+        release = window.released(out[start - 1], channel.leakage_a)
         out[start:] -= out[end - 1] - release
         out[start:end] = release
-        blanked[start:blank_end] = True
-        resets += 1
+        requests.append(request)
+        starts.append(start)
+        openings.append(opening)
+        blank_ends.append(blank_end)
         index = end
+    finish = stop if stop is not None else max([events] + blank_ends)
 
-    # shaper output: OUT's moves through the shaper's step response
-    shaped = signal.fftconvolve(np.diff(out, prepend=level), sh_steps)[:samples]
+    # where HOLD was closed and where blanking ran
+    held, blanked = np.zeros(finish, bool), np.zeros(finish, bool)
+    held[:max(sample_at(opened_s), 0)] = True
+    blanked[:max(sample_at(blank_until_s), 0)] = True
+    delayed = np.zeros(total, bool)
+    for request, start, opening, end in zip(requests, starts, openings, blank_ends):
+        held[start:opening] = True
+        blanked[start:end] = True
+        delayed[request:start] = True
 
-    # discriminator: one hit a crossing in the counting sense, re-armed below its falling trip
-    rising = firings(counting * shaped, *levels)
-    sensed = np.minimum(rising + synchroniser, samples - 1)
-    hits = int(np.count_nonzero(~blanked[sensed]))
-    return hits, resets, float(np.count_nonzero(blanked) * step_s), float(out[-1]), samples * step_s
+    # shaper output: OUT's moves while HOLD is open, each run of it from the shaper's baseline
+    shaped = np.zeros(finish)
+    edges = np.flatnonzero(np.diff(np.concatenate([[0], (~held).astype(int), [0]])))
+    for first, last in zip(edges[0::2], edges[1::2]):
+        steps = np.diff(out[first:last], prepend=level if first == 0 else out[first])
+        shaped[first:last] = signal.fftconvolve(steps, channel.shaper_steps)[:last - first]
+        if first == 0 and channel.drift != 0.0:
+            # the leakage ramp since HOLD's last opening before the stretch
+            since = np.arange(last) - sample_at(opened_s) if np.isfinite(opened_s) else np.full(last, 2 ** 62)
+            ramp = channel.ramp
+            shaped[:last] += channel.drift * (ramp[np.minimum(since, ramp.size - 1)]
+                                              - ramp[np.minimum(np.arange(last), ramp.size - 1)])
+
+    # discriminator: one hit a crossing in the counting sense, re-armed below its falling trip,
+    # counted if the synchronised crossing reaches the sequencer outside blanking
+    rising = firings(channel.counting * shaped, *channel.levels)
+    sensed = np.minimum(rising + synchroniser, finish - 1)
+    hits = rising[~blanked[sensed]]
+
+    # each photon's fate
+    fates = np.full(times_s.size, "other", dtype="<U7")
+    fates[delayed[arrivals]] = "delay"
+    fates[blanked[np.minimum(arrivals, finish - 1)]] = "blanked"
+    owners = np.searchsorted(arrivals, hits, side="right") - 1
+    fates[owners[owners >= 0]] = "counted"
+    return Trace(step, out[:finish], shaped, held, blanked, np.array(requests, int), np.array(starts, int),
+                 np.array(openings, int), np.array(blank_ends, int), hits, fates, finish, float(out[finish]))
+
+
+def _union_s(intervals):
+    """Length of the union of (start, end) intervals."""
+    length, reach = 0.0, -np.inf
+    for start, end in sorted(intervals):
+        if end > reach:
+            length += end - max(start, reach)
+            reach = end
+    return length
+
+
+# ---- count loss ----
+
+def threshold_electrons(chain, window):
+    """The threshold as a photon's electrons: threshold_v over the peak of one electron."""
+    return window.threshold_v / abs(chain.peak(-ELECTRON_C))
+
+
+def trip_electrons(chain, window, leakage_a):
+    """The smallest photon, in electrons, whose pulse alone fires the discriminator on the settled
+    baseline: its firing level less the shaper's own leakage level, over one electron's peak."""
+    counting = np.sign(chain.peak(-ELECTRON_C))
+    fire, _ = window.trip_levels(chain, leakage_a, counting)
+    own = chain.shaper.numerator[0] * ramp_slope(chain, leakage_a)
+    return (fire - counting * own) / abs(chain.peak(-ELECTRON_C))
+
+
+def count_loss(found, electrons, threshold_e, trip_e=None):
+    """Count loss in % of the photons above threshold_e, and its parts by cause, in % of them too.
+
+    loss = 100 (1 - hits / photons above threshold); blanked and delay are the photons above
+    threshold of those fates; other is the rest of the loss (pile-up, net of photons under the
+    threshold that pile-up lifts over it), so that the three add up to the loss. Given trip_e
+    (trip_electrons), under_trip is the part of other that lies above threshold_e but under it:
+    photons lost to the discriminator's offsets and the baseline's shifts, not to pile-up.
+    """
+    electrons = np.asarray(electrons, float)
+    if electrons.size != found.fates.size:
+        raise ModelError("the count's fates and the photons do not match")
+    above = electrons > threshold_e
+    photons = int(np.count_nonzero(above))
+    if photons == 0:
+        raise ModelError("no photon lies above the threshold")
+    loss = 100.0 * (1.0 - found.hits / photons)
+    blanked = 100.0 * np.count_nonzero(above & (found.fates == "blanked")) / photons
+    delay = 100.0 * np.count_nonzero(above & (found.fates == "delay")) / photons
+    figures = {"photons": photons, "loss": float(loss), "blanked": float(blanked), "delay": float(delay),
+               "other": float(loss - blanked - delay)}
+    if trip_e is not None:
+        under = above & (electrons < trip_e) & (found.fates == "other")
+        figures["under_trip"] = 100.0 * np.count_nonzero(under) / photons
+    return figures
 
 
 def out_response(chain, step_s, collection_s=COLLECTION_S):

@@ -10,8 +10,9 @@ logic co-simulated and 100 pA of leakage; clezta.post.rate_counts counts its hit
 model at the same corner comes from the model bench's block runs (model/bench.py): the chain from
 the AC runs at 2, 4 and 8 pF, the window's trip distances, the shaper's baseline offset and its
 shift with leakage and the discriminator's offset and hysteresis from the offsets and comparator
-runs. model.clezta.count then counts the same train with the same leakage, its clock started at
-the end of the deck's power-up reset.
+runs. model.clezta.count then counts the same train with the same leakage and the sequencer's phases
+read from rtl/seq.sv (the logic that the deck co-simulates), its clock started at the end of the
+deck's power-up reset.
 """
 
 import sys
@@ -86,7 +87,8 @@ def hit_excess(hits_model, hits_transistors):
 
 def model_count(counts, chain, window, sequencer=None, leakage_a=LEAKAGE_A):
     """The model's (hits, resets, blanked s) of the transistor run's train, its clock started at the
-    end of the power-up reset, where the deck's OUT starts to integrate."""
+    end of the power-up reset, where the deck's OUT starts to integrate; the sequencer defaults to
+    rtl/seq.sv's."""
     offset_s = START_S - counts["first_release_us"] * 1e-6
     if offset_s <= 0:
         raise clezta.ModelError(f"the power-up reset ends at {counts['first_release_us']:.3f} us, after the "
@@ -95,7 +97,7 @@ def model_count(counts, chain, window, sequencer=None, leakage_a=LEAKAGE_A):
     if counts["end_us"] < last_us + 0.9:
         raise clezta.ModelError(f"the run ends at {counts['end_us']:.2f} us, before 0.9 us after the last photon")
     return clezta.count(counts["times_s"] + offset_s, counts["electrons"], chain, window,
-                        sequencer or clezta.Sequencer(), leakage_a)
+                        sequencer or clezta.Sequencer.from_rtl(), leakage_a)
 
 
 def main():
@@ -104,8 +106,10 @@ def main():
     header, netlist, folder = run
     try:
         started = time.monotonic()
+        sequencer = clezta.Sequencer.from_rtl()
         chain, window, _, _, _ = bench.model_from_blocks(folder, header, netlist)
         bench.print_window(chain, window)
+        bench.print_sequencer(sequencer)
 
         times_s, electrons = train()
         command = (f"model.rate.train() (photon_train({TRAIN_RATE_HZ:g}, {TRAIN_DURATION_S:g}, {TRAIN_SEED}, "
@@ -123,11 +127,13 @@ def main():
         except measure.MeasureError as error:
             raise clezta.ModelError(f"rate run: {error}") from None
 
-        hits, resets, blanked = model_count(counts, chain, window)
+        hits, resets, blanked = model_count(counts, chain, window, sequencer)
+        above = int(np.count_nonzero(counts["electrons"] > clezta.threshold_electrons(chain, window)))
         print(f"transistor hits at {', '.join(f'{t:.3f}' for t in counts['hit_us'])} us; "
               f"resets at {', '.join(f'{t:.3f}' for t in counts['reset_us'])} us")
         print(f"model: {hits} hits, {resets} resets, blanked {blanked * 1e6:.2f} us")
         print(f"photons = {times_s.size}")
+        print(f"photons_above_threshold = {above}")
         print(f"hits_transistors = {len(counts['hit_us'])}")
         print(f"hits_model = {hits}")
         print(f"resets_transistors = {len(counts['reset_us'])}")

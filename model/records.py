@@ -115,16 +115,17 @@ def spectrum(chain, values):
     return [[f"{f:.4g}", f"{d:.5g}"] for f, d in zip(noise["frequency_hz"], density)]
 
 
-def rate(chain, window):
-    """Counts against rate for 20 to 50 keV photons, leakage of either sign, in the corner's window."""
-    threshold_e = window.threshold_v / abs(chain.peak(-clezta.ELECTRON_C))
+def rate(chain, window, sequencer):
+    """Counts against rate for 20 to 50 keV photons, leakage of either sign, in the corner's window,
+    with the sequencer's phases."""
+    threshold_e = clezta.threshold_electrons(chain, window)
     rows = []
     for index, rate_hz in enumerate(RATES_HZ):
         times, electrons = clezta.photon_train(rate_hz, PHOTONS / rate_hz, SEED + index)
         above = int(np.count_nonzero(electrons > threshold_e))
         row = [f"{rate_hz:.4g}", times.size, above]
         for leakage in (LEAKAGE_A, -LEAKAGE_A):
-            hits, resets, blanked = clezta.count(times, electrons, chain, window, leakage_a=leakage, step_s=2e-9)
+            hits, resets, blanked = clezta.count(times, electrons, chain, window, sequencer, leakage, step_s=2e-9)
             row += [hits, resets, f"{100 * blanked * rate_hz / PHOTONS:.2f}"]
         rows.append(row)
         print(f"  {rate_hz:9.3g} cps: {times.size} photons, {above} above threshold, hits {row[3]} and {row[6]}")
@@ -137,6 +138,9 @@ def main(argv):
         return 2
     runs, records = Path(argv[1]), Path(argv[2])
     try:
+        sequencer = clezta.Sequencer.from_rtl()
+        print(f"sequencer (rtl/seq.sv): defer {sequencer.defer_s * 1e9:.0f} ns, reset {sequencer.reset_s * 1e9:.0f} ns, "
+              f"settle {sequencer.settle_s * 1e9:.0f} ns, blank {sequencer.blank_s * 1e9:.0f} ns")
         summary, shares, windows = [], [], []
         for corner in CORNERS:
             chain, values = load(runs / f"model_{corner}" / "spec" / "model" / corner)
@@ -162,7 +166,8 @@ def main(argv):
             print(f"{corner}: counts against rate")
             write(records / f"rate_{corner}.csv", ["rate_cps", "photons", "above_threshold", "hits_leak_in", "resets_leak_in",
                                                    "blanked_leak_in_pct", "hits_leak_out", "resets_leak_out",
-                                                   "blanked_leak_out_pct"], rate(chain, window), source)
+                                                   "blanked_leak_out_pct"], rate(chain, window, sequencer),
+                  f"{source}, the sequencer's phases from rtl/seq.sv")
             summary.append([corner, f"{inl:.3f}", f"{lin_inl:.3f}", f"{model_inl:.3f}", f"{chain.peaking_time() * 1e9:.1f}",
                             f"{chain.amplifier.charge_gain(chain.capacitance_f) * 1e-12:.3f}",
                             f"{values['enc_e']:.1f}", f"{values['vddp_noise_e_per_nv']:.1f}"])

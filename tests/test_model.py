@@ -1,11 +1,15 @@
 """Clezta model tests"""
 
+from pathlib import Path
+
 import numpy as np
 import pytest
+from scipy import signal
 
 from clezta.measure import crrc2
 from model import bench, clezta
 
+CASES = Path(__file__).resolve().parent / "cases"
 TAU = 100e-9
 CF = 40e-15
 FREQUENCIES = np.logspace(3, np.log10(2e8), 107)
@@ -18,6 +22,9 @@ def ideal_shaper(frequencies, tau=TAU, gain=1.0):
 
 # a synthetic window for the count tests: 65 mV up, 66 mV down, 5 mV threshold, no offsets
 WINDOW = clezta.Window(high_v=65e-3, low_v=66e-3, threshold_v=5e-3)
+
+# the sequencer's phases as the case file declares them: 400, 410, 50 and 430 ns
+SEQUENCER = clezta.Sequencer.from_rtl(CASES / "seq_phases.sv")
 
 
 def ideal_chain(tau=TAU, gain=1.0):
@@ -218,42 +225,50 @@ def test_isolated_photons_above_threshold_all_count():
     chain = ideal_chain()
     times = np.arange(1, 11) * 10e-6
     electrons = np.full(10, 8000.0)
-    hits, resets, _ = clezta.count(times, electrons, chain, clezta.Window(high_v=10.0, low_v=10.0, threshold_v=5e-3))
+    hits, resets, _ = clezta.count(times, electrons, chain, clezta.Window(high_v=10.0, low_v=10.0, threshold_v=5e-3),
+                                   SEQUENCER)
     assert (hits, resets) == (10, 0)
 
 
 def test_photons_below_threshold_never_count():
     chain = ideal_chain()
     times = np.arange(1, 11) * 10e-6
-    hits, _, _ = clezta.count(times, np.full(10, 2000.0), chain, clezta.Window(high_v=10.0, low_v=10.0, threshold_v=5e-3))
+    hits, _, _ = clezta.count(times, np.full(10, 2000.0), chain, clezta.Window(high_v=10.0, low_v=10.0, threshold_v=5e-3),
+                              SEQUENCER)
     assert hits == 0
 
 
 def test_window_fill_resets_and_blanks():
+    # three photons of 32 mV on OUT cross the 65 mV edge at 6.0025 us: RESET 6.4225 to 6.8325 us,
+    # SETTLE to 6.8825, BLANK to 7.3125; the photons at 6.5 and 7 us are lost, the one at 12 us counts
     chain = ideal_chain()
     times = np.array([2e-6, 4e-6, 6e-6, 6.5e-6, 7e-6, 12e-6])
     electrons = np.full(6, 8000.0)
-    hits, resets, blanked = clezta.count(times, electrons, chain, WINDOW)
+    hits, resets, blanked = clezta.count(times, electrons, chain, WINDOW, SEQUENCER)
     assert resets == 1
-    assert blanked == pytest.approx(600e-9 + 1.5e-6, rel=0.01)
+    # the train's own start (SETTLE and BLANK after the power-up reset) and the reset's dead time
+    assert blanked == pytest.approx(480e-9 + 890e-9, rel=0.01)
     assert hits == 4
 
 
 def test_request_during_blanking_resets_at_once():
-    # three photons of 32 mV on OUT trip the 65 mV window at 4 us: pulse 4.42 to 5.02 us, blanking
-    # to 6.52 us; three more trip it again at 5.7 us, inside the blanking, and the sequencer pulses
-    # at its next clock, so the blanking ends at 7.8 us and the photon at 8 us counts
+    # three photons of 32 mV on OUT trip the 65 mV window at 4.0025 us: RESET from 4.4225 us, BLANK
+    # from 4.8825 to 5.3125 us; three more trip it again at 5.1025 us, inside BLANK, and the
+    # sequencer starts RESET at its next clock, 5.1325 us, so blanking ends at 6.0225 us and the
+    # photon at 6.1 us counts (after a DEFER it would fall in blanking until 6.4125 us)
     chain = ideal_chain()
-    times = np.array([2e-6, 3e-6, 4e-6, 5.3e-6, 5.5e-6, 5.7e-6, 8e-6])
-    hits, resets, blanked = clezta.count(times, np.full(7, 8000.0), chain, WINDOW)
-    assert resets == 2
-    assert hits == 4
-    assert blanked == pytest.approx(5.73e-6 + 0.6e-6 + 1.5e-6 - 4.42e-6, rel=0.01)
+    times = np.array([2e-6, 3e-6, 4e-6, 4.9e-6, 5.0e-6, 5.1e-6, 6.1e-6])
+    found = clezta.account(times, np.full(7, 8000.0), chain, WINDOW, SEQUENCER)
+    assert found.resets == 2
+    assert found.hits == 4
+    assert found.reset_starts_s == pytest.approx([4.4225e-6, 5.1325e-6], abs=5e-9)
+    assert list(found.fates) == ["counted"] * 3 + ["blanked"] * 3 + ["counted"]
+    assert found.blanked_s == pytest.approx(480e-9 + (5.1325e-6 - 4.4225e-6) + 890e-9, rel=0.01)
 
 
 def test_photons_in_wrong_order_fail():
     with pytest.raises(clezta.ModelError):
-        clezta.count([2e-6, 1e-6], [8000.0, 8000.0], ideal_chain(), WINDOW)
+        clezta.count([2e-6, 1e-6], [8000.0, 8000.0], ideal_chain(), WINDOW, SEQUENCER)
 
 
 def test_photon_train_is_seeded():
@@ -269,10 +284,10 @@ def test_leakage_alone_fills_the_window_at_its_period():
     drift = chain.amplifier.charge_gain(chain.capacitance_f) * 100e-12
     # the ideal chain's amplifier inverts: positive leakage drives OUT down, to the 66 mV edge
     for leakage, edge in ((100e-12, 66e-3), (-100e-12, 65e-3)):
-        cycle = edge / drift + 20e-9 + 400e-9 + 600e-9
-        _, resets, blanked = clezta.count([1e-3], [100.0], chain, WINDOW, leakage_a=leakage)
+        cycle = edge / drift + 20e-9 + 400e-9 + 410e-9
+        _, resets, blanked = clezta.count([1e-3], [100.0], chain, WINDOW, SEQUENCER, leakage_a=leakage)
         assert abs(resets - 1e-3 / cycle) < 1.5
-        assert blanked == pytest.approx(resets * 2.1e-6, rel=0.05)
+        assert blanked == pytest.approx(480e-9 + resets * 890e-9, rel=0.05)
 
 
 def test_gain_across_the_window_is_normalised_at_the_baseline():
@@ -417,8 +432,8 @@ def test_a_lower_effective_threshold_counts_more_small_photons():
     high = clezta.Window(high_v=10.0, low_v=10.0, threshold_v=peak + 0.5e-3, offset_v=0.0, baseline_v=-1e-3)
     counting = np.sign(chain.peak(-clezta.ELECTRON_C))
     moved_up, moved_down = (low, high) if counting > 0 else (high, low)
-    assert clezta.count(times, np.full(10, 2000.0), chain, moved_up)[0] == 10
-    assert clezta.count(times, np.full(10, 2000.0), chain, moved_down)[0] == 0
+    assert clezta.count(times, np.full(10, 2000.0), chain, moved_up, SEQUENCER)[0] == 10
+    assert clezta.count(times, np.full(10, 2000.0), chain, moved_down, SEQUENCER)[0] == 0
 
 
 def test_count_without_a_window_fails():
@@ -460,7 +475,7 @@ def record_values(chain, high=60e-3, low=66e-3, curvature=0.0):
     step = chain.amplifier.charge_gain(chain.capacitance_f) * clezta.ELECTRON_C * clezta.FULL_SCALE_ELECTRONS
     out_v = np.linspace(-(low + 2 * step), high + 2 * step, 9)
     window = clezta.Window(high_v=high, low_v=low, threshold_v=5e-3)
-    return {**clezta.parameters(chain, window),
+    return {**clezta.parameters(chain, window, SEQUENCER),
             "window_gain": {"out_v": out_v.tolist(), "transfer": (2.5 * (1 + curvature * out_v ** 2)).tolist()}}
 
 
@@ -512,9 +527,9 @@ def test_window_comparator_delay_moves_the_reset():
     # reset unless the comparator's delay holds the request back by a microsecond
     chain = ideal_chain()
     times, electrons = np.array([2e-6, 2.6e-6]), np.array([20000.0, 8000.0])
-    prompt = clezta.count(times, electrons, chain, WINDOW)
+    prompt = clezta.count(times, electrons, chain, WINDOW, SEQUENCER)
     late = clezta.count(times, electrons, chain, clezta.Window(high_v=65e-3, low_v=66e-3, threshold_v=5e-3,
-                                                               high_delay_s=1e-6, low_delay_s=1e-6))
+                                                               high_delay_s=1e-6, low_delay_s=1e-6), SEQUENCER)
     assert (prompt[0], prompt[1]) == (1, 1)
     assert (late[0], late[1]) == (2, 1)
 
@@ -566,5 +581,268 @@ def test_release_level_carries_into_the_next_window_fill():
     sign = np.sign(chain.amplifier.sign * -1.0)
     release = ([-1.0, 0.0, 1.0], [sign * 40e-3] * 3, [0.0] * 3)
     lifted = clezta.Window(high_v=65e-3, low_v=66e-3, threshold_v=5e-3, release=release)
-    assert clezta.count(times, electrons, chain, WINDOW)[1] == 1
-    assert clezta.count(times, electrons, chain, lifted)[1] == 2
+    assert clezta.count(times, electrons, chain, WINDOW, SEQUENCER)[1] == 1
+    assert clezta.count(times, electrons, chain, lifted, SEQUENCER)[1] == 2
+
+
+# ---- the sequencer's phases from its RTL ----
+
+def phases_case(tmp_path, old=None, new=None):
+    """The case file, one line changed, in a scratch folder."""
+    text = (CASES / "seq_phases.sv").read_text()
+    if old is not None:
+        assert old in text
+        text = text.replace(old, new)
+    path = tmp_path / "seq.sv"
+    path.write_text(text)
+    return path
+
+
+def test_phases_are_read_as_clocks_less_one():
+    lengths = clezta.read_phases(CASES / "seq_phases.sv")
+    assert lengths == pytest.approx({"DEFER": 400e-9, "RESET": 410e-9, "SETTLE": 50e-9, "BLANK": 430e-9})
+    assert SEQUENCER.dead_s == pytest.approx(890e-9)
+    assert SEQUENCER.synchroniser_s == pytest.approx(20e-9)
+
+
+def test_phases_of_another_width_are_read(tmp_path):
+    path = phases_case(tmp_path, "localparam logic [6:0] BLANK_COUNT  = 7'd42;",
+                       "localparam logic [8:0] BLANK_COUNT = 9'd299;")
+    assert clezta.read_phases(path)["BLANK"] == pytest.approx(3e-6)
+
+
+def test_missing_phase_line_fails_naming_it(tmp_path):
+    path = phases_case(tmp_path, "    localparam logic [6:0] SETTLE_COUNT = 7'd4;    // 50 ns: the amplifier's "
+                       "settling after release\n", "")
+    with pytest.raises(clezta.ModelError, match="SETTLE_COUNT"):
+        clezta.read_phases(path)
+    # the sequencer before the hold, with a PULSE_COUNT and no RESET_COUNT, fails too
+    path = phases_case(tmp_path, "RESET_COUNT  = 7'd40", "PULSE_COUNT  = 7'd59")
+    with pytest.raises(clezta.ModelError, match="RESET_COUNT"):
+        clezta.read_phases(path)
+    with pytest.raises(clezta.ModelError):
+        clezta.read_phases(tmp_path / "nowhere.sv")
+
+
+@pytest.mark.parametrize("garbled", ["7'd4x", "7'h4", "4", "7'd", "7'd4 + 1"])
+def test_garbled_phase_value_fails_naming_it(tmp_path, garbled):
+    path = phases_case(tmp_path, "SETTLE_COUNT = 7'd4;", f"SETTLE_COUNT = {garbled};")
+    with pytest.raises(clezta.ModelError, match="SETTLE_COUNT"):
+        clezta.read_phases(path)
+
+
+def test_phase_value_wider_than_its_bits_fails(tmp_path):
+    for old, new in (("7'd42", "7'd200"), ("7'd42", "8'd42")):
+        path = phases_case(tmp_path, f"BLANK_COUNT  = {old}", f"BLANK_COUNT  = {new}")
+        with pytest.raises(clezta.ModelError, match="BLANK_COUNT"):
+            clezta.read_phases(path)
+
+
+def test_repeated_phase_line_fails_naming_it(tmp_path):
+    line = "    localparam logic [6:0] DEFER_COUNT  = 7'd39;"
+    path = phases_case(tmp_path, line, line + "\n" + line.replace("7'd39", "7'd19"))
+    with pytest.raises(clezta.ModelError, match="DEFER_COUNT"):
+        clezta.read_phases(path)
+
+
+def test_phase_used_by_another_localparam_is_not_its_declaration(tmp_path):
+    line = "    localparam logic [6:0] BLANK_COUNT  = 7'd42;"
+    path = phases_case(tmp_path, line, line + "\n    localparam logic [7:0] LONGEST = RESET_COUNT + 8'd1;")
+    assert clezta.read_phases(path)["RESET"] == pytest.approx(410e-9)
+
+
+def test_sequencer_with_some_lengths_by_hand_fails():
+    with pytest.raises(clezta.ModelError):
+        clezta.Sequencer(defer_s=400e-9)
+
+
+# ---- the hold ----
+
+TRIP_E = 20000.0   # 80 mV on OUT: past the 65 mV edge within its own collection
+
+
+def test_reset_step_and_pedestal_inside_the_hold_leave_no_pulse():
+    # an 80 mV photon is reset to a 0.5 mV pedestal: a -79.5 mV step on OUT, which through the
+    # shaper alone would be a 21.5 mV pulse of the other sign
+    chain = ideal_chain()
+    window = clezta.Window(high_v=65e-3, low_v=66e-3, threshold_v=5e-3, release=([-1.0, 1.0], [0.5e-3] * 2, [0.0] * 2))
+    found = clezta.trace([1e-6], [TRIP_E], chain, window, SEQUENCER)
+    assert found.starts.size == 1
+    start, opening = found.starts[0], found.openings[0]
+    assert (opening - start) * found.step_s == pytest.approx(460e-9)
+    assert np.all(found.held[start:opening]) and not np.any(found.held[opening:])
+    assert found.out[start - 1] == pytest.approx(80e-3, rel=0.01)
+    assert found.out[opening] == pytest.approx(0.5e-3, abs=1e-6)
+    peak = abs(chain.peak(-clezta.ELECTRON_C * TRIP_E))
+    assert np.max(np.abs(found.shaped[opening:])) < 1e-4 * peak
+    assert np.all(found.shaped[start:opening] == 0.0)
+    # the photon's own pulse was there before RESET
+    assert np.max(found.shaped[:start]) == pytest.approx(peak, rel=0.01)
+
+
+def ramp_response(chain, slope, time):
+    """The shaper's response to OUT rising at slope from time 0, from scipy's own simulation."""
+    _, output, _ = signal.lsim(signal.lti(*chain.shaper.polynomials()), slope * time, time)
+    return output
+
+
+def test_leakage_level_goes_in_the_hold_and_returns_through_the_shaper():
+    chain = ideal_chain()
+    slope = clezta.ramp_slope(chain, 100e-12)
+    level = chain.shaper.numerator[0] * slope
+    # settled on the leakage ramp, a photon trips the window; the ramp (down) cannot reach 66 mV
+    # in the few microseconds run
+    found = clezta.trace([1e-6], [TRIP_E], chain, WINDOW, SEQUENCER, leakage_a=100e-12)
+    start, opening = found.starts[0], found.openings[0]
+    assert level < 0 and abs(level) > 1e-4
+    assert found.shaped[int(0.9e-6 / found.step_s)] == pytest.approx(level, rel=0.01)
+    assert found.shaped[opening - 1] == 0.0
+    time = np.arange(found.end - opening) * found.step_s
+    expected = ramp_response(chain, slope, time)
+    assert np.max(np.abs(found.shaped[opening:] - expected)) < 0.01 * abs(level)
+    # 100 ns after HOLD opens the level is back by a share that only the shaper's poles give
+    back = found.shaped[opening + 100] / level
+    assert back == pytest.approx(expected[100] / level, abs=0.01) and 0.01 < back < 0.2
+
+
+def test_photon_in_reset_is_lost_with_its_charge():
+    # RESET runs 1.485 to 1.895 us after the 80 mV photon at 1 us
+    chain = ideal_chain()
+    found = clezta.trace([1e-6, 1.6e-6], [TRIP_E, 8000.0], chain, WINDOW, SEQUENCER)
+    assert found.starts[0] * found.step_s == pytest.approx(1.485e-6, abs=2e-9)
+    assert list(found.fates) == ["counted", "blanked"]
+    assert found.hits.size == 1
+    assert abs(found.out[found.openings[0] + 100]) < 1e-4
+
+
+def test_photon_in_settle_moves_out_but_is_not_counted():
+    # a 300 ns SETTLE (1.895 to 2.195 us) holds the whole of a photon's collection at 1.95 us
+    chain = ideal_chain()
+    long_settle = clezta.Sequencer(400e-9, 410e-9, 300e-9, 430e-9)
+    found = clezta.trace([1e-6, 1.95e-6], [TRIP_E, 5000.0], chain, WINDOW, long_settle)
+    opening = found.openings[0]
+    assert opening * found.step_s == pytest.approx(2.195e-6, abs=2e-9)
+    assert found.out[opening] == pytest.approx(20e-3, rel=0.01)
+    assert np.max(np.abs(found.shaped[opening:])) < 1e-6
+    assert list(found.fates) == ["counted", "blanked"] and found.hits.size == 1
+    # an 80 mV one there takes OUT past the window: its request is seen in SETTLE, and RESET
+    # starts at the next clock, with no DEFER
+    found = clezta.trace([1e-6, 1.95e-6], [TRIP_E, TRIP_E], chain, WINDOW, long_settle)
+    assert found.starts.size == 2
+    crossed = 1.95e-6 + 65 / 80 * 80e-9
+    assert found.starts[1] * found.step_s == pytest.approx(crossed + 30e-9, abs=3e-9)
+    assert list(found.fates) == ["counted", "blanked"]
+
+
+def test_photon_after_blank_is_counted():
+    # blanking ends at 2.375 us; a photon at 2.4 us counts, and so does one at 2.3 us, whose edge
+    # reaches the sequencer after blanking ends; one at 2.2 us fires inside it and does not
+    chain = ideal_chain()
+    for arrival, fate in ((2.4e-6, "counted"), (2.3e-6, "counted"), (2.2e-6, "blanked")):
+        found = clezta.trace([1e-6, arrival], [TRIP_E, 8000.0], chain, WINDOW, SEQUENCER)
+        assert found.blank_ends[0] * found.step_s == pytest.approx(2.375e-6, abs=2e-9)
+        assert list(found.fates) == ["counted", fate]
+        assert found.hits.size == (2 if fate == "counted" else 1)
+
+
+# ---- the bookkeeping between stretches ----
+
+def test_leakage_crossing_before_a_stretch_resets_at_its_time():
+    # 100 pA drives OUT down through the 66 mV edge at t_c; a photon 1.5 us later opens a stretch
+    # whose natural start, 1 us before it, comes after the crossing but before that reset's
+    # blanking ends. The reset must start t_sync + t_defer after t_c and blank until t_c + 1.31 us,
+    # so the photon counts; carried past the edge into the stretch, the request would have come at
+    # the stretch's start and blanked it
+    chain = ideal_chain()
+    crossed = 66e-3 / abs(clezta.ramp_slope(chain, 100e-12))
+    found = clezta.account([crossed + 1.5e-6], [8000.0], chain, WINDOW, SEQUENCER, leakage_a=100e-12)
+    assert found.reset_starts_s[0] == pytest.approx(crossed + 420e-9, abs=3e-9)
+    assert found.resets == 1
+    assert found.hits == 1 and list(found.fates) == ["counted"]
+
+
+def test_leakage_resets_long_before_a_stretch_are_played_at_their_period():
+    chain = ideal_chain()
+    slope = abs(clezta.ramp_slope(chain, 100e-12))
+    found = clezta.account([200e-6], [8000.0], chain, WINDOW, SEQUENCER, leakage_a=100e-12)
+    # the first at 66 mV from the baseline, then from the release (at the baseline) each 66 mV of
+    # ramp after RESET ends
+    first = 66e-3 / slope + 420e-9
+    period = 66e-3 / slope + 420e-9 + 410e-9
+    assert np.diff(found.reset_starts_s) == pytest.approx(np.full(found.resets - 1, period), abs=3e-9)
+    assert found.reset_starts_s[0] == pytest.approx(first, abs=3e-9)
+    assert found.hits == 1
+
+
+# ---- count loss by cause ----
+
+def test_loss_by_cause_of_a_constructed_train():
+    # an 80 mV photon at 2 us crosses the 65 mV edge at 2.065 us and requests a reset: RESET from
+    # 2.485 to 2.895 us. One photon arrives in that delay (2.4 us), one in RESET (2.7 us); one of
+    # 2000 electrons is under the threshold; two of 8000 electrons 20 ns apart at 20 us pile up
+    chain = ideal_chain()
+    times = np.array([2e-6, 2.4e-6, 2.7e-6, 10e-6, 20e-6, 20.02e-6])
+    electrons = np.array([TRIP_E, 8000.0, 8000.0, 2000.0, 8000.0, 8000.0])
+    found = clezta.account(times, electrons, chain, WINDOW, SEQUENCER)
+    assert list(found.fates) == ["counted", "delay", "blanked", "other", "other", "counted"]
+    threshold = clezta.threshold_electrons(chain, WINDOW)
+    assert 2000 < threshold < 8000
+    loss = clezta.count_loss(found, electrons, threshold)
+    assert loss["photons"] == 5 and found.hits == 2
+    assert loss["loss"] == pytest.approx(60.0)
+    assert (loss["blanked"], loss["delay"], loss["other"]) == pytest.approx((20.0, 20.0, 20.0))
+
+
+def test_loss_under_the_trip_is_told_from_pile_up():
+    # a 4 mV offset puts the trip near 9 mV: photons of 8000 electrons (8.7 mV) lie above the 5 mV
+    # threshold and under the trip; two of 12000 electrons 20 ns apart pile up
+    chain = ideal_chain()
+    window = clezta.Window(high_v=10.0, low_v=10.0, threshold_v=5e-3, offset_v=4e-3)
+    trip = clezta.trip_electrons(chain, window, 0.0)
+    threshold = clezta.threshold_electrons(chain, window)
+    assert trip == pytest.approx(9e-3 / 5e-3 * threshold)
+    times = np.array([2e-6, 12e-6, 22e-6, 22.02e-6, 32e-6])
+    electrons = np.array([8000.0, 8000.0, 12000.0, 12000.0, 12000.0])
+    found = clezta.account(times, electrons, chain, window, SEQUENCER)
+    loss = clezta.count_loss(found, electrons, threshold, trip)
+    assert found.hits == 2
+    assert loss["loss"] == pytest.approx(60.0)
+    assert (loss["other"], loss["under_trip"]) == pytest.approx((60.0, 40.0))
+    # the same train under a trip at the threshold loses only the piled-up photon
+    found = clezta.account(times, electrons, chain, WINDOW, SEQUENCER)
+    loss = clezta.count_loss(found, electrons, threshold, clezta.trip_electrons(chain, WINDOW, 0.0))
+    assert (loss["loss"], loss["under_trip"]) == pytest.approx((20.0, 0.0))
+
+
+def test_loss_of_no_photon_above_threshold_fails():
+    chain = ideal_chain()
+    found = clezta.account([2e-6], [100.0], chain, WINDOW, SEQUENCER)
+    with pytest.raises(clezta.ModelError):
+        clezta.count_loss(found, [100.0], clezta.threshold_electrons(chain, WINDOW))
+    with pytest.raises(clezta.ModelError):
+        clezta.count_loss(found, [100.0, 9000.0], 10.0)
+
+
+def test_threshold_electrons_follow_the_peak():
+    chain = ideal_chain()
+    double = clezta.Window(high_v=65e-3, low_v=66e-3, threshold_v=10e-3)
+    assert clezta.threshold_electrons(chain, double) == pytest.approx(2 * clezta.threshold_electrons(chain, WINDOW))
+    assert abs(chain.peak(-clezta.ELECTRON_C * clezta.threshold_electrons(chain, WINDOW))) == pytest.approx(5e-3)
+
+
+def loss(sequencer, leakage_a=100e-12):
+    chain = ideal_chain()
+    times, electrons = clezta.photon_train(250e3, 300 / 250e3, 3, 25.0, 50.0)
+    found = clezta.account(times, electrons, chain, WINDOW, sequencer, leakage_a, step_s=2e-9)
+    return clezta.count_loss(found, electrons, clezta.threshold_electrons(chain, WINDOW))["loss"]
+
+
+def test_factor_of_two_in_a_phase_moves_the_loss_its_way():
+    lengths = (SEQUENCER.defer_s, SEQUENCER.reset_s, SEQUENCER.settle_s, SEQUENCER.blank_s)
+    base = loss(SEQUENCER)
+    longer_blank = loss(clezta.Sequencer(*lengths[:3], 2 * lengths[3]))
+    shorter_blank = loss(clezta.Sequencer(*lengths[:3], lengths[3] / 2))
+    longer_reset = loss(clezta.Sequencer(lengths[0], 2 * lengths[1], *lengths[2:]))
+    print(f"loss {base:.2f} %, blank x2 {longer_blank:.2f} %, /2 {shorter_blank:.2f} %, reset x2 {longer_reset:.2f} %")
+    assert shorter_blank < base < longer_blank
+    assert base < longer_reset

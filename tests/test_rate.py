@@ -5,7 +5,7 @@ import pytest
 
 from clezta import measure, post
 from model import clezta, rate
-from tests.test_model import ideal_chain
+from tests.test_model import SEQUENCER, ideal_chain
 
 WINDOW = clezta.Window(high_v=65e-3, low_v=66e-3, threshold_v=5e-3)
 
@@ -68,15 +68,15 @@ def counts(first_release_us=0.7, end_us=None):
 
 def test_model_count_of_a_run():
     # three photons of 32 mV on OUT, 10 us apart: all count, and the third fills the 65 mV window
-    hits, resets, _ = rate.model_count(counts(), ideal_chain(), WINDOW, leakage_a=0.0)
+    hits, resets, _ = rate.model_count(counts(), ideal_chain(), WINDOW, SEQUENCER, leakage_a=0.0)
     assert (hits, resets) == (3, 1)
 
 
 def test_model_count_of_a_short_or_late_run_fails():
     with pytest.raises(clezta.ModelError):
-        rate.model_count(counts(end_us=20.0), ideal_chain(), WINDOW)
+        rate.model_count(counts(end_us=20.0), ideal_chain(), WINDOW, SEQUENCER)
     with pytest.raises(clezta.ModelError):
-        rate.model_count(counts(first_release_us=2.5), ideal_chain(), WINDOW)
+        rate.model_count(counts(first_release_us=2.5), ideal_chain(), WINDOW, SEQUENCER)
 
 
 def test_bench_without_signoff_environment_fails(monkeypatch):
