@@ -440,6 +440,71 @@ def print_window(chain, window, found=None, leakage_a=LEAKAGE_A):
         print(f"out_baseline_v = {found['out_v']:.5f}")
 
 
+# ---- count loss: the model's count of fixed-seed trains ----
+
+LOSS_RATES_HZ = {"250k": 250e3, "10k": 10e3}
+LOSS_PHOTONS = 2000
+LOSS_SEED = 20270115
+LOSS_LOW_KEV, LOSS_HIGH_KEV = 25.0, 50.0
+LEAKAGES_A = {"leak_in": LEAKAGE_A, "leak_out": -LEAKAGE_A}
+
+
+def worst(figures):
+    """The worst of a row's figures, the largest loss."""
+    figures = list(figures)
+    if not figures or not all(np.isfinite(figures)):
+        raise clezta.ModelError("a count loss is missing or not a number")
+    return max(figures)
+
+
+def count_losses(chain, window, sequencer, photons=LOSS_PHOTONS):
+    """Count loss of 25 to 50 keV photons at each rate, with 100 pA of leakage into IN and out of it.
+
+    One fixed-seed train a rate, about `photons` long; for each rate and sign, count_loss's figures
+    (in % of the photons above threshold), the share of time blanked and the resets.
+    """
+    threshold = clezta.threshold_electrons(chain, window)
+    kev = clezta.PAIR_ENERGY_EV / 1e3
+    print(f"  threshold {threshold * kev:.2f} keV; the discriminator's trip with 100 pA into IN "
+          f"{clezta.trip_electrons(chain, window, LEAKAGE_A) * kev:.2f} keV, out of IN "
+          f"{clezta.trip_electrons(chain, window, -LEAKAGE_A) * kev:.2f} keV", flush=True)
+    found = {}
+    for index, (rate_name, rate_hz) in enumerate(LOSS_RATES_HZ.items()):
+        duration = photons / rate_hz
+        times, electrons = clezta.photon_train(rate_hz, duration, LOSS_SEED + index, LOSS_LOW_KEV, LOSS_HIGH_KEV)
+        for sign, leakage in LEAKAGES_A.items():
+            counted = clezta.account(times, electrons, chain, window, sequencer, leakage)
+            figures = clezta.count_loss(counted, electrons, threshold, clezta.trip_electrons(chain, window, leakage))
+            figures.update({"blanked_time": 100.0 * counted.blanked_s / duration, "resets": counted.resets,
+                            "hits": counted.hits, "train": times.size})
+            found.setdefault(rate_name, {})[sign] = figures
+            print(f"  {rate_hz / 1e3:g} kcps, {sign}: {counted.hits} hits of {figures['photons']} photons above "
+                  f"threshold ({times.size} in all), {counted.resets} resets", flush=True)
+    return found
+
+
+def print_count_losses(found):
+    """Each rate's worst loss of the two leakage signs, then each sign's loss, its causes (blanked,
+    delay, other, and of other the photons under the discriminator's trip) and blanking."""
+    for rate_name, signs in found.items():
+        print(f"count_loss_{rate_name}_pct = {worst(figures['loss'] for figures in signs.values()):.3f}")
+        for sign, figures in signs.items():
+            print(f"count_loss_{rate_name}_{sign}_pct = {figures['loss']:.3f}")
+            for cause in ("blanked", "delay", "other", "under_trip"):
+                print(f"count_loss_{rate_name}_{sign}_{cause}_pct = {figures[cause]:.3f}")
+            print(f"blanked_time_{rate_name}_{sign}_pct = {figures['blanked_time']:.3f}")
+            print(f"resets_{rate_name}_{sign} = {figures['resets']}")
+        print(f"photons_above_threshold_{rate_name} = {next(iter(signs.values()))['photons']}")
+
+
+def print_sequencer(sequencer):
+    """The phase lengths read from rtl/seq.sv."""
+    for phase, length in (("defer", sequencer.defer_s), ("reset", sequencer.reset_s),
+                          ("settle", sequencer.settle_s), ("blank", sequencer.blank_s)):
+        print(f"seq_{phase}_ns = {length * 1e9:.0f}")
+    print(f"seq_dead_ns = {sequencer.dead_s * 1e9:.0f}")
+
+
 def signoff_run():
     """The corner's header, netlist and run folder that signoff gives a command bench, or None."""
     try:
@@ -454,7 +519,17 @@ def main():
         return 1
     header, netlist, folder = run
     try:
+        sequencer = clezta.Sequencer.from_rtl()
         chain, window, runs, nominal, found = model_from_blocks(folder, header, netlist)
+
+        # count loss of the chain and window at this corner, with the phases of rtl/seq.sv
+        print("count loss: 25 to 50 keV photons, 100 pA of either sign", flush=True)
+        started = time.monotonic()
+        losses = count_losses(chain, window, sequencer)
+        print_sequencer(sequencer)
+        print_count_losses(losses)
+        print(f"count_loss_s = {time.monotonic() - started:.1f}")
+
         transistors = chain_run(folder, header, netlist)
         events = lin_events((BENCHES / "lin.spice").read_text(), post.LIN_EVENTS)
         window_gain = position_run(folder, header, netlist, chain, window, events)
@@ -495,7 +570,8 @@ def main():
         print(f"lin_inl_difference_pct = {model_inl - lin_inl:.4f}")
 
         # parameters for the records
-        record = clezta.parameters(chain, window)
+        record = clezta.parameters(chain, window, sequencer)
+        record["count_loss"] = losses
         record["noise"] = {"capacitances_f": [run["capacitance"] for run in runs],
                            "frequency_hz": nominal["noise_frequency"].tolist(),
                            "density_v": [run["density"].tolist() for run in runs]}

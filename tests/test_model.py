@@ -830,6 +830,15 @@ def test_threshold_electrons_follow_the_peak():
     assert abs(chain.peak(-clezta.ELECTRON_C * clezta.threshold_electrons(chain, WINDOW))) == pytest.approx(5e-3)
 
 
+def test_worst_loss_is_picked_in_both_orders():
+    assert bench.worst([3.5, 7.25]) == 7.25
+    assert bench.worst([7.25, 3.5]) == 7.25
+    with pytest.raises(clezta.ModelError):
+        bench.worst([])
+    with pytest.raises(clezta.ModelError):
+        bench.worst([3.5, float("nan")])
+
+
 def loss(sequencer, leakage_a=100e-12):
     chain = ideal_chain()
     times, electrons = clezta.photon_train(250e3, 300 / 250e3, 3, 25.0, 50.0)
@@ -846,3 +855,18 @@ def test_factor_of_two_in_a_phase_moves_the_loss_its_way():
     print(f"loss {base:.2f} %, blank x2 {longer_blank:.2f} %, /2 {shorter_blank:.2f} %, reset x2 {longer_reset:.2f} %")
     assert shorter_blank < base < longer_blank
     assert base < longer_reset
+
+
+def test_bench_count_losses_print_the_worse_sign(capsys):
+    chain = ideal_chain()
+    found = bench.count_losses(chain, WINDOW, SEQUENCER, photons=100)
+    bench.print_count_losses(found)
+    lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    for rate_name in ("250k", "10k"):
+        signs = [float(lines[f"count_loss_{rate_name}_{sign}_pct"]) for sign in ("leak_in", "leak_out")]
+        assert float(lines[f"count_loss_{rate_name}_pct"]) == pytest.approx(max(signs), abs=1e-3)
+        for sign in ("leak_in", "leak_out"):
+            parts = [float(lines[f"count_loss_{rate_name}_{sign}_{cause}_pct"]) for cause in ("blanked", "delay", "other")]
+            assert sum(parts) == pytest.approx(float(lines[f"count_loss_{rate_name}_{sign}_pct"]), abs=2e-3)
+            assert 0 <= float(lines[f"count_loss_{rate_name}_{sign}_under_trip_pct"]) <= parts[2] + 1e-3
+            assert 0 < float(lines[f"blanked_time_{rate_name}_{sign}_pct"]) < 100
