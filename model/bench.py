@@ -233,15 +233,18 @@ BEFORE_US = (0.15, 0.05)
 FIT_US = (0.15, 0.45)
 
 
-def release_levels(quiet, leak, leakage_a=LEAKAGE_A):
+def release_levels(quiet, leak, leakage_a=LEAKAGE_A, pulse_us=None):
     """OUT's level at each reset's release against its level before the reset, from the release
     deck's runs without and with leakage_a into IN.
 
     Each level is OUT's straight line from 0.15 to 0.45 us after the release, taken back to the
     release, less the quiet run's level after the power-up reset; the level before a reset is
-    OUT's mean over the 100 ns before it starts (600 ns before its release). Returns the levels
-    before, the quiet run's release levels and the leakage run's, less the quiet ones, per ampere.
+    OUT's mean over the 100 ns before it starts, pulse_us (the sequencer's reset pulse, from
+    rtl/seq.sv unless given) before its release. Returns the levels before, the quiet run's release
+    levels and the leakage run's, less the quiet ones, per ampere.
     """
+    if pulse_us is None:
+        pulse_us = clezta.read_phases()["RESET"] * 1e6
     found = []
     for time, out in (quiet, leak):
         us = time * 1e6
@@ -253,7 +256,7 @@ def release_levels(quiet, leak, leakage_a=LEAKAGE_A):
                 window = (us >= release + FIT_US[0]) & (us <= release + FIT_US[1])
                 slope, intercept = np.polyfit(us[window] - release, out[window], 1)
                 levels.append(intercept)
-                start = release - 0.6 if release > RELEASES_US[0] else None
+                start = release - pulse_us if release > RELEASES_US[0] else None
                 before.append(level(us, out, start - BEFORE_US[0], start - BEFORE_US[1]) if start else None)
         except (MeasureError, np.linalg.LinAlgError, TypeError) as error:
             raise clezta.ModelError(f"release run: {error}") from None
@@ -339,7 +342,7 @@ def lin_run(folder, header, netlist):
     """The lin bench's transistor peaks at its events, measured as clezta.post.lin does."""
     path = deck("lin.spice", folder / "lin", header, netlist)
     simulate(path)
-    time, shaped, _ = table(path.parent / "lin.txt", 2)
+    time, shaped, *_ = table(path.parent / "lin.txt", 4)
     us = time * 1e6
     peaks = []
     try:

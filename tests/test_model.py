@@ -534,33 +534,42 @@ def test_window_comparator_delay_moves_the_reset():
     assert (late[0], late[1]) == (2, 1)
 
 
-def release_table(before_high=66e-3, before_low=-66e-3, after=(0.1e-3, -0.1e-3), leak=0.0, slope=0.0):
-    """Synthetic release-deck table: OUT about a 1.3 V baseline, the release deck's steps and resets."""
+def release_table(before_high=66e-3, before_low=-66e-3, after=(0.1e-3, -0.1e-3), leak=0.0, slope=0.0, pulse=0.6):
+    """Synthetic release-deck table: OUT about a 1.3 V baseline, the release deck's steps and resets
+    of `pulse` us, released at 3.1 and 5.6 us."""
     time = np.linspace(0, 6.6e-6, 13201)
     us = time * 1e6
     out = np.full_like(time, 1.3 + leak)
-    out[(us >= 1.58) & (us < 2.5)] = 1.3 + before_high
+    out[(us >= 1.58) & (us < 3.1 - pulse)] = 1.3 + before_high
     out[(us >= 3.1)] = 1.3 + after[0] + leak + slope * (us[us >= 3.1] - 3.1)
-    out[(us >= 4.08) & (us < 5.0)] = 1.3 + before_low
+    out[(us >= 4.08) & (us < 5.6 - pulse)] = 1.3 + before_low
     out[(us >= 5.6)] = 1.3 + after[1] + leak + slope * (us[us >= 5.6] - 5.6)
     return np.array([time, out])
 
 
 def test_release_levels_read_both_sides_in_order():
-    before, after, per_ampere = bench.release_levels(release_table(), release_table(leak=-0.2e-3))
+    before, after, per_ampere = bench.release_levels(release_table(), release_table(leak=-0.2e-3), pulse_us=0.6)
     assert before == pytest.approx([-66e-3, 0.0, 66e-3], abs=1e-9)
     assert after == pytest.approx([-0.1e-3, 0.0, 0.1e-3], abs=1e-9)
     assert per_ampere == pytest.approx([-2e6] * 3, rel=1e-6)
     # a drift after the release is taken back to it
-    _, after, _ = bench.release_levels(release_table(after=(0.3e-3, -0.5e-3), slope=-2.5e-3), release_table())
+    _, after, _ = bench.release_levels(release_table(after=(0.3e-3, -0.5e-3), slope=-2.5e-3), release_table(),
+                                       pulse_us=0.6)
     assert after == pytest.approx([-0.5e-3, 0.0, 0.3e-3], abs=1e-9)
+
+
+def test_release_levels_take_the_pulse_from_the_sequencer():
+    # the level before a reset is read before the pulse that rtl/seq.sv runs
+    pulse = clezta.read_phases()["RESET"] * 1e6
+    before, _, _ = bench.release_levels(release_table(pulse=pulse), release_table(pulse=pulse))
+    assert before == pytest.approx([-66e-3, 0.0, 66e-3], abs=1e-9)
 
 
 def test_release_levels_of_a_short_or_one_sided_run_fail():
     with pytest.raises(clezta.ModelError):
-        bench.release_levels(release_table()[:, :11000], release_table())
+        bench.release_levels(release_table()[:, :11000], release_table(), pulse_us=0.6)
     with pytest.raises(clezta.ModelError):
-        bench.release_levels(release_table(before_low=30e-3), release_table())
+        bench.release_levels(release_table(before_low=30e-3), release_table(), pulse_us=0.6)
 
 
 def test_released_level_follows_the_level_before_and_the_leakage():

@@ -1,9 +1,13 @@
 """Bench post-processing tests on synthetic waveforms"""
 
+import re
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from clezta import measure, post
+from model import clezta as model_clezta
 
 TAU = 100e-9
 
@@ -15,39 +19,68 @@ def write_table(path, time, *columns):
     path.write_text("\n".join(rows) + "\n")
 
 
-def lin_waveforms(bend=0.0):
-    """Shaper output for the lin bench's events: 12 mV per full scale, a peak bent by `bend`."""
-    us = np.arange(0, 25.6, 0.002)
+PHASES = Path(__file__).resolve().parent / "cases" / "seq_phases.sv"
+# the case's SETTLE and BLANK, 50 and 430 ns
+CASE_SETTLE_US, CASE_BLANK_US = 0.05, 0.43
+
+
+def lin_waveforms(bend=0.0, blank_us=CASE_BLANK_US, blank_error=0.0):
+    """Shaper output for the lin bench's events: 12 mV per full scale, a peak bent by `bend`; the
+    events after the two late resets arrive blank_us after HOLD opens, each on a shaper level that
+    stays blank_error V off its later baseline through the pulse."""
+    us = np.arange(0, 33.4, 0.002)
     time = us * 1e-6
     shaped = np.full(time.shape, 1.0)
+    test = np.zeros(time.shape)
+    hold = np.where(us < 1.0 + CASE_SETTLE_US, 1.8, 0.0)
     for start, charge in post.LIN_EVENTS:
         amplitude = 0.0443 * charge * (1 + bend * abs(charge))
         shaped = shaped + measure.crrc2(time, TAU, amplitude, start * 1e-6)
+    for reset in post.LIN_BLANK_RESETS:
+        opened = reset + 0.41 + CASE_SETTLE_US
+        hold[(us >= reset) & (us < opened)] = 1.8
+        event = opened + blank_us
+        shaped = shaped + measure.crrc2(time, TAU, 0.0443 * (1 + bend), event * 1e-6)
+        shaped[(us >= event) & (us < event + 0.6)] += blank_error
+        after = us >= event
+        test[after] -= 0.0178 * np.clip((us[after] - event) / 0.08, 0.0, 1.0)
     out = np.full(time.shape, 1.3)
-    return time, shaped, out
+    return time, shaped, out, hold, test
+
+
+def lin_figures(tmp_path, capsys, **kwargs):
+    write_table(tmp_path / "lin.txt", *lin_waveforms(**kwargs))
+    post.lin(tmp_path, PHASES)
+    return printed_figures(capsys.readouterr().out)
 
 
 def test_lin_straight_line(tmp_path, capsys):
-    write_table(tmp_path / "lin.txt", *lin_waveforms())
-    post.lin(tmp_path)
-    printed = capsys.readouterr().out
-    inl = float(printed.split("inl_pct = ")[1].split()[0])
-    peak = float(printed.split("fs_peak_mv = ")[1].split()[0])
-    assert inl < 0.05
-    assert peak == pytest.approx(0.2707 * 44.3, rel=0.01)
+    figures = lin_figures(tmp_path, capsys)
+    assert figures["inl_pct"] < 0.05
+    assert figures["fs_peak_mv"] == pytest.approx(0.2707 * 44.3, rel=0.01)
 
 
 def test_lin_bent_line(tmp_path, capsys):
     # a gain 4 % higher at full scale than at half scale is about 1 % off one line
-    write_table(tmp_path / "lin.txt", *lin_waveforms(bend=0.04))
-    post.lin(tmp_path)
-    inl = float(capsys.readouterr().out.split("inl_pct = ")[1].split()[0])
-    assert 0.5 < inl < 2.0
+    assert 0.5 < lin_figures(tmp_path, capsys, bend=0.04)["inl_pct"] < 2.0
+
+
+@pytest.mark.parametrize("error", [0.0003, -0.0003])
+def test_lin_event_on_an_unsettled_baseline(tmp_path, capsys, error):
+    # 0.3 mV left at the end of blanking is 2.5 % of the full-scale peak on one of 14 events
+    inl = lin_figures(tmp_path, capsys, blank_error=error)["inl_pct"]
+    assert 1.0 < inl < 3.0
+
+
+def test_lin_event_away_from_the_end_of_blanking_fails(tmp_path):
+    write_table(tmp_path / "lin.txt", *lin_waveforms(blank_us=0.53))
+    with pytest.raises(measure.MeasureError):
+        post.lin(tmp_path, PHASES)
 
 
 def test_lin_missing_file_fails(tmp_path):
     with pytest.raises(measure.MeasureError):
-        post.lin(tmp_path)
+        post.lin(tmp_path, PHASES)
 
 
 def window_waveforms(high_threshold, low_threshold, pedestal, step=0.0445, drift=0.0, first_step=None,
@@ -541,3 +574,35 @@ def test_rate_false_operating_point_fails(tmp_path):
     write_table(tmp_path / "rate.txt", *rate_waveforms([2.7], [3.1], start_level=0.5))
     with pytest.raises(measure.MeasureError):
         post.rate(tmp_path, tmp_path / "events.csv")
+
+
+# ---- decks that run the sequencer's phases by hand ----
+
+BENCHES = Path(__file__).resolve().parent.parent / "benches"
+DECK_PHASES = {"trst": "RESET", "tsettle": "SETTLE", "tblank": "BLANK"}
+SPICE_SCALE = {"n": 1e-9, "u": 1e-6}
+
+
+def deck_phases(text):
+    """The phase lengths (s) that a deck's `.param trst=... tsettle=... tblank=...` line sets."""
+    found = {}
+    for line in text.splitlines():
+        if line.lower().startswith(".param"):
+            for name, value, unit in re.findall(r"(\w+)=([\d.]+)([nu])", line):
+                if name in DECK_PHASES:
+                    found[DECK_PHASES[name]] = float(value) * SPICE_SCALE[unit]
+    return found
+
+
+@pytest.mark.parametrize("deck", ["lin.spice", "model_release.spice"])
+def test_deck_phases_follow_the_sequencer(deck):
+    phases = deck_phases((BENCHES / deck).read_text())
+    assert phases, f"{deck} sets no phase length"
+    expected = model_clezta.read_phases()
+    for phase, length in phases.items():
+        assert length == pytest.approx(expected[phase], abs=1e-12), f"{deck}: {phase}"
+
+
+def test_deck_phases_read_a_changed_length():
+    phases = deck_phases(".param trst=380n tsettle=120n tblank=0.49u\n")
+    assert phases == {"RESET": pytest.approx(380e-9), "SETTLE": pytest.approx(120e-9), "BLANK": pytest.approx(490e-9)}
