@@ -13,7 +13,7 @@ XA in out out rst vbn vddp vdda vssa csa
 XL out sh vref vthr vbnu hold vddp vdda vssa vddd vssd loads
 
 * the sequencer's phase lengths (rtl/seq.sv): reset pulse, settling with HOLD alone, blanking
-.param trst=410n tsettle=50n tblank=430n
+.param trst=360n tsettle=100n tblank=430n
 
 * reset for 1 us, then the switch stays open until the two resets at the end, each as the sequencer
 * runs it: RST and HOLD for trst, HOLD alone for tsettle, then tblank of blanking

@@ -18,7 +18,7 @@ XA in out out rst vbn vddp vdda vssa csa
 XL out sh vref vthr vbnu hold vddp vdda vssa vddd vssd loads
 
 * the sequencer's reset pulse and settling (rtl/seq.sv)
-.param trst=410n tsettle=50n
+.param trst=360n tsettle=100n
 
 * power-up reset for 1 us; then OUT is taken 1.5 full-scale steps up (1.5 us) and reset for the
 * sequencer's pulse, released at 3.1 us, then 1.5 steps down (4 us) and reset again, released at

@@ -446,7 +446,7 @@ def print_window(chain, window, found=None, leakage_a=LEAKAGE_A):
 # ---- count loss: the model's count of fixed-seed trains ----
 
 LOSS_RATES_HZ = {"250k": 250e3, "10k": 10e3}
-LOSS_PHOTONS = 2000
+LOSS_PHOTONS = 6000
 LOSS_SEED = 20270115
 LOSS_LOW_KEV, LOSS_HIGH_KEV = 25.0, 50.0
 LEAKAGES_A = {"leak_in": LEAKAGE_A, "leak_out": -LEAKAGE_A}
@@ -464,7 +464,10 @@ def count_losses(chain, window, sequencer, photons=LOSS_PHOTONS):
     """Count loss of 25 to 50 keV photons at each rate, with 100 pA of leakage into IN and out of it.
 
     One fixed-seed train a rate, about `photons` long; for each rate and sign, count_loss's figures
-    (in % of the photons above threshold), the share of time blanked and the resets.
+    in % of the photons whose pulse alone fires the discriminator at that corner and leakage
+    (trip_electrons), the share of time blanked and the resets. That is the loss to the rate: a
+    photon under the untrimmed trip is not counted at any rate. The loss in % of the photons above
+    the nominal threshold is kept beside it (nominal), with the part of it under the trip.
     """
     threshold = clezta.threshold_electrons(chain, window)
     kev = clezta.PAIR_ENERGY_EV / 1e3
@@ -477,27 +480,32 @@ def count_losses(chain, window, sequencer, photons=LOSS_PHOTONS):
         times, electrons = clezta.photon_train(rate_hz, duration, LOSS_SEED + index, LOSS_LOW_KEV, LOSS_HIGH_KEV)
         for sign, leakage in LEAKAGES_A.items():
             counted = clezta.account(times, electrons, chain, window, sequencer, leakage)
-            figures = clezta.count_loss(counted, electrons, threshold, clezta.trip_electrons(chain, window, leakage))
-            figures.update({"blanked_time": 100.0 * counted.blanked_s / duration, "resets": counted.resets,
+            trip = clezta.trip_electrons(chain, window, leakage)
+            figures = clezta.count_loss(counted, electrons, trip)
+            nominal = clezta.count_loss(counted, electrons, threshold, trip)
+            figures.update({"nominal": nominal["loss"], "under_trip": nominal["under_trip"],"blanked_time": 100.0 * counted.blanked_s / duration, "resets": counted.resets,
                             "hits": counted.hits, "train": times.size})
             found.setdefault(rate_name, {})[sign] = figures
             print(f"  {rate_hz / 1e3:g} kcps, {sign}: {counted.hits} hits of {figures['photons']} photons above "
-                  f"threshold ({times.size} in all), {counted.resets} resets", flush=True)
+                  f"the trip, {nominal['photons']} above threshold ({times.size} in all), {counted.resets} resets",
+                  flush=True)
     return found
 
 
 def print_count_losses(found):
-    """Each rate's worst loss of the two leakage signs, then each sign's loss, its causes (blanked,
-    delay, other, and of other the photons under the discriminator's trip) and blanking."""
+    """Each rate's worst loss of the two leakage signs, then each sign's loss and its causes (blanked,
+    delay, other), its loss against the nominal threshold and the part of that under the trip, and
+    its blanking."""
     for rate_name, signs in found.items():
         print(f"count_loss_{rate_name}_pct = {worst(figures['loss'] for figures in signs.values()):.3f}")
         for sign, figures in signs.items():
             print(f"count_loss_{rate_name}_{sign}_pct = {figures['loss']:.3f}")
-            for cause in ("blanked", "delay", "other", "under_trip"):
+            for cause in ("blanked", "delay", "other", "nominal", "under_trip"):
                 print(f"count_loss_{rate_name}_{sign}_{cause}_pct = {figures[cause]:.3f}")
             print(f"blanked_time_{rate_name}_{sign}_pct = {figures['blanked_time']:.3f}")
             print(f"resets_{rate_name}_{sign} = {figures['resets']}")
-        print(f"photons_above_threshold_{rate_name} = {next(iter(signs.values()))['photons']}")
+        for sign, figures in signs.items():
+            print(f"photons_above_trip_{rate_name}_{sign} = {figures['photons']}")
 
 
 def print_sequencer(sequencer):

@@ -15,9 +15,9 @@ module seq (
 
     // phase lengths in 10 ns clocks, loaded as length - 1
     localparam logic [6:0] DEFER_COUNT  = 7'd39;   // 400 ns: slowest corner's peaking time, discriminator and synchroniser delays
-    localparam logic [6:0] RESET_COUNT  = 7'd40;   // 410 ns: settling of a 4 full-scale reset, about ln(4/0.05) R_r Cf
-    localparam logic [6:0] SETTLE_COUNT = 7'd4;    // 50 ns: the amplifier's settling after the release
-    localparam logic [6:0] BLANK_COUNT  = 7'd42;   // 430 ns: return of the shaper's leakage level after HOLD opens
+    localparam logic [6:0] RESET_COUNT  = 7'd35;   // 360 ns: a 3.5 full-scale reset at ss_cold leaves OUT 5 mV off its baseline, which the reset path's own charge takes below 0.2 mV within SETTLE
+    localparam logic [6:0] SETTLE_COUNT = 7'd9;    // 100 ns: OUT settles after the release while the shaper is still held
+    localparam logic [6:0] BLANK_COUNT  = 7'd42;   // 430 ns: with the two above, the dead time that keeps the count loss in its limits; the shaper's residual when it ends is 0.7 % at tt and ff_hot, 1.2 % at ss_cold
 
     // phases
     // rst, hold and busy are phase bits themselves, so each leaves a flip-flop with no decoding

@@ -877,5 +877,7 @@ def test_bench_count_losses_print_the_worse_sign(capsys):
         for sign in ("leak_in", "leak_out"):
             parts = [float(lines[f"count_loss_{rate_name}_{sign}_{cause}_pct"]) for cause in ("blanked", "delay", "other")]
             assert sum(parts) == pytest.approx(float(lines[f"count_loss_{rate_name}_{sign}_pct"]), abs=2e-3)
-            assert 0 <= float(lines[f"count_loss_{rate_name}_{sign}_under_trip_pct"]) <= parts[2] + 1e-3
+            nominal = float(lines[f"count_loss_{rate_name}_{sign}_nominal_pct"])
+            assert nominal >= float(lines[f"count_loss_{rate_name}_{sign}_pct"]) - 1e-3
+            assert 0 <= float(lines[f"count_loss_{rate_name}_{sign}_under_trip_pct"]) <= nominal + 1e-3
             assert 0 < float(lines[f"blanked_time_{rate_name}_{sign}_pct"]) < 100
