@@ -10,7 +10,7 @@ exec > >(tee "$out/run.log") 2>&1
 
 short_corners="ss_cold ff_hot_low ss_passives_low ff_passives_high ss_hot"
 split_corners="vddp_high vddp_low"
-short_benches="rise pm local startup ota shaper comp enc lin psr function window recovery"
+short_benches="rise pm local startup ota shaper hold comp enc lin psr function window recovery"
 split_benches="lin window function recovery"
 corners=${CORNERS:-$short_corners $split_corners}
 
