@@ -4,7 +4,9 @@ Clezta is a photon-counting readout channel for a CZT strip detector in a small-
 scanner, built in SKY130 at 1.8 V. A charge-sensitive preamplifier with a switched reset feeds a
 CR-RC^2 shaper (tau = 100 ns) and a discriminator, and a window comparator on the preamplifier
 output asks a SystemVerilog reset sequencer for a reset before the preamplifier leaves its linear
-range. The preamplifier is the improved cascode of Thompson's thesis (section 3.4.2) ported to
+range. While the preamplifier resets, the shaper's input is held at its reference (HOLD), so
+neither the reset step nor the release reaches the discriminator, and a reset costs 0.89 us of
+dead time. The preamplifier is the improved cascode of Thompson's thesis (section 3.4.2) ported to
 1.8 V, with two local feedback loops around its cascode and a PMOS reset switch in place of the
 feedback resistor. doc/porting.md gives each change and its reason.
 
@@ -12,12 +14,12 @@ feedback resistor. doc/porting.md gives each change and its reason.
  detector (bench)                                      +--> window: winref + 2 comp --> WHI, WLO --+
  3.9 pF + 0.1 pF test cap,   IN   +-----------+  OUT   |                                           |
  100 pA leakage  ----------->-----+    csa    +--------+--> shaper: CR + Sallen-Key (ota) --> SH   |
-                                  | Cf 40 fF  |                                            |       |
-                                  +-----+-----+                      VTHR --> comp (discriminator) |
-                                        ^ RST                                              | DISC  |
- IREF --> bias --> VBN (filtered), VBNU |                                                  v       v
- VREF --> shaper baseline               +------------- seq (rtl/seq.sv, hd cells on VDDD) <--------+
- CLK 100 MHz, RST_N, POL -------------------------------------> seq --> HIT, BUSY
+                                  | Cf 40 fF  |              hold switches ^ HOLD          |       |
+                                  +-----+-----+                            |  VTHR --> comp (discr.)|
+                                        ^ RST                              |               | DISC  |
+ IREF --> bias --> VBN (filtered), VBNU |                                  |               v       v
+ VREF --> shaper baseline               +---------------------------------+-- seq (rtl/seq.sv) <--+
+ CLK 100 MHz, RST_N, POL -------------------------------------> seq (hd cells on VDDD) --> HIT, BUSY
 
  supplies: VDDP the csa's input stage and the window's replica; VDDA the other analog parts;
            VDDD the sequencer and the comparator outputs
@@ -30,12 +32,12 @@ feedback resistor. doc/porting.md gives each change and its reason.
 | charge amplifier | spice/csa.spice | IN OUT FB RST VBN VDDP VDDA VSSA |
 | bias | spice/bias.spice | IREF VBN VBNU VDDA VSSA |
 | shaper OTA | spice/ota.spice | INP INN OUT VBN VDDA VSSA |
-| shaper | spice/shaper.spice | IN OUT FBK VREF VBNU VDDA VSSA |
+| shaper | spice/shaper.spice | IN OUT FBK VREF VBNU HOLD VDDA VSSA |
 | comparator | spice/comp.spice | INP INN OUT VBN VDDA VDDD VSSA VSSD |
 | window reference | spice/winref.spice | VTHH VTHL VREF VBNU VDDP VDDA VSSA |
 | window | spice/window.spice | IN WHI WLO VREF VBNU VDDP VDDA VDDD VSSA VSSD |
 | channel | spice/channel.spice | IN IREF VREF VTHR CLK RST_N POL HIT BUSY VDDP VDDA VSSA VDDD VSSD |
-| reset sequencer | rtl/seq.sv | clk rst_n whi wlo disc pol, rst hit busy |
+| reset sequencer | rtl/seq.sv | clk rst_n whi wlo disc pol, rst hold hit busy |
 
 The sequencer is synthesised by Yosys to the kit's sky130_fd_sc_hd cells (build/seq.spice, their
 transistor netlists on VDDD). The whole-channel benches (function, window, recovery) run its logic,
@@ -54,19 +56,23 @@ event, so that the cells' current and their clock kick on the analog parts are b
 | VREF | shaper baseline, 1.0 V, bypassed on the board |
 | VTHR | discriminator threshold, set above VREF for the counting sign |
 | CLK | 100 MHz sequencer clock |
-| RST_N | active-low reset: holds the preamplifier in reset and blanks the count; after its release the sequencer runs one full reset pulse and blanking |
+| RST_N | active-low reset: holds the preamplifier in reset, the shaper held and the count blanked; after its release the sequencer runs one full reset, settling and blanking |
 | POL | counting sign: high counts rising shaper crossings of VTHR (electron charge) |
 | HIT | one clock high for each counted photon |
-| BUSY | high during the reset delay, the reset pulse and the blanking |
+| BUSY | high during the reset delay, the reset pulse, the settling and the blanking |
+| (HOLD) | not a pin: the sequencer's output to the shaper's hold switches, high during the reset pulse and the settling |
 | VDDP | supply of the input stage (input device, local loops, follower bias, window replica), 1.71 to 1.89 V; bypass it together with the detector's return, because the shaper sees about 30 mV per mV of VDDP ripple |
 | VDDA, VSSA | analog supply, 1.71 to 1.89 V |
 | VDDD, VSSD | logic supply for the sequencer and the comparator outputs |
 
 A window comparator watches the preamplifier output. When the output leaves the window ((2/33) VREF
-= 60.6 mV, about 1.35 full-scale steps either side of the baseline at typical), the sequencer waits 400 ns so that the photon that
-crossed the edge is still counted, closes the reset switch for 600 ns and blanks the discriminator
-from the first clock of the pulse to 1.5 us after it. A request that is still present then starts
-the next reset at once, for as long as it stays.
+= 60.6 mV, about 1.35 full-scale steps either side of the baseline at typical), the sequencer waits
+400 ns so that the photon that crossed the edge is still counted. It then closes the reset switch
+and the shaper's hold switches (RST and HOLD) for 360 ns, keeps HOLD alone for 100 ns while the
+preamplifier settles, and blanks the discriminator for 430 ns more, from the first clock of the
+reset pulse to 0.89 us after it. A request present during the settling or the blanking starts the
+next reset at once, for as long as it stays; one during the reset pulse is ignored. rtl/seq.sv
+gives the reason for each length.
 
 ## Benches
 
@@ -82,14 +88,15 @@ have a Python post-processing step in clezta/post.py (tested in tests/).
 | local | csa, bias, loads; currents injected at the local loops' nodes | loop1/loop2 margin and crossover estimates |
 | ota | shaper with the discriminator; Tian's method at FBK/OUT | pm_deg, crossings |
 | shaper | shaper with the discriminator | peak_mv, peaking_ns, ratio, offset_mv |
+| hold | shaper with the discriminator; operating point with HOLD high, then a 4 full-scale move of its input while held, the release and a full-scale step | ron_ohm (the larger hold switch's resistance), held_fs, release_peak_uv |
 | comp | discriminator | offset_mv, hysteresis_mv, delay_ns |
 | startup | bias, csa and loads, supply ramp, switch closed | settle_us |
-| lin | csa, bias, loads, switch opened after a reset | inl_pct |
+| lin | csa, bias, loads, switch opened after a reset; two more resets with RST and HOLD as the sequencer runs them, each followed by a full-scale event as blanking ends, with 100 pA into and out of IN | inl_pct over all fourteen events |
 | function | whole channel with the sequencer, 8 us | errors, hits, resets, peak_mv, and a summary in words |
 | idle | whole channel with the synthesised sequencer on transistors, clock running, no event, 3 us | idd_ma (VDDP, VDDA, VDDD and IREF over 2.5 to 3.0 us), each pin's current |
 | window | whole channel, both thresholds in one 9.9 us run; a full-scale event, then a small current walks OUT to the threshold (switched off by BUSY, so OUT stays flat through the reset) | hold_fs, reset_fs, hold_worst_fs, reset_worst_fs |
-| recovery | whole channel, 3.5 full-scale resets of both signs | residual_pct, extra_resets |
-| model | command bench (model/bench.py): csa, bias, shaper and loads in AC and .noise at 2, 4 and 8 pF, with the device noise, a VDDP AC run and the charge gain across the window at 4 pF; the window's trip distances, the shaper's baseline against VREF with and without leakage, the discriminator's offset and hysteresis, the window comparators' delay and OUT's release level after a reset (benches/model_offsets, model_comparators, model_release, model_positions); then the chain's full-scale transient | peak_err_pct against the chain, peaking_ns, gain, enc_e, each block's noise share |
+| recovery | whole channel, 3.5 full-scale resets of both signs, each with 100 pA into and out of IN | residual_pct (2 us after the pulse), blank_end_pct (from the end of blanking on), dead_time_us (RST's rise to BUSY's fall), extra_resets |
+| model | command bench (model/bench.py): csa, bias, shaper and loads in AC and .noise at 2, 4 and 8 pF, with the device noise, a VDDP AC run and the charge gain across the window at 4 pF; the window's trip distances, the shaper's baseline against VREF with and without leakage, the discriminator's offset and hysteresis, the window comparators' delay and OUT's release level after a reset (benches/model_offsets, model_comparators, model_release, model_positions); then the chain's full-scale transient; then the model's count of fixed-seed trains of 6000 photons of 25 to 50 keV at 250 and 10 kcps with 100 pA of either sign | peak_err_pct against the chain, peaking_ns, gain, enc_e, each block's noise share, count_loss_250k_pct and count_loss_10k_pct with their causes |
 | rate | command bench (model/rate.py): a fixed-seed train of 30 photons of 25 to 50 keV at 400 kcps over 75 us with 100 pA of leakage through the whole channel (benches/rate.spice, logic co-simulated) and through the model at the same corner | hits and resets of each, hit_excess |
 | logic | Icarus bench of rtl/seq.sv | failures |
 | flow | OpenROAD flow of the sequencer, sky130hd, then the logic bench on its routed netlist (6_final.v) with the kit's cell models, and a check that spice/seq_cosim.spice has the routed port cells | slack_slow_ns, slack_fast_ns, violations, gates_failures |
@@ -104,7 +111,12 @@ analysis and its devices are silent in transient runs.
 model/clezta.py is the channel's model in numpy and scipy. Its charge amplifier is Cf with a finite
 loop gain and the closed loop's two poles, its shaper a rational transfer fitted to the shaper's AC
 response, and its event simulation counts a photon train against the threshold with pile-up and the
-sequencer's reset delay, pulse and blanking. The model bench takes every parameter from block runs
+sequencer's reset delay, pulse, settling and blanking, whose lengths it reads from rtl/seq.sv. While
+HOLD is high the shaper sees none of OUT's moves and sits at its baseline; after HOLD opens the
+leakage's level returns through the shaper's poles. Its count loss is given against the photons
+that the corner's discriminator counts alone, so that it measures the loss to the rate; the loss
+against the nominal threshold, which the untrimmed threshold's offset adds to at ss_cold, is
+printed beside it. The model bench takes every parameter from block runs
 at the corner it runs at (the drawn core extracted) and prints the model's full-scale peak against
 the transistor chain's, the model_agreement row. The model's ENC is the .noise output over its peak
 per electron, with each block's share of the noise power. The datasheet's curves and the records

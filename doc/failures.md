@@ -63,7 +63,9 @@ node give 64 to 70 deg.
 
 ## Sequencer floorplan too tight
 The first core for the sequencer flow was 57 % filled, and global placement raised the target
-density from 0.45 to 0.66 with only a warning. The die is now 56 x 56 um (about 41 % filled).
+density from 0.45 to 0.66 with only a warning. The die became 56 x 56 um (about 41 % filled).
+With HOLD, the SETTLE phase and the release synchroniser (19 flip-flops) the same die was 49 %
+filled at the floorplan, and it is now 62 x 62 um (39 %).
 
 ## Unconstrained timing endpoints went unnoticed
 OpenSTA's check_setup returns 0 even when it lists unconstrained endpoints, so a run without
@@ -312,3 +314,59 @@ The first cut of the routed gate-level run had the gates bench route the sequenc
 folder and then simulate 6_final.v, while the flow bench routed it again for its timing: two flow
 runs of about 1.5 minutes on two threads each. The flow bench now runs the logic bench on its own
 routed netlist and prints gates_failures, which row logic_gates reads; the gates bench is gone.
+
+## Hold: the tripping photon's tail rang through the Sallen-Key stage
+The first hold had one switch, on the CR node. The photon that trips the window is still 22 mV
+(ss_cold) on the shaper when the reset starts 400 ns later, and with the CR node held the
+Sallen-Key stage rang out from that state through its two poles (Q 0.68): 2.2 mV of undershoot,
+and 2.59 % of the full-scale peak left when blanking ended (recovery bench, ss_cold, 890 ns of dead
+time). A second switch, on the stage's middle node, turns it into the single pole R2 C2 while held,
+and the tail is gone within 200 ns.
+
+## Hold: the dummies took their charge through the switches
+With the dummies' gate driven by the first inverter of the hold driver, they turned on before the
+switches opened, drew their channel charge through the still-closed switches from VREF, and each
+switch's release then left about 0.6 mV on its node: a 0.3 mV dip of the shaper (2.6 % of the
+full-scale peak) decaying over 0.5 us (hold bench, tt). The dummies' gate is now taken from the
+switches' gate through a third inverter, so they draw their charge from the held nodes once the
+switches are open; the release now moves the shaper by about 5 uV.
+
+## Recovery at the end of blanking at ss_cold: three attempts, still 1.19 %
+The residual when blanking ends has two parts at ss_cold: the leakage level that the hold removes
+(2.5 % of the full-scale peak with 100 pA) returns through the shaper's three poles and still lacks
+about 0.7 % of it 430 ns after HOLD opens, and OUT still settles by a few hundred uV after the reset
+switch opens, as the reset path's distributed charge flows out, which the shaper sees once HOLD
+opens. The attempts, each with the recovery bench at ss_cold: the CR-node switch alone, 2.59 %; the
+middle-node switch and the dummies' drive order, 1.46 % (reset 410, settle 50, blanking 430 ns);
+the split of the same 89 clocks, 1.19 % at best (360 / 100 / 430 ns; 340 / 120 / 430 gave 1.41 %,
+380 / 80 / 430 gave 1.36 %). A release of the CR node at the end of the reset pulse and of the middle
+node at the end of settling was tried too and read 2.5 %. 99 clocks (380 / 120 / 490 ns) meet the
+row with 0.81 %, but the model's count loss at ff_hot then reads 20.1 % at 250 kcps and 5.0 % at
+10 kcps, over their limits, so the 89 clocks were kept and recovery_blank_end stays in
+signoff/pending. The lin bench shows what it costs a photon: one that arrives as blanking ends
+peaks within 0.3 % of the line at ss_cold, because the residual has mostly decayed by its peak.
+
+## Count loss at ss_cold read the untrimmed threshold
+Against the nominal threshold (VTHR less VREF over the peak per electron, 25.0 keV at ss_cold) the
+model lost 15.3 % at 10 kcps at ss_cold, 12.4 % of it photons of 25 to 28.5 keV that the
+discriminator never fires on: with 100 pA into IN its trip sits at 28.5 keV, from the shaper's
+baseline offset and leakage shift. That is the untrimmed threshold (signoff/pending,
+threshold_dispersion_untrimmed), not a loss to the rate, so the count-loss rows take the photons
+that the corner's discriminator counts alone, and the loss against the nominal threshold is
+printed beside them. Trains of 2000 photons left the 10 kcps figure about 0.5 % apart between
+neighbouring phase lengths; the trains are 6000 photons long.
+
+## Sequencer: a tie cell in the reset synchroniser
+The release synchroniser on RST_N first took a constant 1 into its first flip-flop. Yosys made that
+a conb_1 tie cell, whose netlist holds a resistor, and scripts/seq_netlist.py refuses a cell with a
+device other than a FET. The first flip-flop now takes RST_N itself, which is high whenever it is
+out of reset.
+
+## Logic bench: the kit's cell models leave a macro undefined
+The runner's new check for undefined macros failed the gate-level run on UNIT_DELAY, which the
+kit's cell models leave undefined on purpose. The check now reads the bench file alone.
+
+## Logic bench: cases timed for the old lengths
+The first cut of the photon-then-request and the level-across-blanking cases waited fixed times
+that only worked with the old 600 ns pulse and 1.5 us blanking. Both now take their timing from the
+phase lengths that tests/logic/run.sh reads from rtl/seq.sv.
