@@ -9,9 +9,13 @@ one HIT clock for each crossing in the counting sense that POL selects.
 The amplifier has no feedback resistor. Its output climbs in steps, one for each photon, and drifts
 with the detector's leakage. A window comparator watches the amplifier output, and when the output
 leaves the window the sequencer waits 400 ns (so that the photon that crossed the edge is still
-counted), closes the PMOS reset switch for 600 ns and blanks the discriminator until 1.5 us after
-the pulse. BUSY is high for that time. The dead time that these resets add sets the channel's count
-loss at high rates, and with the detector's leakage also at low rates (see Count rate).
+counted), then closes the PMOS reset switch for 360 ns. For that time and 100 ns more, while the
+amplifier settles, HOLD clamps the shaper's CR node and its Sallen-Key stage's middle node to
+VREF, so neither the reset step nor the release reaches the discriminator, and the discriminator
+is blanked for 430 ns after HOLD opens. The dead time, from the reset pulse's first clock to the
+end of blanking, is 0.89 us. BUSY is high from the window request to the end of blanking. The dead
+time sets the channel's count loss at high rates, and with the detector's leakage also at low
+rates (see Count rate).
 
 ## Pins
 
@@ -157,11 +161,18 @@ Share of the output noise power by block (model bench, from the .noise run at 4 
 |---|---|---|
 | synchroniser | 2 clocks (20 ns) | on WHI or WLO and on DISC |
 | reset delay, t_defer | 400 ns | from a window request while idle |
-| reset pulse, t_rst | 600 ns | switch closed; a request during the pulse is ignored |
-| blanking, t_blank | 1.5 us after the pulse | from the pulse's first clock; a request during or at the end of blanking starts the next pulse at once |
+| reset pulse, t_rst | 360 ns | RST and HOLD high; a request during the pulse is ignored |
+| settling, t_settle | 100 ns | HOLD alone high while the amplifier settles after the release |
+| blanking after HOLD opens, t_blank | 430 ns | the shaper's leakage level returns; a request during or at the end of settling or blanking starts the next pulse at once |
+| dead time | 0.89 us | from the pulse's first clock to the end of blanking (row dead_time, at most 1.0 us); BUSY covers it and the delay |
 | HIT | 1 clock | for each crossing in the counting sense outside blanking, re-armed below threshold |
 
-A request that stays set repeats the reset for as long as it stays. The sequencer has 16
+A request that stays set repeats the reset for as long as it stays. RST_N's release passes a
+two-flop synchroniser, so the first reset after it starts two clocks later and can never start
+half loaded. RST, HOLD and BUSY are bits of the phase register, each straight from a flip-flop.
+rtl/seq.sv gives the reason for each length: the reset pulse and the settling from the recovery
+bench at ss_cold, the slowest corner, and the blanking from the count loss that the model gives at
+each corner. The sequencer has 19
 flip-flops; it meets timing at the slow and fast corners with a 5 % derate after the kit's stock
 OpenROAD flow (rows logic_slack_slow and logic_slack_fast).
 

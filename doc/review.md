@@ -55,3 +55,17 @@ where the README gives them.
 | U10 model linearity record cannot stand for the row | model/records.py: start positions from each corner's window, the gain to the window plus one full-scale step, the model at the lin bench's own positions and charges beside the lin bench (doc/records/lin_events_*.csv, summary.csv); the record and the datasheet label it the amplifier's gain alone | amplifier gain alone 0.018 / 0.088 / 0.058 % (tt / ss_cold / ff_hot); at the lin bench's events the model reads 0.084 / 0.316 / 0.319 % against the lin bench's 0.114 / 0.301 / 0.287 % (differences -0.031, +0.015, +0.031), `make records` of 37963c8 |
 | U9 window bench read the reset depth low | window bench: approach current switched off by BUSY, step from lines fitted before and after each event, baseline from a line after the reset (clezta/post.py, tests); then R_x from 31 to 33 segments, d = (2/33) VREF = 60.6 mV | read correctly with 31 segments window_reset_offset was 4.046 at ss_cold (missed); with 33 segments 3.935 at ss_cold, 3.563 at tt, 3.314 at ff_hot, hold with the budget at least 1.070 (ff_hot); mismatch samples hold at least 1.289 and reset at most 3.496 |
 | U11 gate-level run and boundary cells not the timed netlist | the flow bench runs the logic bench on its own routed 6_final.v (flow.gates_failures, row logic_gates), so the flow runs once; spice/seq_cosim.spice uses the routed netlist's port cells (clkdlybuf4s15_1 on the inputs and RST, buf_8 on HIT and BUSY); flow/boundary.py compares them in every flow run (tests/test_boundary.py); the flow's constraints carry the channel's real output loads | gates_failures 0 on the routed netlist; flow slack 0.630 ns slow, 0.158 ns fast, 0 violations; window figures moved by at most 0.005 full-scale steps with the routed cells |
+| U1 counting resumes before the recovery is measured | recovery bench: the residual from the end of blanking on (recovery.blank_end_pct, row recovery_blank_end) and the dead time (row dead_time), four runs (3.5 full-scale resets of both signs, 100 pA into and out of IN); lin bench: two more resets as the sequencer runs them, each followed by a full-scale event that arrives as blanking ends, 100 pA into and out of IN | dead time 0.89 us at every corner (at most 1.0); residual at the end of blanking 0.68 % at tt, 0.66 % at ff_hot and 1.19 % at ss_cold, over its 1 %: in signoff/pending with three recorded attempts (doc/failures.md); the events at the end of blanking peak within 0.3 % of the line, nonlinearity 0.12 % at tt and 0.30 % at ss_cold (at most 1) |
+| U2 each reset blanks 2.1 us | the shaper hold (spice/shaper.spice, hold bench, row hold_switch_ron) and the new phases in rtl/seq.sv (reset 360 ns, settle 100 ns, blanking 430 ns); the model's count loss at every corner (rows count_loss_250k and count_loss_10k) | dead time 0.89 us from 2.1 us; count loss at 250 kcps at most 19.0 % (ff_hot) from 31 %, at 10 kcps at most 4.7 % (ss_cold) from 7.9 %; rate_agreement met at every corner (within 2 hits) |
+
+## Review of the dead-time plan
+
+Figures from single-bench runs with `signoff sim ... --samples 0` on 2026-12-24 at tt, ss_cold and
+ff_hot (charge amplifier and bias extracted, the other blocks from their schematics), replaced by
+the fresh-clone CI run's where the README gives them.
+
+| finding | answered by | result now |
+|---|---|---|
+| V1 the hold takes away the shaper's leakage level | recovery and lin benches with 100 pA of both signs; t_blank from the recovery bench at ss_cold | the returning level is most of the residual at the end of blanking: 0.68 % at tt, 0.66 % at ff_hot, 1.19 % at ss_cold (row at most 1 %, missed at ss_cold and listed in signoff/pending); a second part is OUT's own settling after the reset switch opens, seen once HOLD opens |
+| V2 a standard NMOS hold switch does not conduct at ss_cold | low-Vt NMOS switches with their body on VREF (isolated p-well), W/L 24/0.15, half-size dummies driven after the switches; hold bench (operating point with HOLD high), row hold_switch_ron at every corner and 0 and 70 C; planted fault shaper_hold_body (the body on VSSA) fails the row | 547 Ohm at ss_cold, 0 C (at most 1000), 66 to 432 Ohm elsewhere; with the body on VSSA 4031 Ohm at ss_cold; the release moves the shaper by about 5 uV. A second switch holds the Sallen-Key stage's middle node, because the tripping photon's tail otherwise rang out through the stage (doc/failures.md) |
+| V3 the count-loss limits did not follow from the phase lengths | model/clezta.py: a leakage crossing between stretches starts its stretch before it, so its reset comes at its time (test); the model bench counts 6000-photon fixed-seed trains with the final lengths read from rtl/seq.sv and breaks the loss down by cause | 10 kcps: 4.0 % at tt, 4.7 % at ss_cold, 4.5 % at ff_hot (at most 5), of which about 3 % is blanking, 0.6 to 0.9 % photons in a reset's delay and the rest pile-up; 250 kcps: 19.0 % worst (ff_hot, at most 20). The loss is taken against the photons that the corner's discriminator counts alone; against the nominal threshold ss_cold reads 16 % at 10 kcps, most of it photons under the untrimmed trip (threshold_dispersion_untrimmed) |
