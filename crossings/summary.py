@@ -81,7 +81,9 @@ def read_corner(folder, name):
             corner.problems.append(f"{bench}: no figures")
 
     timing = folder / f"{name}.time"
-    words = timing.read_text().split() if timing.is_file() else []
+    # /usr/bin/time puts "Command exited with non-zero status N" above its figures when a row missed
+    lines = timing.read_text().splitlines() if timing.is_file() else []
+    words = lines[-1].split() if lines else []
     if len(words) == 3 and all(NUMBER.match(word) for word in words):
         wall, user, system = (float(word) for word in words)
         corner.time = (wall / 60, (user + system) / 60)

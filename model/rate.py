@@ -129,11 +129,13 @@ def main():
 
         hits, resets, blanked = model_count(counts, chain, window, sequencer)
         above = int(np.count_nonzero(counts["electrons"] > clezta.threshold_electrons(chain, window)))
+        tripping = int(np.count_nonzero(counts["electrons"] > clezta.trip_electrons(chain, window, LEAKAGE_A)))
         print(f"transistor hits at {', '.join(f'{t:.3f}' for t in counts['hit_us'])} us; "
               f"resets at {', '.join(f'{t:.3f}' for t in counts['reset_us'])} us")
         print(f"model: {hits} hits, {resets} resets, blanked {blanked * 1e6:.2f} us")
         print(f"photons = {times_s.size}")
         print(f"photons_above_threshold = {above}")
+        print(f"photons_above_trip = {tripping}")
         print(f"hits_transistors = {len(counts['hit_us'])}")
         print(f"hits_model = {hits}")
         print(f"resets_transistors = {len(counts['reset_us'])}")

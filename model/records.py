@@ -117,7 +117,8 @@ def spectrum(chain, values):
 
 def rate(chain, window, sequencer):
     """Counts against rate for 20 to 50 keV photons, leakage of either sign, in the corner's window,
-    with the sequencer's phases."""
+    with the sequencer's phases; the photons above the nominal threshold, and for each leakage those
+    whose pulse alone fires the discriminator (clezta.trip_electrons), as the count-loss rows take them."""
     threshold_e = clezta.threshold_electrons(chain, window)
     rows = []
     for index, rate_hz in enumerate(RATES_HZ):
@@ -126,9 +127,10 @@ def rate(chain, window, sequencer):
         row = [f"{rate_hz:.4g}", times.size, above]
         for leakage in (LEAKAGE_A, -LEAKAGE_A):
             hits, resets, blanked = clezta.count(times, electrons, chain, window, sequencer, leakage, step_s=2e-9)
-            row += [hits, resets, f"{100 * blanked * rate_hz / PHOTONS:.2f}"]
+            tripping = int(np.count_nonzero(electrons > clezta.trip_electrons(chain, window, leakage)))
+            row += [tripping, hits, resets, f"{100 * blanked * rate_hz / PHOTONS:.2f}"]
         rows.append(row)
-        print(f"  {rate_hz:9.3g} cps: {times.size} photons, {above} above threshold, hits {row[3]} and {row[6]}")
+        print(f"  {rate_hz:9.3g} cps: {times.size} photons, {above} above threshold, hits {row[4]} and {row[8]}")
     return rows
 
 
@@ -164,8 +166,9 @@ def main(argv):
             write(records / f"noise_spectrum_{corner}.csv", ["frequency_hz", "electrons_per_root_hz"],
                   spectrum(chain, values), source)
             print(f"{corner}: counts against rate")
-            write(records / f"rate_{corner}.csv", ["rate_cps", "photons", "above_threshold", "hits_leak_in", "resets_leak_in",
-                                                   "blanked_leak_in_pct", "hits_leak_out", "resets_leak_out",
+            write(records / f"rate_{corner}.csv", ["rate_cps", "photons", "above_threshold", "above_trip_leak_in",
+                                                   "hits_leak_in", "resets_leak_in", "blanked_leak_in_pct",
+                                                   "above_trip_leak_out", "hits_leak_out", "resets_leak_out",
                                                    "blanked_leak_out_pct"], rate(chain, window, sequencer),
                   f"{source}, the sequencer's phases from rtl/seq.sv")
             summary.append([corner, f"{inl:.3f}", f"{lin_inl:.3f}", f"{model_inl:.3f}", f"{chain.peaking_time() * 1e9:.1f}",

@@ -86,16 +86,15 @@ def main(argv=None):
         return 1
     hits, resets, blanked = clezta.count(times_s + offset_s, electrons, chain, window, sequencer, LEAKAGE_A)
 
-    counting = np.sign(chain.peak(-clezta.ELECTRON_C))
-    peaks = np.array([counting * chain.peak(-clezta.ELECTRON_C * n) for n in electrons])
-    above = int(np.count_nonzero(peaks > window.threshold_v))
+    # photons whose pulse alone fires the discriminator at this corner and leakage
+    above = int(np.count_nonzero(electrons > clezta.trip_electrons(chain, window, LEAKAGE_A)))
 
     run_time = Path(args.time).read_text().split() if Path(args.time).is_file() else []
     time_words = (f"{float(run_time[0]) / 60:.1f} min wall, {(float(run_time[1]) + float(run_time[2])) / 60:.1f} "
                   "core-minutes" if len(run_time) == 3 else "time not recorded")
     made_by = commit()
     common = {"corner": "tt", "rate_hz": f"{settings['rate']:g}", "duration_us": f"{settings['duration'] * 1e6:g}",
-              "seed": int(settings["seed"]), "photons": times_s.size, "above_threshold": above}
+              "seed": int(settings["seed"]), "photons": times_s.size, "above_trip": above}
     rows = [
         {"source": "transistors, extracted core", **common, "hits": len(transistors["hit_us"]),
          "resets": len(transistors["reset_us"]), "hits_minus_transistors": 0, "resets_minus_transistors": 0,
@@ -112,10 +111,10 @@ def main(argv=None):
         writer.writeheader()
         writer.writerows(rows)
 
-    header = ("| source | rate | duration | photons | above threshold | hits | resets | hits - transistors "
+    header = ("| source | rate | duration | photons | counted alone | hits | resets | hits - transistors "
               "| resets - transistors | run |\n|---|---|---|---|---|---|---|---|---|---|")
     lines = [header] + [f"| {row['source']} | {settings['rate'] / 1e6:g} Mcps | {row['duration_us']} us | {row['photons']} "
-                        f"| {row['above_threshold']} | {row['hits']} | {row['resets']} | {row['hits_minus_transistors']:+d} "
+                        f"| {row['above_trip']} | {row['hits']} | {row['resets']} | {row['hits_minus_transistors']:+d} "
                         f"| {row['resets_minus_transistors']:+d} | {row['run']} |" for row in rows]
     detail = (f"Transistor hits at {', '.join(f'{t:.3f}' for t in transistors['hit_us'])} us; resets at "
               f"{', '.join(f'{t:.3f}' for t in transistors['reset_us'])} us; power-up reset released at "

@@ -95,3 +95,11 @@ def test_bench_swept_in_temperature_alone_has_figures(tmp_path):
     # a swept line that can't be read still fails
     write(tmp_path, "ss_hot", "window function rise pm", log.replace("pm_deg=78.655", "pm_deg=nan?"))
     assert any(problem.startswith("pm: ") for problem in summary.read_corner(tmp_path, "ss_hot").problems)
+
+
+def test_time_of_a_run_with_a_missed_row(tmp_path):
+    # /usr/bin/time writes its note above the figures when signoff sim exits 1 on a missed row
+    write(tmp_path, "ss_hot", "window function rise", SS_HOT)
+    (tmp_path / "ss_hot.time").write_text("Command exited with non-zero status 1\n102.33 187.17 4.75\n")
+    text, _ = summary.summary([summary.read_corner(tmp_path, "ss_hot")])
+    assert "| ss_hot | window function rise | 1.7 | 3.2 |" in text
