@@ -16,7 +16,7 @@ END = "<!-- results: end -->"
 EXTRACTED = "extracted core"
 NETLISTS = {bench: EXTRACTED for bench in ("enc", "rise", "pm", "local", "psr", "startup", "lin")}
 NETLISTS.update({bench: EXTRACTED + ", logic co-simulated" for bench in ("function", "window", "recovery")})
-NETLISTS.update({"ota": "schematic", "shaper": "schematic", "comp": "schematic",
+NETLISTS.update({"ota": "schematic", "shaper": "schematic", "hold": "schematic", "comp": "schematic",
                  "logic": "RTL", "flow": "routed gates",
                  "model": "model, from block runs on the extracted core",
                  "idle": EXTRACTED + ", synthesised sequencer on transistors",
