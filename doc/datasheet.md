@@ -215,27 +215,35 @@ mV, sigma 0.045 mV. Three sigma of the rising threshold is 2.47 mV, over the 2 m
 ## Count rate
 
 Each photon moves the amplifier output by about 0.4 to 1 full-scale step, and the window trips
-55 to 63 mV above and 60 to 68 mV below the output's baseline (1.1 to 1.8 steps; doc/records/window.csv,
+55 to 64 mV above and 60 to 68 mV below the output's baseline (1.1 to 1.8 steps; doc/records/window.csv,
 read by the model bench at tt, ss_cold and ff_hot), so the channel resets after every two or three
-photons. Each reset blanks the count for 2.1 us (the pulse and the blanking after it). The model
-counts a photon train against the threshold with this timing, with pile-up of the shaped pulses,
-and with the window's trip distances, the window comparators' delays, the output's level after a
-reset, the shaper's baseline offset and the discriminator's offset and hysteresis that the model
-bench reads at each corner (`make
-records`, model/records.py). The plot gives the count loss for 2000 photons of 20 to 50 keV at each rate,
-spread evenly in energy, with 100 pA of leakage of either sign, against the photons whose isolated
-pulse crosses the threshold. The leakage alone fills the window: 100 pA ramps the amplifier
-output by about 2.5 mV/us at tt, from the baseline to a window edge in about 26 us, so even at low
-rates the channel resets every 23 to 29 us and is blanked 7 to 9 % of the time. The CR stage also
-turns the ramp into a baseline shift of 0.23 to 0.27 mV, which moves the effective threshold by
-about 2 % of full scale in the leakage's direction. Together these lose 6 to 13 % of the photons below
-100 kcps at tt, depending on the leakage's sign. Above about 100 kcps the photons' own resets and
-pile-up take over: 40 to 47 % are lost at 470 kcps and three quarters at 1.2 Mcps (model at tt,
-records of 2026-12-24).
+photons. Each reset costs 0.89 us of dead time (the pulse, the settling and the blanking), and a
+photon that arrives in the 400 ns delay before it is lost too if its pulse crosses the threshold
+only once blanking has begun. The model counts a photon train against the threshold with this
+timing, read from rtl/seq.sv, with the shaper held during the pulse and the settling, with pile-up
+of the shaped pulses, and with the window's trip distances, the window comparators' delays, the
+output's level after a reset, the shaper's baseline offset and the discriminator's offset and
+hysteresis that the model bench reads at each corner (`make records`, model/records.py).
+
+The plot gives the count loss for 2000 photons of 20 to 50 keV at each rate, spread evenly in
+energy, with 100 pA of leakage of either sign, against the photons whose pulse alone fires the
+discriminator at that corner and leakage. That leaves out the photons under the untrimmed
+threshold, which no rate counts: with 100 pA into IN the shaper's baseline shift raises the trip
+by 1 to 3.5 keV over the nominal threshold (at tt and ss_cold), and the channel's threshold is
+trimmed per channel in a later step. The leakage alone fills the window: 100 pA ramps the amplifier
+output by about 2.5 mV/us, from the baseline to a window edge in about 24 us, so even at low rates
+the channel resets that often and is blanked 3 to 4 % of the time. Below 100 kcps the channel loses
+2 to 6 % of its photons, most of them in that blanking. Above about 100 kcps the photons' own resets
+and pile-up take over: 20 to 30 % are lost at 470 kcps and about half at 1.2 Mcps (records of
+2026-12-24 at the three corners). The rows count_loss_250k and count_loss_10k hold the loss at
+250 and 10 kcps to at most 20 % and 5 % at every corner, from 6000-photon trains of 25 to 50 keV
+in the model bench (worst 19.0 % and 4.7 %). Before the hold, each reset blanked 2.1 us and the
+channel lost 21.6 to 31.0 % at 250 kcps and 6.5 to 7.9 % at 10 kcps at tt.
+
 The rate_agreement row checks the model's count against the whole channel on transistors at
-every corner (30 photons near 400 kcps; in the single-corner runs of 2026-12-24 the hits agreed
-at tt and ss_cold and the model counted one fewer at ff_hot), and doc/rate.md also compares one longer transistor-level run
-with the model's count for the same photons.
+every corner (30 photons near 400 kcps; the plot gives both at each corner of the sign-off run),
+and doc/rate.md also compares one longer transistor-level run with the model's count for the same
+photons.
 
 ![count loss against rate](datasheet_rate.png)
 
