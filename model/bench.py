@@ -481,8 +481,15 @@ def count_losses(chain, window, sequencer, photons=LOSS_PHOTONS):
         for sign, leakage in LEAKAGES_A.items():
             counted = clezta.account(times, electrons, chain, window, sequencer, leakage)
             trip = clezta.trip_electrons(chain, window, leakage)
-            figures = clezta.count_loss(counted, electrons, trip)
             nominal = clezta.count_loss(counted, electrons, threshold, trip)
+            if np.any(electrons > trip):
+                figures = clezta.count_loss(counted, electrons, trip)
+            else:
+                # a trip above every photon of the train counts none of them: the loss is then
+                # taken against the nominal threshold, where it is all of them
+                print(f"  {rate_hz / 1e3:g} kcps, {sign}: no photon fires the discriminator alone (trip "
+                      f"{trip * kev:.1f} keV); the loss is taken against the nominal threshold", flush=True)
+                figures = dict(nominal)
             figures.update({"nominal": nominal["loss"], "under_trip": nominal["under_trip"],"blanked_time": 100.0 * counted.blanked_s / duration, "resets": counted.resets,
                             "hits": counted.hits, "train": times.size})
             found.setdefault(rate_name, {})[sign] = figures

@@ -881,3 +881,14 @@ def test_bench_count_losses_print_the_worse_sign(capsys):
             assert nominal >= float(lines[f"count_loss_{rate_name}_{sign}_pct"]) - 1e-3
             assert 0 <= float(lines[f"count_loss_{rate_name}_{sign}_under_trip_pct"]) <= nominal + 1e-3
             assert 0 < float(lines[f"blanked_time_{rate_name}_{sign}_pct"]) < 100
+
+
+def test_bench_count_losses_with_a_trip_above_every_photon(capsys):
+    # a discriminator offset of 60 mV puts its trip over every photon of the trains: none counts
+    chain = ideal_chain()
+    window = clezta.Window(high_v=65e-3, low_v=66e-3, threshold_v=5e-3, offset_v=60e-3)
+    found = bench.count_losses(chain, window, SEQUENCER, photons=50)
+    for signs in found.values():
+        for figures in signs.values():
+            assert figures["loss"] == pytest.approx(100.0)
+    assert "no photon fires the discriminator alone" in capsys.readouterr().out
