@@ -124,7 +124,7 @@ def plot_pulses(signoff):
     """Transistor shaper pulses of the lin bench at tt."""
     path = signoff / "lin" / "tt" / "lin.txt"
     try:
-        time, shaped, _ = measure.read_table(path, 2)
+        time, shaped, *_ = measure.read_table(path, 4)
     except measure.MeasureError as error:
         sys.exit(f"error: {error}")
     us = time * 1e6

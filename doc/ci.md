@@ -30,6 +30,9 @@ time and the CPU time of everything it waited for.
 | fresh-clone CI of 3caee44 (2afe524 with the docs regenerated, the results script's table reader and one helper for the command benches' environment), empty HOME | whole CI | 9 min 34 s wall, 39.5 core-minutes; SIGNOFF PASS core, SIGNOFF PASS clezta (39 of 39 rows, 4 of 4 faults); the table of results equal to 2afe524's but for window_hold's greatest, 1.4164 against 1.4165 |
 | fresh-clone CI of 71e81aa in /tmp (no locked files beside it, so the lock check was not applicable), empty HOME | whole CI | 9 min 39 s wall, 39.2 core-minutes; SIGNOFF PASS core, SIGNOFF PASS clezta (39 of 39 rows, 4 of 4 faults) |
 | fresh-clone CI of 93e2682 in /tmp (the flow bench runs the logic bench on its routed netlist; the gates bench, a second flow run, is gone), empty HOME | whole CI | 9 min 2 s wall, 35.1 core-minutes; SIGNOFF PASS core, SIGNOFF PASS clezta (39 of 39 rows, 4 of 4 faults); the README's results |
+| fresh-clone CI of d0723e9 in /work/ciH beside the locked files (the shaper's hold, the sequencer's new phases, recovery with four transients, lin with two more resets, the hold bench, the model's count loss), empty HOME | whole CI | 10 min 14 s wall, 36.0 core-minutes; SIGNOFF PASS core, SIGNOFF OPEN clezta (43 of 44 spec items, recovery_blank_end pending; 5 of 5 faults); the README's results |
+| fresh-clone CI of 746d321 (the same circuits; the hold fault's patch stale, the model bench voided by a count loss it could not compute under the R2 fault) | whole CI | SIGNOFF FAIL clezta on two faults, mended in d0723e9 (doc/failures.md) |
+| tt, eight benches at once (function, window, recovery, lin, hold, model, rate, idle), `signoff sim --samples 0 -j 4`, 2026-12-24 | wall / CPU | 4 min 46 s / 10.7 core-minutes |
 | idle at tt, whole channel with the synthesised sequencer on transistors, 3 us, `signoff sim --samples 0` | wall time | 3 min 15 s; idd_ma 0.74916 mA |
 | function at tt without the copy of the cells (`make`, after its build) | wall / CPU | 13.7 s / 13.8 s |
 | rate at tt (the channel's 75 us train and the model's block runs), single run | wall / CPU | 125 s / 126 s, of which the channel transient 84 to 88 s |

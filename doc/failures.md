@@ -370,3 +370,12 @@ kit's cell models leave undefined on purpose. The check now reads the bench file
 The first cut of the photon-then-request and the level-across-blanking cases waited fixed times
 that only worked with the old 600 ns pulse and 1.5 us blanking. Both now take their timing from the
 phase lengths that tests/logic/run.sh reads from rtl/seq.sv.
+
+## Two planted faults that no longer ran
+The first fresh-clone CI with the hold failed on two faults. The patch of shaper_hold_body had been
+written before the second hold switch and the new driver, and no longer applied. Under
+shaper_r2_length the shaper's gain fell so far that no photon of the count-loss trains lay above
+the threshold; the model bench stopped on that error, and its printed error voided every figure of
+the bench, shaper_peaking's too, so the fault was not caught. The patch now holds both switches'
+body, and a count loss that cannot be computed leaves the two count-loss rows unmeasured (they
+fail) while the chain's own figures still print. Both faults are caught again.

@@ -61,8 +61,8 @@ where the README gives them.
 ## Review of the dead-time plan
 
 Figures from single-bench runs with `signoff sim ... --samples 0` on 2026-12-24 at tt, ss_cold and
-ff_hot (charge amplifier and bias extracted, the other blocks from their schematics), replaced by
-the fresh-clone CI run's where the README gives them.
+ff_hot (charge amplifier and bias extracted, the other blocks from their schematics); the
+fresh-clone CI run of d0723e9 in the README gave the same figures for every row named here.
 
 | finding | answered by | result now |
 |---|---|---|
