@@ -26,13 +26,15 @@ rates (see Count rate).
 | VREF | input | shaper baseline, 1.0 V; bypass it on the board (the benches use 50 Ohm and 100 nF) |
 | VTHR | input | discriminator threshold, above VREF for the counting sense (5 mV above VREF is about 0.43 of full scale, 22 keV) |
 | CLK | input | 100 MHz sequencer clock |
-| RST_N | input | active low; holds the amplifier in reset and blanks the count; each release is followed by one full reset pulse and blanking |
+| RST_N | input | active low; holds the amplifier in reset, the shaper held and the count blanked; each release is followed by one full reset pulse, settling and blanking |
 | POL | input | counting sense; high counts electron charge (rising shaper crossings) |
 | HIT | output | one clock high for each counted photon |
-| BUSY | output | high during the reset delay, the reset pulse and the blanking |
+| BUSY | output | high during the reset delay, the reset pulse, the settling and the blanking |
 | VDDP | supply | input stage: input device, local loops, follower bias, window replica |
 | VDDA, VSSA | supply | the other analog circuits |
 | VDDD, VSSD | supply | sequencer and comparator outputs |
+
+HOLD is no pin: the sequencer drives the shaper's hold switches with it inside the channel, high during the reset pulse and the settling (Sequencer timing).
 
 ## Supplies
 
