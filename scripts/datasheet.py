@@ -17,7 +17,7 @@ import numpy as np  # noqa: E402
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from clezta import measure  # noqa: E402
 from model.rate import TRAIN_RATE_HZ  # noqa: E402
-from scripts.readme_results import NETLISTS  # noqa: E402
+from scripts.readme_results import NETLISTS, charge_gain_note  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 DOC = ROOT / "doc"
@@ -27,6 +27,10 @@ END = "<!-- characteristics: end -->"
 CORNERS = ("tt", "ss_cold", "ff_hot")
 RATE_FIGURES = ("photons", "photons_above_trip", "hits_transistors", "hits_model")
 LIN_PULSES = [(3.0, 1.0), (4.5, -1.0), (6.0, -0.5), (7.5, 0.5)]
+HYSTERESIS_NOTE = ("discriminator_hysteresis is the difference of the discriminator's two trip points on the comp "
+                   "bench's ramp of 1 mV/us through 1 kOhm, so it holds the comparator's delay on each edge as well "
+                   "as its hysteresis. The static hysteresis, which sets how the discriminator re-triggers on noise "
+                   "near the threshold, is smaller; none of the benches measures it.")
 
 
 def read_csv(path):
@@ -65,8 +69,9 @@ def limit_text(spec):
     return ", ".join(parts)
 
 
-def characteristics(values, run):
-    """Least, typical and greatest of each row over the corners, with its netlist."""
+def characteristics(values, run, report):
+    """Least, typical and greatest of each row over the corners, with its netlist, and notes on the rows whose
+    figure or limit alone would mislead."""
     specs = rows_by_name()
     grouped = {}
     for row in values:
@@ -94,7 +99,9 @@ def characteristics(values, run):
         middle = f"{np.mean(typical):.4g}" if typical else "samples only"
         lines.append(f"| {name} | {min(every):.4g} | {middle} | {max(every):.4g} | "
                      f"{spec.get('unit', '')} | {limit} | {netlist} |")
-    return lines
+    if "discriminator_hysteresis" in grouped:
+        lines += ["", HYSTERESIS_NOTE]
+    return lines + ["", charge_gain_note(report)]
 
 
 def model_table():
@@ -262,7 +269,9 @@ def main():
     parser = argparse.ArgumentParser(description="make the datasheet's table and plots")
     parser.add_argument("--run", required=True, help="words that name the sign-off run")
     parser.add_argument("--signoff", default=ROOT / "build" / "signoff" / "clezta" / "spec", type=Path)
+    parser.add_argument("--report", type=Path, help="the same run's report.json (default: beside --signoff)")
     args = parser.parse_args()
+    report = args.report or args.signoff.parent / "report.json"
     values = read_csv(args.signoff / "values.csv")
     print(f"read {len(values)} values from {args.signoff / 'values.csv'}")
 
@@ -273,7 +282,7 @@ def main():
     plot_rate(args.signoff)
 
     # tables into the datasheet's generated block
-    block = "\n".join([BEGIN, ""] + characteristics(values, args.run) + model_table() + ["", END])
+    block = "\n".join([BEGIN, ""] + characteristics(values, args.run, report) + model_table() + ["", END])
     path = DOC / "datasheet.md"
     text = path.read_text()
     pattern = re.compile(re.escape(BEGIN) + ".*?" + re.escape(END), re.S)

@@ -1,7 +1,8 @@
 * Clezta comparator
 .subckt comp INP INN OUT VBN VDDA VDDD VSSA VSSD hyst=1.2 wpair=60
 * hyst is the cross-coupled to diode width ratio of the third-stage load: 1.2 (default, discriminator)
-* gives about 0.25 mV of hysteresis, 4.5 (window) about 1.5 mV. wpair is the input pair width:
+* gives about 0.26 mV between the trips on the comp bench's 1 mV/us ramp, the delay of each edge
+* included (the static hysteresis is smaller); 4.5 (window) about 1.5 mV. wpair is the input pair width:
 * 60 (default, discriminator) for matching, 20 (window) for a lighter load on the charge amplifier.
 
 * input pair, resistor loads

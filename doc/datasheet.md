@@ -191,7 +191,8 @@ to channel, and the specification's figures are untrimmed. `make dispersion` run
 benches/dispersion.spice on 30 fixed-seed mismatch samples at tt (records/dispersion.toml). Each
 run holds the charge amplifier in reset, reads the shaper's baseline against VREF, ramps VTHR from
 10 mV above VREF to 10 mV below it and back at 1 mV/us, and takes the discriminator's offset as the
-mean of its input (SH less VTHR) at the two trips and its hysteresis as their difference. A
+mean of its input (SH less VTHR) at the two trips and its hysteresis as their difference, which
+on this 1 mV/us ramp holds the delay of each edge too, like discriminator_hysteresis above. A
 full-scale charge at the end of the run gives the channel's gain. The per-sample values are in
 doc/records/threshold_dispersion.csv. The two parts come from separate devices and add in
 quadrature; the last two rows take the sum sample by sample as a check, the last with half the

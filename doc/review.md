@@ -16,7 +16,7 @@ with the sequencer's logic co-simulated in the whole-channel benches, unless a r
 | L1 no DC point with the switch open | transients start with a reset; enc and pm use a 1 GOhm noiseless path | met: every transient starts in reset; the enc and pm decks hold the 1 GOhm path with noisy=0 |
 | L2 VBN kicks | startup row; recovery row | start-up at most 110 us (at most 200); recovery met |
 | L3 recovery baseline | recovery bench takes the shaper level before the event, leakage on | recovery at most 0.14 % (at most 1), the residual taken over whole clock periods (doc/failures.md) |
-| L4 discriminator hysteresis | comp bench (hysteresis_mv) | discriminator hysteresis 0.26 to 0.27 mV (row at most 0.5 mV), offset within 0.005 mV |
+| L4 discriminator hysteresis | comp bench (hysteresis_mv) | trip difference 0.26 to 0.27 mV on the 1 mV/us ramp, each edge's delay included (row at most 0.5 mV); the static hysteresis is smaller and not measured; offset within 0.005 mV |
 | L5 charge-gain spread | charge_gain_top and charge_gain_bottom stretch rows | 21.5 to 29.1 mV/fC, a spread of 35 % against the 5 % aim: unmet as expected, stretch row |
 | L6 DC path in the enc bench | 1 GOhm across 40 fF, a 4 kHz pole | met by construction; ENC 146 to 204 e- rms over the corners (an estimate from .noise) |
 | second review, case 1 | sequencer bench case "request stays set" | fixed: the reset repeats for as long as a request stays set, with no retry counter and no stuck flag; the case passes |
