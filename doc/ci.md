@@ -33,6 +33,7 @@ time and the CPU time of everything it waited for.
 | fresh-clone CI of d0723e9 in /work/ciH beside the locked files (the shaper's hold, the sequencer's new phases, recovery with four transients, lin with two more resets, the hold bench, the model's count loss), empty HOME | whole CI | 10 min 14 s wall, 36.0 core-minutes; SIGNOFF PASS core, SIGNOFF OPEN clezta (43 of 44 spec items, recovery_blank_end pending; 5 of 5 faults); the README's results |
 | fresh-clone CI of 9a96c63 in /work/ciH2 beside the locked files (d0723e9 with the docs and one line of the datasheet script changed), empty HOME | whole CI | 10 min 25 s wall, 38.0 core-minutes; the same verdicts and table of results as d0723e9 |
 | fresh-clone CI of 57517e5 in /work/ciJ beside the locked files (the circuits and benches of d0723e9; the datasheet and README generators and comments changed), empty HOME | whole CI | 24 min 45 s wall, 87.5 core-minutes; the same verdicts and table of results as d0723e9; the machine ran slower per core that evening: function at tt, `signoff sim --samples 0`, took 51.4 s wall and 51.1 s CPU on it, against 13.7 s before |
+| fresh-clone CI of 70a39c2 in /work/ciK beside the locked files (57517e5 with the docs regenerated and the README results script's default report.json beside its table), empty HOME | whole CI | 24 min 27 s wall, 93.8 core-minutes; the same verdicts and table of results as 57517e5; the README's results |
 | fresh-clone CI of 746d321 (the same circuits; the hold fault's patch stale, the model bench voided by a count loss it could not compute under the R2 fault) | whole CI | SIGNOFF FAIL clezta on two faults, mended in d0723e9 (doc/failures.md) |
 | tt, eight benches at once (function, window, recovery, lin, hold, model, rate, idle), `signoff sim --samples 0 -j 4`, 2026-12-24 | wall / CPU | 4 min 46 s / 10.7 core-minutes |
 | idle at tt, whole channel with the synthesised sequencer on transistors, 3 us, `signoff sim --samples 0` | wall time | 3 min 15 s; idd_ma 0.74916 mA |
